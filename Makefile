@@ -10,14 +10,16 @@ DONT_USE := -dont_use *lpflow* -dont_use *probe*
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all check test signoff converter logic cosim synth logic-spice
+.PHONY: all check test signoff converter logic cosim synth logic-spice lvs-netlists
 
-all: logic
+all: logic lvs-netlists booster-break layout
 
 # the README's two commands
 converter: all
 	signoff sim signoff/cyclic_adc.toml converter --corner tt --samples 0
 
+# the configurations run one after the other: side by side they oversubscribed the cores and the
+# core's settle runs passed signoff's 30-minute time-out (design notes, CI time)
 check: all
 	$(PYTHON) -m pytest -q tests
 	@for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config || exit 1; done
@@ -58,3 +60,62 @@ logic-spice: $(BUILD)/logic/adc_ctrl.spice
 
 $(BUILD)/logic/adc_ctrl.spice: $(BUILD)/logic/adc_ctrl.json adc/logic_spice.py
 	$(PYTHON) adc/logic_spice.py $(BUILD)/logic/adc_ctrl.json $(CELL_SPICE) $@
+
+# schematics for LVS of the drawn core: the same cells without their wire estimates
+
+DRAWN := ota capset mdac_core
+
+lvs-netlists: $(DRAWN:%=$(BUILD)/lvs/%.spice)
+
+$(BUILD)/lvs/%.spice: circuit/%.spice
+	mkdir -p $(BUILD)/lvs
+	grep -v -i '^cw' $< > $@
+
+# ota copy with both cascode gates broken, for the booster loops
+# The count check stops the build when a change to the cell leaves a gate unbroken.
+
+.PHONY: booster-break
+
+booster-break: $(BUILD)/loopbreak/ota_boost_break.spice
+
+$(BUILD)/loopbreak/ota_boost_break.spice: circuit/ota.spice
+	mkdir -p $(BUILD)/loopbreak
+	sed -e 's/^\.subckt ota /.subckt ota_boost_break /' -e 's/^\.ends ota$$/.ends ota_boost_break/' \
+	  -e 's/^\(xcn1 outn \)boostp /\1gatep /' -e 's/^\(xcn2 outp \)boostn /\1gaten /' $< > $@.tmp
+	test $$(grep -c -e '^\.subckt ota_boost_break ' -e '^\.ends ota_boost_break$$' \
+	  -e '^xcn1 outn gatep ' -e '^xcn2 outp gaten ' $@.tmp) -eq 4
+	mv $@.tmp $@
+
+# sweeps outside CI, recorded in the datasheet
+
+CROSSINGS := sf_cold,sf_hot,fs_cold,fs_hot,ss_passives_low,ff_passives_high
+
+.PHONY: crossings tolerance
+
+crossings: all
+	signoff sim benches/sweeps.toml loop comparator clockgen settle trim --corner $(CROSSINGS) \
+	  --samples 0 -j 6 --out $(BUILD)/crossings
+	signoff sim benches/sweeps.toml comparator_pixel --corner ss_cold --at vicm=0.85,0.95 \
+	  --out $(BUILD)/crossings_pixel
+
+tolerance: all
+	signoff sim benches/sweeps.toml converter_compare --corner tt,ss_cold,ss_hot,ff_hot \
+	  --samples 0 -j 4 --out $(BUILD)/tolerance
+
+# drawn mdac core
+
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+.PHONY: layout layout-png
+
+layout: $(BUILD)/layout/mdac_core.gds
+
+$(BUILD)/layout/mdac_core.gds: layout/mdac_core.tcl circuit/mdac_core.spice circuit/capset.spice circuit/ota.spice
+	mkdir -p $(BUILD)/layout
+	cd $(BUILD)/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/mdac_core.tcl </dev/null >magic.log 2>&1
+	@grep -q '^WROTE mdac_core' $(BUILD)/layout/magic.log || { grep -A8 FAILED $(BUILD)/layout/magic.log; exit 1; }
+
+layout-png: doc/mdac_core_layout.png
+
+doc/mdac_core_layout.png: $(BUILD)/layout/mdac_core.gds layout/picture.py
+	LAYOUT_GDS=$< LAYOUT_PNG=$@ klayout -zz -r layout/picture.py

@@ -34,16 +34,22 @@ def pwl(points):
     return "pwl(" + " ".join(text) + ")"
 
 
-def supplies():
-    return f"""vdda vdda 0 {{vdd}}
-vddd vddd 0 {{vddd}}
+def supplies(ramp=None):
+    """Supplies, references and clock; with ramp, every supply and reference rises from zero over it."""
+    def level(value):
+        if ramp is None:
+            return f"{value}"
+        return f"pwl(0 0 {ramp:.6e} {value})"
+
+    return f"""vdda vdda 0 {level("{vdd}")}
+vddd vddd 0 {level("{vddd}")}
 vssa vssa 0 0
 vssd vssd 0 0
-vrefp refp_source 0 {VREFP}
+vrefp refp_source 0 {level(VREFP)}
 rrefp refp_source vrefp 100
-vrefn refn_source 0 {VREFN}
+vrefn refn_source 0 {level(VREFN)}
 rrefn refn_source vrefn 100
-vvcm vcm_source 0 {VCM}
+vvcm vcm_source 0 {level(VCM)}
 rvcm vcm_source vcm 100
 iref vdda iref 5u
 vclk clk_source 0 pulse(0 {{vddd}} {START - EDGE / 2:.6e} {EDGE:.1e} {EDGE:.1e} {PERIOD / 2 - EDGE:.6e} {PERIOD:.6e})
@@ -157,6 +163,7 @@ cwlogic1 ha 0 5f
 cwlogic2 la 0 5f
 cwlogic3 hb 0 5f
 cwlogic4 lb 0 5f
+* trapezoidal rule: under gear with this deck's steps a comparator failed to resolve (design notes, Converter)
 .options {tolerance} klu
 .control
 set num_threads=1
@@ -173,10 +180,13 @@ let vid = v(vinp) - v(vinn)
 
 
 def unit_probes(path):
-    """Capacitance of one unit in each set and in a comparator, to show the mismatch sample."""
+    """Capacitance of one unit in each comparator, to show the mismatch sample.
+
+    The comparators stay schematic, so their device names survive when the mdac core is extracted.
+    """
     probes = {
-        "unit_a": f"@c.{path}.xmdac.xseta.xhalfp.xbridge.c1[capacitance]",
-        "unit_b": f"@c.{path}.xmdac.xsetb.xhalfn.xtrim0.c1[capacitance]",
+        "unit_a": f"@c.{path}.xhigh.xcsp1.c1[capacitance]",
+        "unit_b": f"@c.{path}.xlow.xcrn2.c1[capacitance]",
     }
     lines = []
     for name, probe in probes.items():

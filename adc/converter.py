@@ -1,5 +1,6 @@
 """Whole column on transistors: trim search at 27 C and 1.8 V, then eight DC inputs at the corner."""
 
+import argparse
 import sys
 
 from adc import bench, measure, spice, trim
@@ -7,19 +8,26 @@ from adc import bench, measure, spice, trim
 INPUTS = [0.05, -0.45, -0.3, -0.126, -0.05, 0.126, 0.3, 0.45]
 OVER_RANGE = 0.5  # frame before the first input, at full scale, so that a saturated residue would show
 FRAME_PERIODS = 6
-FIRST_FRAME = 1  # rising edge index of H0 of the first frame
+RAMP = 2e-6  # supplies and references rise from zero, with the clock running
+RESET_RELEASE = RAMP
+START_HIGH = RAMP + 100e-9
+FIRST_FRAME = 4  # H0 of the first frame: the rising edge after start is seen at a falling edge
+
+# the conversion deck's own settings, and a tenfold tighter set that its codes must survive
+SETTINGS = {"sign-off": ("", 20e-9), "tight": ("reltol=1e-4", 2e-9)}
 
 
 def frame_start(index):
     return FIRST_FRAME + FRAME_PERIODS * index
 
 
-def column_deck(header, netlist, root, inputs, codes, level, common_mode=bench.VCM):
+def column_deck(header, netlist, root, inputs, codes, level, common_mode=bench.VCM, settings="sign-off"):
     """The column converting one input a frame, back to back, with the logic in d_cosim."""
+    options, step = SETTINGS[settings]
     frames = [bench.Frame(value, codes[0], codes[1]) for value in [OVER_RANGE] + list(inputs)]
     count = len(frames)
-    positive = [(0.0, common_mode + frames[0].vin / 2)]
-    negative = [(0.0, common_mode - frames[0].vin / 2)]
+    positive = [(0.0, 0.0), (RAMP, common_mode + frames[0].vin / 2)]
+    negative = [(0.0, 0.0), (RAMP, common_mode - frames[0].vin / 2)]
     for index, frame in enumerate(frames[1:], start=1):
         when = bench.rising_edge(frame_start(index) - 3)
         positive.append((when, common_mode + frame.vin / 2))
@@ -44,19 +52,21 @@ def column_deck(header, netlist, root, inputs, codes, level, common_mode=bench.V
         measures.append(f"meas tran valid{index} find v(dvalid) at={loaded:.6e}")
         names.append(f"valid{index}")
     stop = bench.rising_edge(frame_start(count) + 1) + 5e-9
+    measures.append(f"meas tran first_valid when v(dvalid)={level / 2:g} rise=1")
+    names.append("first_valid")
     for name in names:
         measures.append(f'echo "value {name} = $&{name}"')
 
     column = (root / "circuit" / "adc.spice").read_text().replace("$ROOT", str(root))
-    start = bench.pwl_logic([(0.0, 0), (bench.START + 100e-9, 1)], level)
-    reset = bench.pwl_logic([(0.0, 0), (bench.START - 50e-9, 1)], level)
+    start = bench.pwl_logic([(0.0, 0), (START_HIGH, 1)], level)
+    reset = bench.pwl_logic([(0.0, 0), (RESET_RELEASE, 1)], level)
     deck = f"""column frames
 {header}
 {netlist}
 .include {root}/circuit/mdac.spice
 .include {root}/circuit/column.spice
 {column}
-{bench.supplies()}
+{bench.supplies(RAMP)}
 vpixp pixp_source 0 {bench.pwl(positive)}
 rpixp pixp_source vinp 2k
 vpixn pixn_source 0 {bench.pwl(negative)}
@@ -68,11 +78,12 @@ xadc vinp vinn vrefp vrefn vcm iref clk rst_n start
 + trima0 trima1 trima2 trima3 trima4 trima5 trimb0 trimb1 trimb2 trimb3 trimb4 trimb5
 + dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 dvalid
 + vdda vssa vddd vssd adc
-.options klu
+* gear integration: under the trapezoidal rule a kit latch holding its state has flipped
+.options {options} method=gear klu
 .control
 set num_threads=1
 save v(vinp) v(vinn) v(dvalid) {" ".join(f"v(dout{bit})" for bit in range(10))}
-tran 20n {stop:.6e}
+tran {step:.3g} {stop:.6e}
 let vid = v(vinp) - v(vinn)
 {chr(10).join(measures)}
 {bench.unit_probes("xadc.xcolumn")}
@@ -94,15 +105,30 @@ def read_code(values, index, level):
     return code
 
 
-def convert(header, netlist, root, folder, inputs, codes, level, name="column"):
-    deck, names = column_deck(header, netlist, root, inputs, codes, level)
+def first_valid_us(values):
+    """Time from the start of the supply ramp to the first dvalid, which must follow the first frame."""
+    time = values["first_valid"]
+    earliest = bench.rising_edge(frame_start(1))
+    if not earliest <= time <= bench.rising_edge(frame_start(1) + 1):
+        raise spice.SimulationError(f"dvalid first rose at {time:.4g} s, not after the first frame")
+    return 1e6 * time
+
+
+def convert(header, netlist, root, folder, inputs, codes, level, name="column", settings="sign-off"):
+    deck, names = column_deck(header, netlist, root, inputs, codes, level, settings=settings)
     values = spice.run(deck, folder, name, expect=names + ["temperature", "unit_a", "unit_b"])
     measured = [values[f"vin{index}"] for index in range(1, len(inputs) + 1)]
     converted = [read_code(values, index, level) for index in range(1, len(inputs) + 1)]
+    values["first_valid_us"] = first_valid_us(values)
+    values["over_range_code"] = read_code(values, 0, level)
     return measured, converted, values
 
 
 def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--compare", action="store_true",
+                        help="convert again with the tight settings and print the code differences")
+    arguments = parser.parse_args()
     run = spice.command("build/converter")
     root, folder, header, netlist = run.root, run.folder, run.header, run.netlist
     temp, vdd = run.temp, run.vdd
@@ -119,8 +145,18 @@ def main():
         print(f"input{index}_mv = {1e3 * value:.3f}")
         print(f"code{index} = {code}")
     print(f"inl_lsb = {measure.best_fit_inl(inputs, converted):.3f}")
+    print(f"first_valid_us = {values['first_valid_us']:.3f}")
+    print(f"over_range_code = {values['over_range_code']}")
     print(f"search_temp_c = {found['values']['temperature']:g}")
     print(f"corner_temp_c = {values['temperature']:g}")
+
+    if arguments.compare:
+        _, tight, tight_values = convert(point, netlist, root, folder, INPUTS, codes, vdd,
+                                         name="column_tight", settings="tight")
+        trim.same_sample(found["values"], tight_values)
+        for index, code in enumerate(tight):
+            print(f"tight_code{index} = {code}")
+        print(f"tolerance_difference_codes = {max(abs(a - b) for a, b in zip(converted, tight))}")
 
 
 if __name__ == "__main__":

@@ -1,6 +1,5 @@
 """ngspice runs for the command benches."""
 
-import hashlib
 import os
 import re
 import subprocess
@@ -62,31 +61,6 @@ def parse_values(text):
     return values
 
 
-def deck_key(deck):
-    """Hash of a deck with its included netlist files read in and its comment lines left out,
-    so that a deck that names another run folder's copy of the same cells, or another corner
-    in a comment, gets the same key."""
-    text = []
-    for line in deck.splitlines():
-        words = line.split()
-        if line.lstrip().startswith("*"):
-            continue
-        if len(words) == 2 and words[0].lower() == ".include" and Path(words[1]).is_file():
-            text.append(f".include-text {hashlib.sha256(Path(words[1]).read_bytes()).hexdigest()}")
-        else:
-            text.append(line)
-    return hashlib.sha256("\n".join(text).encode()).hexdigest()
-
-
-def cache_folder(folder):
-    """Shared by the runs of one signoff run, which empties it with the rest of its folder."""
-    folder = Path(folder).resolve()
-    for parent in folder.parents:
-        if parent.name == "spec":
-            return parent.parent / "decks-run"
-    return None
-
-
 def _simulate(path, folder, name):
     result = subprocess.run(
         ["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True
@@ -99,23 +73,12 @@ def _simulate(path, folder, name):
 
 
 def run(deck, folder, name, expect=()):
-    """Run one deck in its own folder and return the values it echoed.
-
-    A deck whose text and included cells equal one that another run of the same sign-off has
-    already finished is not simulated again: its log is taken from that run.
-    """
+    """Run one deck in its own folder and return the values it echoed."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     path = folder / f"{name}.sp"
     path.write_text(deck)
-    shared = cache_folder(folder)
-    stored = None
-    if shared is not None:
-        stored = shared / f"{deck_key(deck)}.log"
-    if stored is not None and stored.is_file():
-        log = f"* log of an identical deck, {stored.name}\n" + stored.read_text()
-    else:
-        log = _simulate(path, folder, name)
+    log = _simulate(path, folder, name)
     (folder / f"{name}.log").write_text(log)
     for marker in ("simulation(s) aborted", "Timestep too small", "fatal error"):
         if marker in log:
@@ -127,11 +90,6 @@ def run(deck, folder, name, expect=()):
     missing = [key for key in expect if key not in values]
     if missing:
         raise SimulationError(f"{name}: no value for {', '.join(missing)}, see {folder / name}.log")
-    if stored is not None and not stored.is_file():
-        stored.parent.mkdir(parents=True, exist_ok=True)
-        partial = stored.with_suffix(f".{os.getpid()}.part")
-        partial.write_text(log)
-        os.replace(partial, stored)
     return values
 
 

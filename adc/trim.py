@@ -2,7 +2,7 @@
 
 import sys
 
-from adc import bench, measure, spice
+from adc import bench, measure, parasitics, spice
 
 TRIM_TEMP = 27.0
 TRIM_VDD = 1.8
@@ -113,6 +113,13 @@ def main():
     print(f"range_pct = {min(ranges):.5f}")
     print(f"search_temp_c = {found['values']['temperature']:g}")
     print(f"corner_temp_c = {corner['values']['temperature']:g}")
+
+    kind, bridges = parasitics.bridge_capacitance(spice.read_netlist())
+    totals = [total for total, _ in bridges.values()]
+    fixed = [part for _, part in bridges.values()]
+    print(f"bridge_extracted = {int(kind == 'extracted')}")
+    print(f"bridge_ff = {max(totals):.2f}")
+    print(f"bridge_fixed_ff = {max(fixed):.2f}")
 
 
 if __name__ == "__main__":

@@ -1,313 +1,110 @@
-OTA in the MDAC amplify loop: DC gain, differential and common-mode loop gain
+MDAC feedback loop on the core: DC gain, differential and common-mode loop gain
 
-* The SC-CMFB sets its control node by charge, which .op can't see. The bench reaches the
-* OTA's internal nodes cmsense and vcmfb (either side of the filter resistor into the tail
-* gate) and holds vcmfb through a huge inductor at the switched steady state,
-* vcmfb = vbn + vocm - vcm. The inductor is open at every analysed frequency. The common-mode
-* loop is broken across that resistor, the differential loop at the OTA outputs.
-.global cmsense vcmfb
+* Set A amplifies (ph2 high) with its DAC on vcm and set B samples the residue lines, as in
+* every odd half period. The core's loop-break ports carry Tian's double injection, otap and
+* otan against the capacitor sets' lines outp and outn, and cmr against the tail gate vcmfb.
+* The summing nodes take their DC from the outputs and vcmfb from its switched steady state,
+* each through a huge inductor that is open at every analysed frequency.
 
-.param rtrim=1
 .option reltol=1e-6 vntol=1e-9
 
 * supplies and references
 vdda vdda 0 {vdd}
 vddd vddd 0 {vddd}
-vcm0 vcm0 0 0.9
-rcm vcm0 vcm 100
+vssa vssa 0 0
+vssd vssd 0 0
+vrefp refp_source 0 1.15
+rrefp refp_source vrefp 100
+vrefn refn_source 0 0.65
+rrefn refn_source vrefn 100
+vvcm vcm_source 0 0.9
+rvcm vcm_source vcm 100
 iref vdda iref 5u
+vpixp pixp_source 0 0.9
+rpixp pixp_source vinp 2k
+vpixn pixn_source 0 0.9
+rpixn pixn_source vinn 2k
 
-* amplify phase ph2, set 1 of the cmfb applied
+* set a amplifying in ph2, zero decisions
 vph1 ph1 0 0
 vph1b ph1b 0 {vddd}
+vph1e ph1e 0 0
+vph1eb ph1eb 0 {vddd}
 vph2 ph2 0 {vddd}
 vph2b ph2b 0 0
+vph2e ph2e 0 {vddd}
+vph2eb ph2eb 0 0
 vfirst first 0 0
+vstrobe strobe 0 0
 
-xbias iref vbn vbcn vbcp vbp vdda 0 bias
-xota sumn sump oap oan vcm vbn vbcn vbcp vbp ph1 ph1b ph2 ph2b first vdda 0 vddd 0 ota
+* middle trim code on both sets; set b's code 0 is the light load
+vtrima5 trima5 0 {vddd}
+vtrimb5 trimb5 0 {vddd}
+vtriml triml 0 0
 
-* loop break at the ota outputs, tian's double injection
-vbrp oap outp dc 0 ac 0
-vbrn oan outn dc 0 ac 0
+xbias iref vbn vbcn vbcp vbp vdda vssa bias
+xcore vinp vinn outp outn otap otan cmr vcmfb vrefp vrefn vcm vbn vbcn vbcp vbp
++ ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb first qh ql ha la hb lb
++ triml triml triml triml triml trima5 triml triml triml triml triml trimb5
++ vdda vssa vddd vssd mdac_core
+xhigh vinp vinn outp outn vrefp vrefn vcm first ph1 ph1e ph2 strobe qh qhb vdda vssa vddd vssd comparator
+xlow vinp vinn outp outn vrefn vrefp vcm first ph1 ph1e ph2 strobe ql qlb vdda vssa vddd vssd comparator
+
+* loop breaks
+vbrp otap outp dc 0 ac 0
+vbrn otan outn dc 0 ac 0
 ibrp 0 outp dc 0 ac 0
 ibrn 0 outn dc 0 ac 0
-vbrc cmsense vcmfb dc 0 ac 0
+vbrc cmr vcmfb dc 0 ac 0
 ibrc 0 vcmfb dc 0 ac 0
 
-* mdac network and output loads, the only part that the capacitor sets replace
-* p half: summing node on ota inn, c2 to outp; light load lifts the 16 trim units
-xhp outp sump vcm mdac_half
-xhn outn sumn vcm mdac_half
-xlp outp vcm trimp sampling_load
-xln outn vcm trimn sampling_load
-rtrp trimp vcm {rtrim}
-rtrn trimn vcm {rtrim}
-
-.subckt mdac_half out sum ref
-* c2, 39 units and a series half unit
-xc2u1 out sum sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
-xc2u2 out sum sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
-xc2u3 out sum sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
-xc2u4 out sum sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
-xc2u5 out sum sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
-xc2u6 out sum sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
-xc2u7 out sum sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
-xc2u8 out sum sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
-xc2u9 out sum sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
-xc2u10 out sum sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
-xc2u11 out sum sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
-xc2u12 out sum sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
-xc2u13 out sum sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
-xc2u14 out sum sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
-xc2u15 out sum sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
-xc2u16 out sum sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
-xc2u17 out sum sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
-xc2u18 out sum sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
-xc2u19 out sum sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
-xc2u20 out sum sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
-xc2u21 out sum sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
-xc2u22 out sum sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
-xc2u23 out sum sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
-xc2u24 out sum sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
-xc2u25 out sum sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
-xc2u26 out sum sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
-xc2u27 out sum sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
-xc2u28 out sum sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
-xc2u29 out sum sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
-xc2u30 out sum sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
-xc2u31 out sum sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
-xc2u32 out sum sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
-xc2u33 out sum sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
-xc2u34 out sum sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
-xc2u35 out sum sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
-xc2u36 out sum sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
-xc2u37 out sum sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
-xc2u38 out sum sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
-xc2u39 out sum sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
-xc2ha out c2m sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
-xc2hb c2m sum sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
-
-* c1 with the trim array at its middle code
-xc1u1 sum ref sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
-xc1u2 sum ref sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
-xc1u3 sum ref sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
-xc1u4 sum ref sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
-xc1u5 sum ref sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
-xc1u6 sum ref sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
-xc1u7 sum ref sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
-xc1u8 sum ref sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
-xc1u9 sum ref sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
-xc1u10 sum ref sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
-xc1u11 sum ref sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
-xc1u12 sum ref sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
-xc1u13 sum ref sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
-xc1u14 sum ref sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
-xc1u15 sum ref sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
-xc1u16 sum ref sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
-xc1u17 sum ref sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
-xc1u18 sum ref sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
-xc1u19 sum ref sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
-xc1u20 sum ref sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
-xc1u21 sum ref sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
-xc1u22 sum ref sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
-xc1u23 sum ref sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
-xc1u24 sum ref sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
-xc1u25 sum ref sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
-xc1u26 sum ref sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
-xc1u27 sum ref sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
-xc1u28 sum ref sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
-xc1u29 sum ref sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
-xc1u30 sum ref sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
-xc1u31 sum ref sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
-xc1u32 sum ref sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
-xc1u33 sum ref sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
-xc1u34 sum ref sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
-xc1u35 sum ref sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
-xc1u36 sum ref sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
-xc1u37 sum ref sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
-xc1u38 sum ref sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
-xc1u39 sum ref sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
-xc1ha sum c1m sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
-xc1hb c1m ref sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
-
-csum sum 0 40f
-rc2m c2m ref 1e12 noisy=0
-rc1m c1m ref 1e12 noisy=0
-.ends mdac_half
-
-.subckt sampling_load out ref trim
-* sampling set, 79 units
-xs1 out ref sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
-xs2 out ref sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
-xs3 out ref sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
-xs4 out ref sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
-xs5 out ref sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
-xs6 out ref sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
-xs7 out ref sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
-xs8 out ref sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
-xs9 out ref sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
-xs10 out ref sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
-xs11 out ref sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
-xs12 out ref sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
-xs13 out ref sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
-xs14 out ref sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
-xs15 out ref sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
-xs16 out ref sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
-xs17 out ref sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
-xs18 out ref sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
-xs19 out ref sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
-xs20 out ref sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
-xs21 out ref sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
-xs22 out ref sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
-xs23 out ref sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
-xs24 out ref sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
-xs25 out ref sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
-xs26 out ref sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
-xs27 out ref sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
-xs28 out ref sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
-xs29 out ref sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
-xs30 out ref sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
-xs31 out ref sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
-xs32 out ref sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
-xs33 out ref sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
-xs34 out ref sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
-xs35 out ref sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
-xs36 out ref sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
-xs37 out ref sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
-xs38 out ref sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
-xs39 out ref sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
-xs40 out ref sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
-xs41 out ref sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
-xs42 out ref sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
-xs43 out ref sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
-xs44 out ref sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
-xs45 out ref sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
-xs46 out ref sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
-xs47 out ref sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
-xs48 out ref sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
-xs49 out ref sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
-xs50 out ref sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
-xs51 out ref sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
-xs52 out ref sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
-xs53 out ref sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
-xs54 out ref sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
-xs55 out ref sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
-xs56 out ref sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
-xs57 out ref sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
-xs58 out ref sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
-xs59 out ref sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
-xs60 out ref sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
-xs61 out ref sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
-xs62 out ref sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
-xs63 out ref sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
-xs64 out ref sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
-xs65 out ref sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
-xs66 out ref sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
-xs67 out ref sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
-xs68 out ref sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
-xs69 out ref sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
-xs70 out ref sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
-xs71 out ref sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
-xs72 out ref sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
-xs73 out ref sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
-xs74 out ref sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
-xs75 out ref sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
-xs76 out ref sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
-xs77 out ref sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
-xs78 out ref sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
-xs79 out ref sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
-
-* trim array load at the middle code, 16 units, lifted off by the trim node
-xt1 out trim sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
-xt2 out trim sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
-xt3 out trim sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
-xt4 out trim sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
-xt5 out trim sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
-xt6 out trim sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
-xt7 out trim sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
-xt8 out trim sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
-xt9 out trim sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
-xt10 out trim sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
-xt11 out trim sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
-xt12 out trim sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
-xt13 out trim sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
-xt14 out trim sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
-xt15 out trim sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
-xt16 out trim sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
-
-* comparator inputs and wire
-ccmp1 out 0 15f
-ccmp2 out 0 15f
-cwire out 0 20f
-.ends sampling_load
-
 * dc paths: unity feedback with a differential offset set by vdref, and the cmfb steady state
+* The clamp keeps the helper from dragging the tail gate below ground, where the cmfb
+* switches conduct back into vbn and give a second, false operating point.
 vdref vdref 0 0
 edp outp dcp vdref 0 0.5
 edn outn dcn vdref 0 -0.5
-ldcp dcp sump 1e12
-ldcn dcn sumn 1e12
-* The clamp keeps the helper from dragging the tail gate below ground, where the cmfb
-* switches conduct back into vbn and give a second, false operating point.
+ldcp dcp xcore.sump 1e12
+ldcn dcn xcore.sumn 1e12
 bcm cmdc 0 v = max(0.3, min(1.5, v(vbn) + 0.5*(v(outp) + v(outn)) - v(vcm)))
 lcm cmdc vcmfb 1e12
-.nodeset v(outp)=0.9 v(outn)=0.9 v(sump)=0.9 v(sumn)=0.9 v(oap)=0.9 v(oan)=0.9 v(vcmfb)=0.7
-
+.nodeset v(outp)=0.9 v(outn)=0.9 v(xcore.sump)=0.9 v(xcore.sumn)=0.9 v(otap)=0.9 v(otan)=0.9 v(vcmfb)=0.7
 
 .control
 set num_threads=1
-save outp outn sump sumn oap oan cmsense vcmfb vbrp#branch vbrc#branch
+save outp outn otap otan xcore.sump xcore.sumn cmr vcmfb vbrp#branch vbrc#branch
 * tian's method: T = (tv ti - 1)/(tv + ti + 2), with tv = -v(a)/v(b) under series voltage
 * injection from the driving side a to the loaded side b, and ti = -i/(i + 1) under a unit
 * current injected into b, i being the current that a then sends through the break
 
-* dc gain at +-2.5 mV and at +-0.25 V per side
-alter vdref dc = 0.005
-op
-let vod = v(outp) - v(outn)
-let vid = v(sumn) - v(sump)
-let vocm = (v(outp) + v(outn))/2
-set vod_ps = "$&vod"
-set vid_ps = "$&vid"
-set vocm_ps = "$&vocm"
-alter vdref dc = -0.005
-op
-let vod = v(outp) - v(outn)
-let vid = v(sumn) - v(sump)
-let vocm = (v(outp) + v(outn))/2
-set vod_ns = "$&vod"
-set vid_ns = "$&vid"
-set vocm_ns = "$&vocm"
-alter vdref dc = 0.5
-op
-let vod = v(outp) - v(outn)
-let vid = v(sumn) - v(sump)
-let vocm = (v(outp) + v(outn))/2
-set vod_pl = "$&vod"
-set vid_pl = "$&vid"
-set vocm_pl = "$&vocm"
-alter vdref dc = -0.5
-op
-let vod = v(outp) - v(outn)
-let vid = v(sumn) - v(sump)
-let vocm = (v(outp) + v(outn))/2
-set vod_nl = "$&vod"
-set vid_nl = "$&vid"
-set vocm_nl = "$&vocm"
-
+* dc gain at +-2.5 mV, at +-0.25 V a side, and at +-0.26 V a side for the 3-sigma output offset
+foreach level 0.005 -0.005 0.5 -0.5 0.52 -0.52
+  alter vdref dc = $level
+  op
+  let vod = v(outp) - v(outn)
+  let vid = v(xcore.sumn) - v(xcore.sump)
+  let vocm = (v(outp) + v(outn))/2
+  set vod_{$level} = "$&vod"
+  set vid_{$level} = "$&vid"
+  set vocm_{$level} = "$&vocm"
+end
 alter vdref dc = 0
-let ota_gain_db = db(($vod_ps - $vod_ns)/($vid_ps - $vid_ns))
-let large_signal_gain_db = db(($vod_pl - $vod_nl)/($vid_pl - $vid_nl))
+let ota_gain_db = db(($vod_0.005 - $vod_-0.005)/($vid_0.005 - $vid_-0.005))
+let large_signal_gain_db = db(($vod_0.5 - $vod_-0.5)/($vid_0.5 - $vid_-0.5))
+let gain_wide = ($vod_0.52 - $vod_-0.52)/($vid_0.52 - $vid_-0.52)
+let large_signal_wide_gain_db = db(gain_wide)
+let inverse_loop_gain_pct = 100/(0.44*gain_wide)
+set inverse_corner = "$&inverse_loop_gain_pct"
 echo "ota_gain_db = $&ota_gain_db"
 echo "large_signal_gain_db = $&large_signal_gain_db"
-echo "output common mode: $vocm_ps V near balance, $vocm_pl V and $vocm_nl V at the swing ends"
+echo "large_signal_wide_gain_db = $&large_signal_wide_gain_db"
+echo "inverse_loop_gain_pct = $&inverse_loop_gain_pct"
+echo "output common mode: $vocm_0.005 V near balance, $vocm_0.5 V and $vocm_-0.5 V at the swing ends"
 
-* loop gain, heavy load (trim at the middle code) and light load (trim units lifted)
+* loop gain, heavy load (set b at the middle code) and light load (set b at code 0)
 foreach load 0 1
   if $load = 1
-    alter rtrp r = 1e12
-    alter rtrn r = 1e12
+    alter vtrimb5 dc = 0
   end
   foreach mode 0 1
     if $mode = 0
@@ -316,7 +113,7 @@ foreach load 0 1
       alter vbrp acmag = 1
       alter vbrn acmag = -1
       ac dec 20 100 1e9
-      let tv = -v(oap)/v(outp)
+      let tv = -v(otap)/v(outp)
       set vplot = $curplot
       alter vbrp acmag = 0
       alter vbrn acmag = 0
@@ -329,7 +126,7 @@ foreach load 0 1
     else
       alter vbrc acmag = 1
       ac dec 20 100 1e9
-      let tv = -v(cmsense)/v(vcmfb)
+      let tv = -v(cmr)/v(vcmfb)
       set vplot = $curplot
       alter vbrc acmag = 0
       alter ibrc acmag = 1
@@ -363,6 +160,26 @@ echo "cm_phase_margin_deg = $&pmc"
 echo "unity_gain_mhz = $&unity_gain_mhz"
 echo "loop figures: dm $pm_00 deg at $fu_00 Hz heavy, $pm_10 deg at $fu_10 Hz light"
 echo "loop figures: cm $pm_01 deg at $fu_01 Hz heavy, $pm_11 deg at $fu_11 Hz light"
+
+* wide-swing gain at 27 C and 1.8 V with this corner's process, where the trim codes are chosen
+option temp=27
+alter vdda dc = 1.8
+alter vddd dc = 1.8
+alter vdref dc = 0.52
+op
+let vod = v(outp) - v(outn)
+let vid = v(xcore.sumn) - v(xcore.sump)
+set vod_pt = "$&vod"
+set vid_pt = "$&vid"
+alter vdref dc = -0.52
+op
+let vod = v(outp) - v(outn)
+let vid = v(xcore.sumn) - v(xcore.sump)
+set vod_nt = "$&vod"
+set vid_nt = "$&vid"
+let gain_trim = ($vod_pt - $vod_nt)/($vid_pt - $vid_nt)
+let trim_drift_pct = $inverse_corner - 100/(0.44*gain_trim)
+echo "trim_drift_pct = $&trim_drift_pct"
 .endc
 
 .end

@@ -1,9 +1,8 @@
 OTA noise in the MDAC amplify network, referred to the stage input
 
-* The SC-CMFB sets its control node by charge, which .op can't see. The bench reaches the
-* OTA's internal node vcmfb and holds it through a huge inductor at the switched steady
-* state, vcmfb = vbn + vocm - vcm. The inductor is open at every analysed frequency.
-.global vcmfb
+* The SC-CMFB sets its control node by charge, which .op can't see. The bench holds the tail
+* gate vcmfb through a huge inductor at the switched steady state, vcmfb = vbn + vocm - vcm.
+* The inductor is open at every analysed frequency.
 
 .param rtrim=1
 
@@ -22,7 +21,7 @@ vph2b ph2b 0 0
 vfirst first 0 0
 
 xbias iref vbn vbcn vbcp vbp vdda 0 bias
-xota sumn sump oap oan vcm vbn vbcn vbcp vbp ph1 ph1b ph2 ph2b first vdda 0 vddd 0 ota
+xota sumn sump oap oan vcmfb vcmfb vcm vbn vbcn vbcp vbp ph1 ph1b ph2 ph2b first vdda 0 vddd 0 ota
 
 * ota outputs straight into the network
 vbrp oap outp 0

@@ -18,9 +18,18 @@ xdown heldh heldl vssd vssd vddd vddd down sky130_fd_sc_hd__nor2_1
 xmid heldh down vssd vssd vddd vddd zero sky130_fd_sc_hd__nor2_1
 
 * dac selects, gated by amp
-xdacup amp heldh vssd vssd vddd vddd dacup sky130_fd_sc_hd__and2_1
-xdacdown amp down vssd vssd vddd vddd dacdown sky130_fd_sc_hd__and2_1
-xdaczero amp zero vssd vssd vddd vddd daczero sky130_fd_sc_hd__and2_1
+xampkeep amp keep vssd vssd vddd vddd ampkeep sky130_fd_sc_hd__and2_1
+xdacup ampkeep heldh vssd vssd vddd vddd dacup sky130_fd_sc_hd__and2_1
+xdacdown ampkeep down vssd vssd vddd vddd dacdown sky130_fd_sc_hd__and2_1
+xdaczero amp zerospare vssd vssd vddd vddd daczero sky130_fd_sc_hd__and2_1
+
+* spare pass in h0 with a zero decision
+* set b's dac switches, opening at vrefp and vrefn as the ota reset lets go, leave the decision
+* held from the frame before on the ota inputs; firstq moves only in ph2, so no select glitches
+xpixselb pixsel vssd vssd vddd vddd pixselb sky130_fd_sc_hd__inv_1
+xspare firstq pixselb vssd vssd vddd vddd spare sky130_fd_sc_hd__and2_1
+xkeep spare vssd vssd vddd vddd keep sky130_fd_sc_hd__inv_1
+xzerospare zero spare vssd vssd vddd vddd zerospare sky130_fd_sc_hd__or2_1
 xflip amp selres vssd vssd vddd vddd flip sky130_fd_sc_hd__or2_1
 
 * complements for the gates
@@ -64,6 +73,9 @@ cw6 daczero vssd 4f
 cw7 reset vssd 4f
 cw8 heldh vssd 6f
 cw9 heldl vssd 6f
+cw10 spare vssd 2f
+cw11 keep vssd 2f
+cw12 ampkeep vssd 2f
 .ends capset
 
 * one half: C1 = 39u, C2 = 39u plus u/2 in series, bridge of 1u onto the trim node

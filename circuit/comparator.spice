@@ -133,10 +133,16 @@ cw_on on vssa 2f
 * buffers keep the hold latch's state off the latch nodes, which would otherwise add hysteresis
 xbp op vssd vssd vddd vddd setn sky130_fd_sc_hd__buf_1
 xbn on vssd vssd vddd vddd clrn sky130_fd_sc_hd__buf_1
-xsrq setn qb vssd vssd vddd vddd q sky130_fd_sc_hd__nand2_1
-xsrqb clrn q vssd vssd vddd vddd qb sky130_fd_sc_hd__nand2_1
+xsrq setn sqb vssd vssd vddd vddd sq sky130_fd_sc_hd__nand2_1
+xsrqb clrn sq vssd vssd vddd vddd sqb sky130_fd_sc_hd__nand2_1
+* output buffers: the digit line runs across the drawn core to both capsets (139 fF to 158 fF extracted),
+* which left the hold latch half set when the strobe ended at ss_cold; the latch's own nodes now see one gate
+xbq sq vssd vssd vddd vddd q sky130_fd_sc_hd__buf_2 $ drives the digit line
+xbqb sqb vssd vssd vddd vddd qb sky130_fd_sc_hd__buf_2 $ same load on the other latch node, for symmetry
 cw_setn setn vssd 2f
 cw_clrn clrn vssd 2f
+cw_sq sq vssd 1f
+cw_sqb sqb vssd 1f
 cw_q q vssd 3f
 cw_qb qb vssd 3f
 

@@ -1,4 +1,4 @@
-.subckt ota inp inn outp outn vcm vbn vbcn vbcp vbp ph1 ph1b ph2 ph2b first vdda vssa vddd vssd
+.subckt ota inp inn outp outn cmr vcmfb vcm vbn vbcn vbcp vbp ph1 ph1b ph2 ph2b first vdda vssa vddd vssd
 
 * tail, gate driven by the cmfb
 * Nineteen separate units of the bias reference device hold the current ratio at every
@@ -28,13 +28,27 @@ xin1 xp inp tail vssa sky130_fd_pr__nfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80
 xin2 xn inn tail vssa sky130_fd_pr__nfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 ; matched to xin1
 
 * nmos cascodes
-xcn1 outn casn xp vssa sky130_fd_pr__nfet_01v8 w=120 l=1 ad=34.8 as=34.8 pd=240.58 ps=240.58 ; wide for a 0.1 V vdsat, the low output swing needs it
-xcn2 outp casn xn vssa sky130_fd_pr__nfet_01v8 w=120 l=1 ad=34.8 as=34.8 pd=240.58 ps=240.58 ; matched to xcn1
+xcn1 outn boostp xp vssa sky130_fd_pr__nfet_01v8 w=120 l=1 ad=34.8 as=34.8 pd=240.58 ps=240.58 ; wide for a 0.1 V vdsat, the low output swing needs it
+xcn2 outp boostn xn vssa sky130_fd_pr__nfet_01v8 w=120 l=1 ad=34.8 as=34.8 pd=240.58 ps=240.58 ; matched to xcn1
 
-* nmos cascode gate
-* The gate sits one replica gate-source voltage and a resistor drop above the tail node, so the
-* input pair drains stay about 0.2 V above its source at every corner and input common mode.
-* The gate capacitor to the tail keeps the cascode gate on the tail node while the tail
+* nmos cascode gain boosters
+* The pair drains sit near 0.5 V, so the boosters take a pmos input. The low-vdsat input devices
+* keep each booster tail near saturation at ss_cold and 1.71 V.
+xbt1 btp vbp vdda vdda sky130_fd_pr__pfet_01v8 w=9.4 l=2 ad=2.73 as=2.73 pd=19.38 ps=19.38 ; copy of the bias load replica, 5 uA
+xba1 boostp xp btp vdda sky130_fd_pr__pfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58 ; weak inversion, vgs 0.13 V below a w=10 l=1 device
+xbb1 bmp casx btp vdda sky130_fd_pr__pfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58 ; matched to xba1
+xbm1 bmp bmp vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; mirror load, l=2 for about 37 dB of booster gain
+xbm2 boostp bmp vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; matched to xbm1
+xbt2 btn vbp vdda vdda sky130_fd_pr__pfet_01v8 w=9.4 l=2 ad=2.73 as=2.73 pd=19.38 ps=19.38 ; as xbt1
+xba2 boostn xn btn vdda sky130_fd_pr__pfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58 ; as xba1
+xbb2 bmn casx btn vdda sky130_fd_pr__pfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58 ; as xba1
+xbm3 bmn bmn vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; as xbm1
+xbm4 boostn bmn vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; as xbm1
+
+* nmos cascode reference
+* casx sits one resistor drop above the tail node, and the boosters hold both input pair drains
+* on it, so they stay about 0.2 V above the pair's source at every corner and input common mode.
+* The gate capacitor to the tail keeps the replica, and so casx, on the tail node while the tail
 * moves in a slew. Without it a 0.5 mV, 30 ns tail follows every step.
 xcg1 casn vbcn vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; copy of the bias diode, 5 uA
 xcg2 casn vbcn vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; copy of the bias diode, 5 uA
@@ -51,7 +65,8 @@ xld1 yn vbp vdda vdda sky130_fd_pr__pfet_01v8 w=80 l=2 ad=23.2 as=23.2 pd=160.58
 xld2 yp vbp vdda vdda sky130_fd_pr__pfet_01v8 w=80 l=2 ad=23.2 as=23.2 pd=160.58 ps=160.58 ; matched to xld1
 
 * cmfb sense
-xrcm cmsense vcmfb vssa sky130_fd_pr__res_high_po_0p35 l=1 ; 1.1 kOhm, keeps switch kicks off the tail gate
+* cmr is joined to vcmfb in the level above, where a bench can break the common-mode loop
+xrcm cmsense cmr vssa sky130_fd_pr__res_high_po_0p35 l=1 ; 1.1 kOhm, keeps switch kicks off the tail gate
 xcsp1 outp cmsense sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
 xcsp2 outp cmsense sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
 xcsp3 outp cmsense sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
@@ -143,4 +158,10 @@ cw19 r2nb vssa 2f
 cw20 held vssd 2f
 cw21 rstb vssd 3f
 cw22 rst vssd 4f
+cw23 boostp vssa 5f
+cw24 boostn vssa 5f
+cw25 btp vssa 3f
+cw26 btn vssa 3f
+cw27 bmp vssa 2f
+cw28 bmn vssa 2f
 .ends ota

@@ -203,3 +203,58 @@ The lean clock generator holds the late phases 9 ns (ff_hot) to 21 ns (ss_hot) a
      - costs margin
      - The comparator bench already floats the inputs for longer than a frame: one reset, then the trip points are read about 7 us later, at every corner.
      - comparator bench (nominal at every corner)
+
+Review of the landed column
+---------------------------
+
+The landed column was read from its netlists, benches and one CI run, with conversions at other inputs, common modes and corners. A second reviewer then read the proposed repairs against the specification and the built design. The findings below carry the amended cases. Figures in the fix column come from single `signoff sim` runs on the schematic unless another run is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 28 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - With the comparators in the deck, set A's gain moves by 0.05 % at code 0 and 0.11 % at code 63, the two sets' trim spans differ by 4 % and the trim range reads 1.174 % at ff_hot. Floating the comparator plates was tried once (set B's gain moved by -0.75 %).
+     - misses a limit
+     - Measured first, by hand runs of the search deck at tt and ff_hot. The decision-dependent part came from set B's pass in H0, whose DAC held the previous frame's last decision and opened its switches at vrefp and vrefn just as the OTA reset let go, leaving about 100 uV a unit of decision on r1 (+0.056 % of set A's gain at tt). Every earlier run without the comparators had also forced the decisions to zero, which hid it. Set B's DAC now takes the zero decision in H0. The test is not met: set A still reads 0.014 % and set B 0.020 % below the gains without the comparators (set B's part is the comparators' plates, set A's was not found), the recovery stage stays (without it set B moved by +0.13 %), and set B's span is 2.7 % smaller than set A's with or without the comparators, so the range reads 1.164 % at ff_hot (pending).
+     - trim bench at every corner (trim_step, trim_range); hand runs of the search with and without the comparators at tt and ff_hot
+   * - L2
+     - The large-signal gain falls to 68.3 dB at ff_hot, so codes chosen at 27 C leave 1/(A beta) moved by 0.050 %, and 3 of 32 mismatch samples exceed 0.08 % (0.148 % at ff_hot sample 4). That sample carries at least 0.09 % of its own beyond the nominal 0.055 %.
+     - misses a limit
+     - Gain boosters on the NMOS cascodes. The loop bench reads 82.7 dB or more over +-0.26 V a side at every corner (the swing widened by the OTA's 3-sigma output offset of 4.4 mV a side, rounded up), and 1/(A beta) moves by at most 0.008 % from 27 C and 1.8 V. The boosters' own loops are measured in the booster bench (73.3 degrees or more). Sample 4 was not split by hand runs. With the boosters every one of the 32 mismatch samples is within the limit, 0.0427 % at worst (ff_hot sample 6, CI at b8f1f8e).
+     - gain_error_mismatch at every corner; loop bench (large_signal_wide_gain_db, trim_drift_pct); booster bench (booster_phase_margin_deg)
+   * - L3
+     - The step must lie between 0.0381 % and 0.0400 % of C1 at every corner, while the unit moves by +-22 % with the cap corner and the bridge node's wiring does not. A one-unit bridge was thought to add about 1.9 % of step mismatch.
+     - misses a limit
+     - The kit's model gives a unit a mismatch of 0.47 % um over the square root of its area, 0.29 % for the 1.65 um unit, not 1.9 %, so a one-unit bridge moves the step by 0.29 % (one sigma) against the window's half-width of 2.5 %, and the bridge stays one unit. The drawn core's bridge node carries 43.9 fF, of which 24 fF couples to its own trim plates and scales with the units, and 19.6 fF is fixed (extraction of the core). The fixed part is a twentieth of the node, so the step moves by about 1 % across the cap corners. The range is set by the 2.7 % difference between the sets' spans (L1), which a unit count of C1 cannot centre for both, so C1 stays 39u and the row stays pending.
+     - trim bench at every corner and for every mismatch sample it runs (step_pct, range_pct)
+   * - L4
+     - The -50 mV input converts to 477 instead of 460 at ss_cold in one CI run, one pass ending 128 mV high, and the same deck with other ngspice settings converts it correctly.
+     - breaks function
+     - Found: trapezoidal integration. A hand run of the exact conversion deck of the tolerance run at ss_cold reproduced 400 for -126 mV with the selects, held digits and phases saved. In the faulty pass set B's hold latch for the high comparator (a kit dlxtp_1, gate low, input still) changed state within one time step as ph1 began to fall, with point-to-point alternating ringing on its storage node afterwards, so set B's DAC select went from up to zero while set B still closed the loop and set A's next pass carried 137 mV of charge. The same deck under `method=gear` converted the input to 383 (line: 383.0). The conversion deck and the settle bench now integrate with gear; the design is unchanged. Gear in the trim, search and comparator decks made a comparator fail to resolve in some mismatch samples (CI at 1dcd6a5), so those stay on the trapezoidal rule, and a setting that neither flips a holding latch nor stalls a deciding one is still open. See the design notes (Converter).
+     - converter bench at every corner; `make tolerance` (the conversion deck again with reltol ten times tighter and a 2 ns maximum step, one code allowed)
+   * - L5
+     - The settle bench compares r2 with 2 r1 - d2 Vr at the middle trim code, so the untrimmed gain error alone could exceed the 0.2 mV check.
+     - costs margin
+     - The check now uses set B's own gain G, taken in the same run from two small frames with d2 = 0, and expects r2 = G r1 - (G - 1) d2 Vr. At r1 near Vr a ratio error cancels from this check anyway. What remains (1.79 mV at tt on the schematic, 3.3 mV on the core's extraction) is a DAC step about 0.36 % larger than G - 1, which the OTA's finite gain (0.009 %) does not explain. Its cause is not found.
+     - settle bench (residue_error_mv, gain_b)
+   * - L6
+     - `adc/spice.run` reused the log of an identical deck from another run of the same sign-off, so a bench could report a figure that another run simulated.
+     - fails CI
+     - Removed. Every command simulates what it reports.
+     - a read of adc/spice.py
+   * - L7
+     - Every column deck started with the supplies up, so start-up of the bias, the CMFB and the latches was never shown.
+     - breaks function
+     - The converter's conversion deck ramps the supplies and references from zero over 2 us with the clock running, releases reset at the ramp's end, converts a full-scale frame and the eight inputs, and prints the time to the first valid code. At ss_cold the first dvalid came at 7.1 us and the full-scale frame read 1023.
+     - converter bench (first_valid_us, over_range_code) at every corner
+   * - L8
+     - Each capset holds 32 kit logic cells, so a drawing of capacitors and switches alone would fail LVS. The loop row is in the MDAC loop, extracted, so the OTA's loop measured alone is not that row.
+     - misses a limit
+     - The core is drawn by layout/mdac_core.tcl with the kit's device generators and its logic cells, and passes DRC (KLayout deck and Magic's full rules) and LVS (1203 devices) in the mdac_core configuration, which holds core_settling on the extraction. The loop bench breaks the loop at the core's ports (otap and otan against outp and outn, cmr against vcmfb), which the level above joins. The first extraction put 14 fF to 21 fF between the summing nodes and the outputs and read set A's gain 3.1 % low. After shielded routing set B's gain reads 1.9855 on the extraction against 1.9974 on the schematic (settle bench at tt), so the models configuration still simulates the schematic core (pending: layout). On the extraction the +40 mV frame after the -0.5 V frame took a wrong first digit at ss_cold and ff_hot: the comparator's hold latch could not pull the 139 fF to 158 fF of extracted digit line within its set pulse. The hold latch now drives the line through a buf_2, and `signoff sim` of the settle bench on the extraction reads 110.6 ns at ss_cold and 97.7 ns at ff_hot.
+     - mdac_core configuration (drc, lvs); loop bench on the core

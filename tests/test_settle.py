@@ -19,8 +19,16 @@ def _residue(tau=10e-9, step=0.5, tau_minus=None):
     return times, values
 
 
-def _values(r2_plus=0.5, r2_minus=-0.5):
+def _values(r2_plus=0.5, r2_minus=-0.5, gain=2.0):
     return {
+        "r1_small_plus": 0.08,
+        "r1_small_minus": -0.08,
+        "r2_small_plus": 0.08 * gain,
+        "r2_small_minus": -0.08 * gain,
+        "hb_small_plus": 0.0,
+        "lb_small_plus": 1.8,
+        "hb_small_minus": 0.0,
+        "lb_small_minus": 1.8,
         "edge_plus": 1.1e-6,
         "end_plus": 1.4323e-6,
         "edge_minus": 2.4333e-6,
@@ -63,6 +71,44 @@ def test_residue_check_sees_a_dac_error_and_its_sign():
     assert results["residue_error_mv"] == pytest.approx(0.3)
     results = settle.figures(_values(r2_minus=-0.4), times, residue)
     assert results["residue_error_minus_mv"] == pytest.approx(100.0)
+
+
+def test_residue_check_uses_set_b_gain():
+    # with G = 2.01 a flip-around stage gives r2 = G r1 - (G - 1) Vr at r1 = 0.45
+    times, residue = _residue()
+    values = _values(gain=2.01)
+    values["r1_plus"], values["r1_minus"] = 0.45, -0.45
+    values["r2_plus"] = 2.01 * 0.45 - 1.01 * 0.5
+    values["r2_minus"] = -values["r2_plus"]
+    results = settle.figures(values, times, residue)
+    assert results["gain_b"] == pytest.approx(2.01)
+    assert results["residue_error_mv"] == pytest.approx(0.0, abs=1e-9)
+    # the same residues read against a gain of exactly two are 0.5 mV off
+    results = settle.figures(_values_with(values, gain=2.0), times, residue)
+    assert results["residue_error_plus_mv"] == pytest.approx(1e3 * (2.01 * 0.45 - 1.01 * 0.5 - (0.9 - 0.5)))
+
+
+def _values_with(values, gain):
+    changed = dict(values)
+    changed["r2_small_plus"] = 0.08 * gain
+    changed["r2_small_minus"] = -0.08 * gain
+    return changed
+
+
+def test_residue_check_refuses_a_small_frame_with_a_digit():
+    times, residue = _residue()
+    values = _values()
+    values["hb_small_plus"] = 1.8
+    with pytest.raises(measure.MeasurementError):
+        settle.figures(values, times, residue)
+
+
+def test_residue_check_refuses_a_large_frame_without_a_digit():
+    times, residue = _residue()
+    values = _values()
+    values["hb_plus"] = 0.0
+    with pytest.raises(measure.MeasurementError):
+        settle.figures(values, times, residue)
 
 
 def test_digit_decode():

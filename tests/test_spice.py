@@ -137,67 +137,26 @@ def test_first_source_rejects_a_late_frame_at_the_first_edge():
         bench.first_source([2, 0], 1.8)
 
 
-def _fake_ngspice(monkeypatch, logs):
-    calls = []
-
-    def simulate(path, folder, name):
-        calls.append(folder)
-        return logs[len(calls) - 1]
-
-    monkeypatch.setattr(spice, "_simulate", simulate)
-    return calls
+def test_first_valid_time_after_the_first_frame():
+    edge = bench.rising_edge(converter.frame_start(1))
+    assert converter.first_valid_us({"first_valid": edge + 340e-9}) == pytest.approx(1e6 * (edge + 340e-9))
 
 
-def _run_folder(root, run, cells):
-    folder = root / "build" / "spec" / "trim" / run
-    folder.mkdir(parents=True)
-    (folder / "cells.spice").write_text(cells)
-    return folder
-
-
-def test_identical_deck_in_another_run_is_simulated_once(tmp_path, monkeypatch):
-    calls = _fake_ngspice(monkeypatch, ["value gain = 2.001\n", "value gain = 9.0\n"])
-    first = _run_folder(tmp_path, "ss_cold", "r1 a b 1k\n")
-    second = _run_folder(tmp_path, "ss_hot", "r1 a b 1k\n")
-    for folder in (first, second):
-        deck = f"title\n.include {folder / 'cells.spice'}\n.end\n"
-        assert spice.run(deck, folder, "search", expect=["gain"])["gain"] == 2.001
-    assert calls == [first]
-    assert (second / "search.log").read_text().startswith("* log of an identical deck")
-
-
-def test_changed_cells_are_simulated_again(tmp_path, monkeypatch):
-    calls = _fake_ngspice(monkeypatch, ["value gain = 2.001\n", "value gain = 1.999\n"])
-    first = _run_folder(tmp_path, "tt", "r1 a b 1k\n")
-    second = _run_folder(tmp_path, "ff_hot", "r1 a b 2k\n")
-    results = []
-    for folder in (first, second):
-        deck = f"title\n.include {folder / 'cells.spice'}\n.end\n"
-        results.append(spice.run(deck, folder, "search", expect=["gain"])["gain"])
-    assert results == [2.001, 1.999]
-    assert calls == [first, second]
-
-
-def test_a_failed_run_is_not_reused(tmp_path, monkeypatch):
-    calls = _fake_ngspice(monkeypatch, ["no values\n", "value gain = 2.0\n"])
-    first = _run_folder(tmp_path, "tt", "r1 a b 1k\n")
-    second = _run_folder(tmp_path, "tt_sample_1", "r1 a b 1k\n")
-    deck = "title\n.end\n"
+@pytest.mark.parametrize("offset", [-10e-9, bench.PERIOD + 10e-9])
+def test_first_valid_time_outside_its_window_fails(offset):
+    edge = bench.rising_edge(converter.frame_start(1))
     with pytest.raises(spice.SimulationError):
-        spice.run(deck, first, "search", expect=["gain"])
-    assert spice.run(deck, second, "search", expect=["gain"])["gain"] == 2.0
-    assert len(calls) == 2
+        converter.first_valid_us({"first_valid": edge + offset})
 
 
-def test_runs_outside_a_signoff_folder_are_not_shared(tmp_path, monkeypatch):
-    calls = _fake_ngspice(monkeypatch, ["value gain = 2.0\n", "value gain = 2.0\n"])
-    for run in ("a", "b"):
-        spice.run("title\n.end\n", tmp_path / run, "search", expect=["gain"])
-    assert len(calls) == 2
+def test_first_valid_time_missing_fails():
+    with pytest.raises(KeyError):
+        converter.first_valid_us({})
 
 
-def test_deck_key_ignores_comment_lines_but_not_values():
-    plain = "title\n* ss_cold sample 1\n.temp 27\nr1 a b 1k\n.end\n"
-    assert spice.deck_key(plain) == spice.deck_key(plain.replace("ss_cold", "ss_hot"))
-    assert spice.deck_key(plain) != spice.deck_key(plain.replace("1k", "2k"))
-    assert spice.deck_key(plain) != spice.deck_key(plain.replace(".temp 27", ".temp 85"))
+def test_supply_ramp_starts_every_supply_and_reference_at_zero():
+    text = bench.supplies(2e-6)
+    for name in ("vdda", "vddd", "vrefp", "vrefn", "vvcm"):
+        line = next(line for line in text.splitlines() if line.startswith(name + " "))
+        assert "pwl(0 0 2.000000e-06" in line
+    assert "pwl" not in bench.supplies()

@@ -1,0 +1,26 @@
+* mdac core: the ota and both capacitor sets, drawn as one cell
+* The ota outputs (otap, otan) and the capacitor sets' output lines (outp, outn) are separate
+* ports, joined in the level above, so that a bench can break the differential loop at the
+* extracted core. cmr and vcmfb are the two ends of the common-mode loop, joined likewise.
+
+.subckt mdac_core vinp vinn outp outn otap otan cmr vcmfb vrefp vrefn vcm vbn vbcn vbcp vbp
++ ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb first qh ql ha la hb lb
++ trima0 trima1 trima2 trima3 trima4 trima5 trimb0 trimb1 trimb2 trimb3 trimb4 trimb5
++ vdda vssa vddd vssd
+
+* the p half drives the inverting input
+xota sumn sump otap otan cmr vcmfb vcm vbn vbcn vbcp vbp ph1 ph1b ph2 ph2b first vdda vssa vddd vssd ota
+
+xseta vinp vinn outp outn sump sumn vrefp vrefn vcm ph1 ph1b ph1e ph1eb ph2 ph2b
++ first ph1e ph2 vddd qh ql ha la trima0 trima1 trima2 trima3 trima4 trima5
++ vdda vssa vddd vssd capset
+xsetb vinp vinn outp outn sump sumn vrefp vrefn vcm ph2 ph2b ph2e ph2eb ph1 ph1b
++ first ph1e ph2 vssd qh ql hb lb trimb0 trimb1 trimb2 trimb3 trimb4 trimb5
++ vdda vssa vddd vssd capset
+
+* wire estimates between the sets and the ota
+cwsump sump vssa 8f
+cwsumn sumn vssa 8f
+cwoutp outp vssa 15f
+cwoutn outn vssa 15f
+.ends mdac_core

@@ -22,14 +22,14 @@ A frame is six clock periods, twelve half periods H0 to H11, and starts at the r
 
 | Half period | Phase | Set A | Set B | OTA | Decision at its end |
 |---|---|---|---|---|---|
-| H0 | ph1 | samples the pixel | idle | reset to vcm | d1, from the pixel |
+| H0 | ph1 | samples the pixel | spare pass with a zero decision | reset to vcm | d1, from the pixel |
 | H1, H3 ... H9 | ph2 | amplifies with d1, d3 ... d9 | samples the residue | in feedback | d2, d4 ... d10 |
 | H2, H4 ... H10 | ph1 | samples the residue | amplifies with d2, d4 ... d10 | in feedback | d3, d5 ... d11 |
 | H11 | ph2 | amplifies with d11 | samples the residue | in feedback | d12 (extended code) |
 
 The residue follows r(k) = 2 r(k-1) - d(k) Vr with r(0) the pixel and d in {-1, 0, +1} from thresholds at +-Vr/4. The raw code is D = sum of d(k) 2^(11-k) for k = 1 to 11, and dout = (D + 2048) >> 2. Eleven decisions for ten bits keep the last comparator's threshold error out of the output.
 
-The OTA is reset in ph1 of H0. Its inputs and outputs are tied to vcm, so that a residue that saturated in the previous conversion (an over-range pixel) leaves no charge behind. The floating nodes of both sets (the bridge node and the middle of the series half unit) are reset to vcm while ph1e is high in H0.
+The OTA is reset in ph1 of H0. Its inputs and outputs are tied to vcm, so that a residue that saturated in the previous conversion (an over-range pixel) leaves no charge behind. The floating nodes of both sets (the bridge node and the middle of the series half unit) are reset to vcm while ph1e is high in H0. Set B's switches follow ph1 in H0 as in any other ph1 half period, but its DAC takes the zero decision there. With the decision held from the previous frame, its DAC switches opened at vrefp and vrefn just as the OTA reset let go, and left about 100 uV of the previous d12 on the next r1.
 
 The logic drives one level, `first`, which rises at the falling edge that begins the half period before H0 and falls at the falling edge that ends H0. Each block that uses it re-times it in a kit latch that is transparent in ph2, and gates the latched level with its own phase, so that it acts in H0 only and no logic or bridge delay can race a sampling edge.
 
@@ -40,11 +40,12 @@ Each set latches the comparators' outputs while it samples and holds them while 
 | Block | File | Function |
 |---|---|---|
 | bias | circuit/bias.spice | cascode mirrors from the reference current |
-| ota | circuit/ota.spice | telescopic cascode, fully differential, switched-capacitor CMFB, H0 reset |
+| ota | circuit/ota.spice | telescopic cascode with gain-boosted NMOS cascodes, fully differential, switched-capacitor CMFB, H0 reset |
 | capset | circuit/capset.spice | C1, C2, series half unit, bridge and trim array for both halves, switches, decision latch |
 | comparator | circuit/comparator.spice | dynamic latch with a capacitive threshold at (refp - refn)/4, input select, SR hold latch |
 | clockgen | circuit/clockgen.spice | non-overlapping phases, early phases, comparator strobe |
-| mdac (level) | circuit/mdac.spice | bias, ota, set A (samples in ph1), set B (samples in ph2) |
+| mdac_core | circuit/mdac_core.spice | ota, set A (samples in ph1) and set B (samples in ph2), drawn as one cell |
+| mdac (level) | circuit/mdac.spice | bias and mdac_core, with the core's loop-break ports joined |
 | column (level) | circuit/column.spice | mdac, both comparators and the clock generator |
 | adc (level) | circuit/adc.spice | column with the control logic in d_cosim behind kit buffers |
 | adc_ctrl | rtl/adc_ctrl.sv | half-period sequencer, digit capture, RSD sum |
@@ -60,9 +61,26 @@ Each half of a set has C1 = 39u and C2 = 39u plus a half unit made of two units 
 | Cb, trim array | 1u, 1u 2u 4u 8u 16u 32u |
 | units in the MDAC | 576 |
 
+### OTA
+
+The OTA is a fully differential telescopic cascode with an lvt NMOS input pair (w=40 l=1), a tail of 19 units of the bias reference device, and a switched-capacitor CMFB whose sense and refresh capacitors are three MIM units each. Each NMOS cascode has a gain booster, a PMOS-input amplifier that holds the input pair's drain on a reference about 0.2 V above the tail and drives the cascode gate. The boosters raise the large-signal gain over +-0.26 V a side to 82.7 dB or more at every corner, so that 1/(A beta) moves by under 0.01 % between the trim point and any corner (loop bench, signoff sim at the four corners, schematic). The OTA draws 104 uA at tt.
+
+| Figure (loop and booster benches, signoff sim at 9b0572b, schematic core) | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|
+| DC gain, dB | 89.0 | 91.1 | 86.6 | 83.5 |
+| large-signal gain over +-0.26 V a side, dB | 88.3 | 90.1 | 84.0 | 82.7 |
+| 1/(A beta), % | 0.0088 | 0.0071 | 0.0144 | 0.0166 |
+| differential loop margin, deg | 80.7 | 84.7 | 83.2 | 79.3 |
+| common-mode loop margin, deg | 80.0 | 80.4 | 81.6 | 81.1 |
+| differential crossover, MHz | 22.9 | 26.9 | 20.4 | 20.3 |
+| booster loop margin, deg (booster bench) | 74.1 | 73.3 | 74.6 | 74.6 |
+| booster crossover, MHz (booster bench) | 25.4 | 27.4 | 22.9 | 23.3 |
+
+The loop bench breaks the differential loop between the core's ports otap and otan (the OTA outputs) and outp and outn (the capacitor sets' output lines), and the common-mode loop between cmr and vcmfb (either end of the CMFB filter resistor into the tail gate). The level above joins each pair, so the break costs nothing in use and lets the same bench measure the extracted core. The booster loops are measured in a copy of the OTA that make writes from the cell with each cascode gate cut off its booster output, because the drawn cell has no break inside it.
+
 ### Comparator
 
-Each input node of the dynamic latch carries a signal capacitor and a reference capacitor a quarter of its size. In H0, while ph1e is high, the input nodes are reset to vcm with the outer plates at vcm. The reference capacitors then move to the references, which places the trip point at (refp - refn)/4 by a capacitor ratio, and the signal capacitors move to the pixel for the rest of H0 and to the residue afterwards. The second comparator has refp and refn swapped and trips at -Vr/4.
+Each input node of the dynamic latch carries a signal capacitor and a reference capacitor a quarter of its size. In H0, while ph1e is high, the input nodes are reset to vcm with the outer plates at vcm. The reference capacitors then move to the references, which places the trip point at (refp - refn)/4 by a capacitor ratio, and the signal capacitors move to the pixel for the rest of H0 and to the residue afterwards. The second comparator has refp and refn swapped and trips at -Vr/4. The latch's outputs set an SR hold latch of two nand2_1 through buffers, and the hold latch drives the digit line through a buf_2: the line crosses the drawn core to both capsets and carries 139 fF to 158 fF in the extraction.
 
 ### Control logic
 
@@ -73,16 +91,37 @@ The logic counts clock periods of a frame with posedge flops and keeps the digit
 | input din[6:0] | clk, rst_n, start, ha, la, hb, lb |
 | output dout_vec[24:0] | first, dout[9:0], dvalid, dext[12:0] |
 
+## Layout
+
+The MDAC core, `mdac_core`, is drawn by `layout/mdac_core.tcl`, a Magic script that places the kit's device generators and logic cells and wires them with straight runs (`make layout` writes build/layout/mdac_core.gds). One capset cell is placed twice beside each other and the OTA below them, with a wiring channel between. In each half of a capset, C1 and C2 are interleaved in an 8 by 10 checkerboard inside a ring of dummy units tied to vssa, the two series units of the half unit sit in the lowest row beside the centre, and the trim array and the bridge unit sit beside C1. The two halves are mirrored about the differential axis, with the set's kit logic cells between them on their own substrate tie. In the OTA the input pair and the loads are interleaved in ABBA order, the tail is 19 separate units, and both device rows have guard rings. The summing, output and input buses run between vssa shield tracks. Every port is labelled on metal in the top cell. doc/mdac_core_layout.png is written by `make layout-png` (layout/picture.py).
+
+| Cell | Area | DRC | LVS |
+|---|---|---|---|
+| mdac_core | 183,940 um2 (646.8 um x 284.4 um) | 0 errors (KLayout deck and Magic's full rules) | match, 1203 devices |
+| capset | 38,727 um2 | 0 errors | match |
+| ota | 23,695 um2 | 0 errors | match |
+
+The figures in this section come from `signoff run signoff/mdac_core.toml` at 72bfd45 (the extraction of the drawn core) unless another run is named. That configuration (kind analog) checks DRC and LVS of the three cells from the one GDS, extracts capacitance, and has the settle bench for the core's settling row. Because the bias, clock generator and comparators around the core in that bench are not drawn, `signoff run` does not judge the row (pending); `signoff sim` of the bench on the extracted core with those blocks as schematics read 110.6 ns at ss_cold and 97.7 ns at ff_hot, against at most 150 ns, with set B's own gain at 1.9907 and 1.9813 (at 91a7cb5's circuits). Before the comparator's digit-line buffer, the extracted runs at ss_cold and ff_hot stopped on a wrong first digit: the comparator's hold latch could not pull the 139 fF to 158 fF that the digit lines carry across the core within its set pulse (design notes, Layout). The models configuration still simulates the schematic core, with estimated wire loads, because on the extraction set A's gain at the middle code is about 0.9 % low (the small frames of the settle bench at ss_cold: 1.982) and set B's 0.4 % (ss_cold) to 0.9 % (ff_hot) low against the schematic, which the trim's range of about 1.2 % does not absorb beside the schematic's own spread, and the trim runs on the extraction were not made.
+
+| Net (each half) | Extracted | Schematic estimate |
+|---|---|---|
+| summing node (sump, sumn) | 154 fF, of which 102 fF to vssa | 8 fF |
+| OTA output (otap, otan) | 140 fF and 154 fF | 10 fF |
+| output line (outp, outn) | 104 fF | 15 fF |
+| top plate | 70 fF (15.6 fF to bottom1, 15.0 fF to bottom2) | 10 fF |
+| bridge node | 43.9 fF, of which 24 fF to its own trim plates | 7 fF |
+
 ## Verification
 
-Every row of the specification is judged by `signoff run signoff/cyclic_adc.toml` at tt, ss_cold, ss_hot and ff_hot, on the schematic with estimated wire loads, since no block is drawn yet. The benches feed the column through 2 kOhm for the pixel and 100 Ohm for the references, with 1 ns clock edges.
+Every row of the specification is judged by `signoff run signoff/cyclic_adc.toml` at tt, ss_cold, ss_hot and ff_hot, on the schematic with estimated wire loads. The MDAC core is drawn, but its extraction is simulated only in `signoff/mdac_core.toml` and in hand runs (see Layout), so no row of the models configuration is an extracted figure yet. The benches feed the column through 2 kOhm for the pixel and 100 Ohm for the references, with 1 ns clock edges. The converter's conversion deck and the settle bench integrate with gear: under the trapezoidal rule a held kit latch flipped in one time step at ss_cold and turned -126 mV into 400 instead of 383. The trim, search and comparator decks stay on the trapezoidal rule, because under gear with their longer steps a comparator failed to resolve in some mismatch samples (design notes, Converter).
 
 | Bench | Kind | What it does |
 |---|---|---|
-| converter | command (adc/converter.py) | trim search at 27 C and 1.8 V with the corner's process and mismatch, then the whole column with the logic in d_cosim converts a full-scale pixel and eight DC inputs back to back at the corner; INL from the best-fit line |
-| trim | command (adc/trim.py) | codes 0 and 63 for both sets at 27 C and 1.8 V, the code each set needs from the line through them, then the chosen codes at the corner; gains from pairs of opposite inputs (+-40 mV), each transient opening with a warm-up frame; the untrimmed figure is the chosen code's gain moved to code 32 along the line found at 27 C |
-| loop | deck | OTA DC gain, large-signal gain over +-0.25 V a side, differential and common-mode loop margins by Tian's method at the heaviest and lightest residue-pass loads, with the capacitor sets represented by MIM-unit networks |
-| settle | deck | a warm-up frame, then pixels of +0.5 V and -0.5 V; settling of set A's residue from the bench clock edge to the last exit from 0.1 mV of its final value, and the residue check of set B |
+| converter | command (adc/converter.py) | trim search at 27 C and 1.8 V with the corner's process and mismatch, then the whole column with the logic in d_cosim starts from a supply ramp (supplies and references from zero over 2 us, clock running, reset released at the ramp's end) and converts a full-scale pixel and eight DC inputs back to back at the corner; INL from the best-fit line, the time to the first valid code and the full-scale frame's code |
+| trim | command (adc/trim.py) | codes 0 and 63 for both sets at 27 C and 1.8 V, the code each set needs from the line through them, then the chosen codes at the corner; gains from pairs of opposite inputs (+-40 mV), each transient opening with a warm-up frame; the untrimmed figure is the chosen code's gain moved to code 32 along the line found at 27 C; step and range for every run, mismatch samples included, and the capacitance on the bridge nodes read from the simulated netlist |
+| loop | deck | the MDAC core with set A amplifying and set B sampling, the comparators on the residue lines; DC gain, large-signal gain over +-0.25 V and +-0.26 V a side, 1/(A beta) and its drift from 27 C and 1.8 V, differential and common-mode loop margins by Tian's method at the core's loop-break ports, with set B at the middle code (heaviest load) and at code 0 (lightest) |
+| booster | deck | loop gain of each gain booster by Tian's method, in a copy of the OTA that make writes with the cascode gates cut off the booster outputs, in an amplify network of MIM units; run with `signoff sim`, as no row uses it |
+| settle | deck | a warm-up frame, then pixels of +0.5 V and -0.5 V and of +40 mV and -40 mV; settling of set A's residue from the bench clock edge to the last exit from 0.1 mV of its final value, and the residue check of set B against its own gain from the small frames |
 | comparator | deck | trip points of both comparators from ramps of the residue in 2 mV steps, one step a half period, 30 mismatch samples |
 | comparator_pixel | deck | trip points of the first decision through the pixel path at a 0.85 V common mode; no row uses it, so `signoff run` skips it and it runs with `signoff sim` |
 | noise | deck | `.noise` of the OTA in the amplify network referred to the input, with the sampled 2kT/(C1 + C2); an estimate |
@@ -90,19 +129,50 @@ Every row of the specification is judged by `signoff run signoff/cyclic_adc.toml
 | clockgen | deck | phase gaps, early-phase lead, strobe position and width, recovery from the strobe's end to the late phase's fall; run with `signoff sim`, as no row uses it |
 | reset | command (adc/reset_test.py) | the logic's reset case in Icarus; outputs still unknown after reset |
 
-The trim and converter commands check that every ngspice run they make draws the same mismatch sample, by comparing the value of two capacitor units, and print the temperature each run used. A deck whose text and included cells equal one that another run of the same sign-off has already finished is not simulated again: the command takes that run's log, and the copy in its own folder says so in its first line. Two ngspice runs of the same search deck gave identical values, so this changes no figure.
+The trim and converter commands check that every ngspice run they make draws the same mismatch sample, by comparing the value of two capacitor units of the comparators, and print the temperature each run used. Every run simulates what it reports, and no bench reads another's results.
 
 ### Run time
 
-CI on a fresh clone at commit 2282ad2 (8 cores, `.ci/run`) took 242 CPU-minutes and 36 minutes of wall time, against the plan's 150 CPU-minutes. The run times below are the spans of each bench's run folders in that run, with eight runs sharing the machine, which makes each run about a third slower than it is alone:
+No bench reuses another run's results. The CI run at 98a8941 took 4900 s on 8 cores and failed (the core's settle bench at ss_cold, the trapezoidal latch flip). Since then the conversion deck and the settle bench integrate with gear, which costs CPU: one trim search deck at tt took 251 CPU-seconds under the trapezoidal rule with a 5 ns maximum step, 309 s under gear with 5 ns and 284 s under gear with 20 ns (three hand runs sharing the machine). The trim decks stay on the trapezoidal rule with 5 ns (design notes, Converter). The fresh-clone `.ci/run` at 1dcd6a5, with gear in every deck and with a crossings sweep and a tolerance run sharing the machine for its first 30 minutes, took 106 minutes and 649 CPU-minutes. CPU time of one run of each bench, measured with `/usr/bin/time` on `signoff sim` at one corner:
 
-| Bench | Runs | Minutes, all runs | Longest run |
+| Bench | Corner | CPU | Conditions |
 |---|---|---|---|
-| trim | 36 | 152.8 | 5.1 min |
-| converter | 4 | 63.6 | 16.8 min |
-| settle | 4 | 12.1 | 3.5 min |
-| comparator | 30 | 9.1 | 0.4 min |
-| power | 1 | 5.9 | 5.9 min |
-| loop, noise, reset | 9 | 0.1 | under 0.1 min |
+| trim (search and held codes) | tt | 286 s | trapezoidal rule, 5 ns, machine otherwise idle (before the change) |
+| trim (search and held codes) | tt | 452 s | gear, 5 ns, six to nine runs sharing the machine |
+| trim (search and held codes) | ff_hot | 483 s | gear, 20 ns, six to nine runs sharing the machine |
 
-Alone at tt a trim run takes about 3 min and a converter run about 15 min. The commit after it lets a command bench reuse the log of an identical deck (the same text and the same included cells) that another run of the same sign-off has finished: ss_cold and ss_hot share their search at 27 C and 1.8 V for each mismatch sample, and each converter run shares the search of the nominal trim run at its corner, which saves 13 of the 40 search transients. CI at commit 6dbd27c, with that reuse, took 202 CPU-minutes and 30 minutes on 8 cores, and six of the nine ss_hot searches were taken from ss_cold (the others ran at the same time as their twins). On 2 cores it is expected to take about 100 minutes, under the two-hour limit but with little margin; that figure is an estimate from these runs, not a 2-core run.
+The converter (a trim search and a 39.4 us conversion deck) took about 35 minutes of wall time at ss_cold with six to nine runs sharing the machine, and the settle bench on the extracted core about 25 minutes. The other benches were not timed one by one. A CI run of both configurations takes well over the 30 minutes aimed at; the column's own cost (about 930 transistors, half of them in kit logic cells) is still the lever, and no cut of it was made here.
+
+### Crossings
+
+`make crossings` runs each block's shortest bench at the crossings of the specification's ranges. The figures below come from one `signoff sim` of benches/sweeps.toml with the circuits of 91a7cb5 (gear integration, the comparator's digit-line buffer), on the schematic, with 4 cores while the CI run of the same commit shared the machine. Figures that break a limit are marked. The first-decision threshold through the pixel path at 0.85 V and 0.95 V common mode at ss_cold was not run.
+
+| Crossing | Process, supply, temperature, passives | OTA DC gain, dB | Wide-swing gain, dB | Differential margin, deg | Common-mode margin, deg |
+|---|---|---|---|---|---|
+| sf_cold | sf, 1.71 V, -20 C | 88.2 | 87.3 | 81.0 | 79.3 |
+| sf_hot | sf, 1.71 V, 85 C | 83.8 | 81.5 | 80.9 | 81.5 |
+| fs_cold | fs, 1.71 V, -20 C | 89.9 | 89.0 | 81.4 | 76.7 |
+| fs_hot | fs, 1.71 V, 85 C | 84.2 | 82.4 | 80.8 | 81.5 |
+| ss_passives_low | ss, 1.71 V, -20 C, res and cap low | 83.0 | 82.3 | 79.8 | 74.0 |
+| ff_passives_high | ff, 1.89 V, 85 C, res and cap high | 93.5 | 85.0 | 81.9 | 80.9 |
+
+| Crossing | Trimmed gain error, % (at most 0.08) | Trim step, % | Trim range, % (at least 1.2) | Settling, ns (at most 150) | Comparator trips, mV | Decision, ns |
+|---|---|---|---|---|---|---|
+| sf_cold | 0.029 | 0.0388 | 1.192 (missed) | 74.5 | +124.0 / -124.0 | 2.36 |
+| sf_hot | 0.073 | 0.0388 | 1.192 (missed) | 117.2 | +124.0 / -124.0 | 2.06 |
+| fs_cold | 0.086 (missed, set B) | 0.0390 | 1.220 | 62.2 | no trip found (missed) | none |
+| fs_hot | 0.087 (missed, set B) | 0.0390 | 1.220 | 73.2 | +126.0 / -124.0 | 2.57 |
+| ss_passives_low | 0.043 | 0.0388 | 1.184 (missed) | 69.9 | +126.0 / -124.0 | 2.87 |
+| ff_passives_high | 0.033 | 0.0390 | 1.195 (missed) | 212.8 (missed) | +124.0 / -124.0 | 2.27 |
+
+Three crossings break a block, and none is mended yet (design notes, Crossings):
+
+- ff_passives_high: set A's residue settles with a slow tail of about 40 ns time constant (2.4 mV at 80 ns, 0.14 mV at 200 ns), so the last exit from 0.1 mV comes at 212.8 ns.
+- fs_cold and fs_hot: set B's gain after trim is 0.086 % and 0.087 % high at 1.71 V, with code 40 chosen at 27 C and 1.8 V where the nominal corners choose 34 to 36; set A's is within 0.009 %.
+- fs_cold: in the comparator bench neither comparator's output rose during its ramp, so no trip point was found, while the settle and trim benches at fs_cold took the expected digits from the same comparators. The sweep ran the comparator bench under gear, which stalled a deciding comparator in some mismatch samples at tt as well (design notes, Converter); the bench is back on the trapezoidal rule and fs_cold was not rerun.
+
+The clock generator bench finished at sf_cold and sf_hot. At fs_cold, fs_hot, ss_passives_low and ff_passives_high it had run 3 to 6 CPU-minutes without finishing and was stopped to leave the machine to CI, so those four are not recorded; why it runs so long there is not found.
+
+### Conversion tolerance
+
+`make tolerance` converts the eight inputs again with reltol ten times tighter and a 2 ns maximum step and prints the largest code difference. It was started at ss_cold only, with the circuits of 91a7cb5: the sign-off conversion gave 563, 51, 205, 383, 460, 640, 819 and 972 for +50, -450, -300, -126, -50, +126, +300 and +450 mV (INL 0.549 LSB), and the tight conversion was stopped unfinished to leave the machine to CI, so no difference is recorded. The case this check was made for, -126 mV converting to 400 at ss_cold, was a kit latch flipped by the trapezoidal rule; under gear integration the same deck converts it to 383 (design notes, Converter).

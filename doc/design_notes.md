@@ -1,6 +1,6 @@
 # Design notes
 
-Each entry is a failure met while designing, with its cause and the fix. Every figure here comes from a single ngspice run on the schematic with estimated wire loads, either `signoff sim` of the named bench at the named corner or a short operating-point or transient deck of the block alone. None comes from the model or from an extracted layout, since neither exists yet.
+Each entry is a failure met while designing, with its cause and the fix. Every figure here comes from a single ngspice run, either `signoff sim` of the named bench at the named corner or a short operating-point or transient deck of the block alone, on the schematic with estimated wire loads unless the entry names the extraction of the drawn core. None comes from the model, which is not built yet.
 
 ## Capacitor set
 
@@ -36,7 +36,11 @@ Each entry is a failure met while designing, with its cause and the fix. Every f
 
 **The comparator kick reached the next pass through the OTA inputs.** With the lean clock generator the trim range at tt read 1.195 %, because set B's gain had moved. Hand runs of the trim search deck at tt (ngspice, reltol 1e-4, codes 0 and 63) with an extra delay stage between the strobe's end and the late phases' fall gave set B a gain at code 0 of 1.9834 with 2.7 ns between them, 1.9841 with 4.6 ns and 1.9848 with 7.6 ns, against 1.9850 with the strobe held low and 1.9852 with the comparators taken out. The strobe kicks the residue lines (0.5 mV differential and 2.6 mV common mode in the comparator bench), the OTA's virtual ground follows for a few ns, and the charge the OTA inputs hold when the amplifying set lets go is carried into the next pass. A recovery stage now keeps the late phases 14 ns (tt) to 21 ns (ss_hot) after the strobe ends, and the same hand run then gives 1.9851. The clock-edge-to-phase delay grew to 22 ns at tt and 35 ns at ss, which the settling budget absorbs (77 ns at tt in the settle bench).
 
-**The comparators still move set A's gain and trim span.** With the recovery stage in place, the same hand runs with the comparators taken out of the deck (both decisions held at zero and 50 fF on each residue line) read set A's gain 0.05 % lower at code 0 and 0.11 % lower at code 63, so set A's trim span is 6 % larger with the comparators in. The two sets' spans then differ by 4 %, and the trim range at tt read 1.198 % in a single run and 1.195 % in the CI run at 2282ad2 (pending). A candidate path is the charge of the comparators' signal plates, which move from the pixel to the residue lines at the end of H0 while the OTA inputs float between the reset and set A's pass, but this was not confirmed. Not fixed.
+**Set A's gain moved with the trim code, and the comparators were blamed.** With the recovery stage in place, hand runs of the trim search deck with the comparators taken out read set A's gain 0.05 % lower at code 0 and 0.11 % lower at code 63. Every variant that took the comparators out, held their plates off the residue lines or held the strobe low also forced the decisions to zero, and that hid the real path. Hand runs of the search deck at tt and ff_hot (reltol 1e-4 and 1e-5) with the comparators in and only the decisions forced separated the two: with zero decisions the memory went away, and replaying the real decisions in set B's H0 pass alone brought it back. Set B's DAC held the last decision of the previous frame through its pass in H0, and its switches opened at vrefp and vrefn just as the OTA reset let go of the inputs, so about 100 uV a unit of decision stayed on r1. The trim frames alternate in sign, so the offset read as gain (+0.056 % at tt), and the code-0 and code-63 pairs saw one and two units of decision change, which made it look code-dependent. Set B's DAC now takes the zero decision in H0. The same runs then read set A 0.014 % and set B 0.020 % below the comparators-out gains at tt; set B's part comes from the comparators' plates (0.001 % with the plates off), set A's was not found. The recovery stage is still needed: without it set B's gain moved by +0.13 % at code 0.
+
+**Hand runs of the search at reltol 1e-4 scatter by 0.02 %.** Two decks that should agree differed by up to 0.024 % in gain. At reltol 1e-5 (abstol 1e-13, vntol 1e-7) the scatter is 0.006 %, at about twice the run time, so comparisons of a few hundredths of a percent are made at 1e-5.
+
+**Set B's trim span is 2.7 % smaller than set A's.** At tt (reltol 1e-5) set A's span is 0.0243 and set B's 0.0239 in gain with the comparators out, and the comparators move neither. The trim range row takes the smaller span and reads 1.189 % at tt and 1.164 % at ff_hot (signoff sim of the trim bench, schematic), while set A alone would pass. The cause is not found.
 
 **A strobe in the middle of the half period failed the settling row.** A long starved stage (28 MIM units) put the strobe 85 ns (ff_hot) to 193 ns (ss_cold) after the clock edge, so that the kick had the rest of the half period to die out. At tt the two sets' trim spans then came within 1 % of each other and the trim range read 1.212 %, but the kick lands after the residue has settled, and the settle bench read 150.9 ns at tt against 150 ns. The strobe stays at the end of the half period with the recovery stage.
 
@@ -64,10 +68,36 @@ Each entry is a failure met while designing, with its cause and the fix. Every f
 
 **False DC solution under the sign-off options.** The unclamped cascode-gate helper pulled the CMFB node negative, the CMFB switches conducted into vbn and the bias collapsed, so the large-signal gain read -12.8 dB at ss_hot. The helper is clamped to 0.3 V to 1.5 V and the DC gain is taken from four operating points.
 
+**Codes trimmed at 27 C did not hold at 85 C.** The large-signal gain over +-0.25 V a side read 68.3 dB at ff_hot (loop bench), so 1/(A beta) moved by 0.050 % between the trim point and ff_hot, most of the 0.08 % budget. Passive sizing could not recover it. A lower NMOS cascode reference (22 kOhm to 13 kOhm) left the lvt pair at its vdsat when hot and cost 9 dB to 11 dB at every corner, and cascodes of w=240 l=2 gained only 1 dB to 1.7 dB while the margins fell to 58.7 degrees, because the pair's own gm/gds (about 37) sets the NMOS side and at ff_hot only 0.3 V is left for pair and cascode at the low swing end. Each NMOS cascode now has a gain booster. The loop bench then reads 82.7 dB or more at every corner over a swing widened by 10 mV a side for the OTA's 3-sigma output offset, and 1/(A beta) moves by at most 0.008 % from its 27 C value (single runs of the loop bench at the four corners, schematic).
+
+**Booster input in triode.** An lvt PMOS input (|Vgs| about 0.8 V) left the booster tail near 1.28 V, too close to the 1.2 V cascode gate, and the gain fell to 46 dB at ff_hot. A standard pfet_01v8 of w=10 l=1 then had |Vgs| of 1.15 V, which put the booster tail at 1.63 V on a 1.71 V supply and pushed the tail copy into triode at ss_cold. The input is a standard device of w=40 l=0.5 in weak inversion, which leaves 0.17 V across the tail copy at vcm.
+
+**The loop measured on the OTA alone was optimistic.** The first loop bench replaced the capacitor sets by MIM-unit networks and read a differential crossover of 37.7 MHz at tt. Measured on the real core, with set B sampling at the middle code, the comparators on the residue lines and the switches' junctions in place, the crossover is 22.9 MHz and the margin 80.7 degrees (schematic, tt). The loop bench now breaks the loop at the core's ports, so the rows read the core and, once drawn, its extraction. The booster loops keep the MIM networks, because the extraction offers no break inside the OTA.
+
 ## Converter
 
-**One input 17 codes off at ss_cold.** In the CI run at 2282ad2 the converter at ss_cold turned the -50 mV input into 477 instead of about 460 (INL 14.6 LSB), while every other input at every corner was within a code of its line. The same conversion deck, cut after that input and run by hand without the sign-off's ngspice settings, gave 460 with both a 20 ns and a 5 ns maximum step. A hand run of the same deck with the sign-off's ngspice settings reproduced 477. Its residues show the fault in the third pass: from r2 = -199.9 mV with the digit -1 the residue came out at +228.1 mV instead of +100.1 mV, as if the DAC step were 628 mV, while every other pass of that conversion, including later ones with a digit of -1 or +1, shows the 500 mV step within 1 mV. Neither residue lies near a threshold, so this is not a decision falling either way, and the RSD redundancy cannot correct it. The cause is not found. Not fixed.
+**One input 17 codes off at ss_cold: trapezoidal integration flipped a kit latch.** In the CI run at 2282ad2 the converter at ss_cold turned the -50 mV input into 477 instead of about 460, and the sign-off run at a331dcc turned -126 mV into 400 instead of about 383, each time one pass ending about 130 mV high with no residue near a threshold. Hand runs with other ngspice settings converted right, and in the CI run at 98a8941 the settle bench at ss_cold stopped on a wrong second digit that a run of the same deck on this machine did not show.
+
+A hand run of the exact conversion deck of the tolerance run at ss_cold (same `.spiceinit`, trapezoidal integration, cut at 24.5 us) reproduced 400 with the residues, phases, comparator outputs, held digits and both sets' DAC selects saved, and a second run with the internal nodes of one latch saved reproduced it again. The faulty pass is H3: from r2 = -4.1 mV with the digit 0, set A's residue came out at +129.5 mV instead of -8.2 mV. 29 ns before ph1 fell, set B's hold latch for the high comparator (`xsetb.xholdh`, a kit dlxtp_1 whose gate, ph2, had been low for 340 ns and whose input had not moved for 20 ns) changed state in one time step, from 360.5 ns to 361.5 ns after the clock edge, as the clock generator began to pull ph1 down. Its storage node fell from 1.71 V to 0.07 V and then alternated in sign from point to point (+65, -39, +26, -13 mV), the signature of the trapezoidal rule's undamped ringing; a node between the latch's input devices had alternated by +-0.11 mV ever since the comparator's output changed at 340.5 ns. Set B's DAC select went from up to zero while set B still closed the loop, so the summing nodes stood 137 mV apart when ph1 fell, and set A's next pass carried that charge. Nothing in the circuit drives that change; it is the integration.
+
+The same deck with `method=gear` converted -126 mV to 383 (the line through the other inputs gives 383.0) and read the pixel difference of the full-scale frame as 0.500000 V instead of 0.500205 V. In the trim search at tt, set A's gain at code 0 moved by 0.017 % between a 5 ns and a 20 ns maximum step under the trapezoidal rule, and by less than 0.0005 % under gear. The conversion deck and the settle bench now integrate with gear. Gear was also tried in the trim and search decks (20 ns maximum step) and in both comparator benches, and the fresh-clone `.ci/run` at 1dcd6a5 then failed on it: the comparator bench found no trip point in 5 of its 30 mismatch samples at tt (and none at the fs_cold crossing), and the trim run of ss_cold sample 7 took a nonzero first digit at +-40 mV. Hand runs of the comparator bench at tt with 5 samples found the trip of sample 3 under the trapezoidal rule and not under gear, with or without the digit-line buffer. A backward-difference rule damps a growing mode when the step is long against the mode's time constant, so a latch near balance can stay balanced under gear with the 10 ns to 20 ns steps of those decks; that is the likely reading, not yet shown by a run. Those decks are back on the trapezoidal rule with their former steps (trim 5 ns), so they keep the risk of a flipped hold latch that this note found; a deck that either flips a holding latch or fails to resolve a deciding one is a simulator setting not yet right for this column, and the fix (for example gear with a step short against the latch's regeneration time at each strobe) is open.
+
+## Layout
+
+**Floating dummy units stopped the extracted simulation.** The first drawing of the core passed DRC and LVS, but the settle bench on its extraction could not find an operating point (singular matrix at a net of two MIM units). Two dummy units of each half's ring sat between two m4 drops in the lowest row, so the ring's top-plate links never reached them, and shorted dummies with no other connection are a floating net. The script now gives the lowest ring row its own bottom-plate tracks down to the ring's bus, and a check of the extraction finds no net that touches only capacitors.
+
+**A kit AND3 had no room for its pin vias.** The zero-decision gate for set B's H0 pass was first an and3_1, whose B pin has no place for a via in the script's pin-stub scheme. The gate is an and2_1 of amp and keep ahead of the DAC selects' own and2_1 gates, the same logic with one more cell, and the logic row between the halves is 84 um wide to hold it.
+
+**The first extraction read set A's gain 3 % low.** On the extraction, set A's gain at the middle code was 3.1 % low and set B's 1.7 % low (trim bench at tt), and the settle bench read 108.8 ns against 66 ns on the schematic. The extraction put 13.5 fF to 20.6 fF between each summing node and the outputs, 12 fF between the two summing nodes, 6 fF to 7 fF from each summing node to the phase lines, and 25 fF between the OTA outputs, and the p and n sides differed (sumn to outn 20.6 fF, sump to outp 13.5 fF). A coupling from a summing node to an output is feedback capacitance that holds no sampled charge, so it lowers the gain. The routing now runs the summing, output and input buses between vssa shield tracks, with the n side's leads mirroring the p side's. The same nets then carry 0.9 fF to 3.0 fF to the outputs and 2.8 fF to 3.5 fF to the phase lines, the output pair couples by 3.6 fF, and the settle bench on the extraction at tt reads 99.4 ns, set B's gain 1.9855 and a residue error of 3.3 mV. The OTA itself is not drawn as a mirror image, which leaves sumn to otan at 3.0 fF against 1.4 fF on the p side.
+
+**The extracted core took a wrong first digit at ss_cold: the comparator's hold latch drove the digit line.** On the extraction, the +40 mV frame after the -0.5 V frame took d1 = -1 at ss_cold and ff_hot (signoff run of mdac_core at 72bfd45, and again under gear integration in a signoff sim at a0378f6). A hand run of that deck with the comparators' nodes saved shows the low comparator deciding right, with +117 mV between its latch inputs at the strobe: its output ql rose to 0.61 V within 2 ns and then fell back to 0 V once the strobe ended, so set A held the previous frame's -1. The hold latch (two nand2_1) drove ql directly, and the extraction puts 139 fF on ql and 158 fF on qh, where the digit lines cross the core to both capsets, against 5 fF estimated at the column level. At ss_cold the nand could not pull that line past its partner's threshold within the 3.8 ns set pulse, so the latch fell back when the latch nodes precharged. Each output of the hold latch now drives the line through a buf_2, and the latch's own nodes see one gate each.
+
+## Crossings
+
+**Three crossings break a block (signoff sim of benches/sweeps.toml at 91a7cb5's circuits, schematic), not mended.** At ff with res and cap high, 1.89 V and 85 C, set A's residue settles with a slow tail of about 40 ns time constant, 2.4 mV from its final value at 80 ns and 0.14 mV at 200 ns, so the settle bench reads 212.8 ns against 150 ns; sf_hot shows a smaller tail (117.2 ns). A tail of that shape is what a gain booster whose loop is slower than the main loop leaves (a pole-zero doublet); the boosters have no capacitor of their own, their output pole being the gates of the 120 um cascodes, while the main loop's load grows with the cap corner. That is the first suspect, and it is not measured yet. At fs and 1.71 V, set B's gain after trim is 0.086 % (cold) and 0.087 % (hot) high, the same at both temperatures, so it comes with the supply step from the trim point at 1.8 V, not with temperature; the search chose code 40 for set B where the other corners choose 34 to 36. At fs_cold the comparator bench found no trip point, neither output rising during its ramp, while the settle and trim benches at fs_cold took the expected digits from the same comparators; the bench's waveforms were not saved. The sweep ran that bench under gear, which stalled a deciding comparator in some mismatch samples at tt as well (Converter), so this may be the integration rather than the circuit; it was not rerun under the trapezoidal rule.
 
 ## CI time
 
 **The whole sign-off needed 341 CPU-minutes.** The plan's budget was 150, and the CI run did not finish within its two hours. Four changes cut it: the lean clock generator; KLU and a 5 ns maximum step in the column decks (a 20 ns one in the converter's conversion deck, whose codes need no more); reltol 1e-4 instead of 1e-5 in the trim and search decks, which moved the set gains by 0.002 % at tt in hand runs; and shorter benches (the trim runs lose the middle-code frames and the idle period before the warm-up frame, the power bench measures the first frame after start, the settle bench takes a 5 ns maximum step, and the comparator ramps take 2 mV steps). The converter's conversion deck runs at the default reltol of 1e-3, which moved no code by more than one at tt. Shortening the warm-up itself was tried and dropped: with no warm-up frame set A's first gain moved by 0.07 %, and with a one-period warm-up straight after the start by 0.15 %. The CI run at 2282ad2 then took 242 CPU-minutes (36 minutes on 8 cores), and the trim bench alone 153 of them. Reusing the log of an identical deck within one sign-off run (ss_cold and ss_hot share their 27 C search, and the converter shares the nominal trim search) saves 13 of the 40 search transients. The whole run is still over the plan's budget, and no run on 2 cores was made. The column itself is the cost: 930 transistors, half of them in kit logic cells, at about 16 s of CPU for each microsecond at reltol 1e-4, with about a quarter of the time points rejected.
+
+**Running both configurations side by side hit the time-out.** To fill the cores that the column's last long runs leave idle, `make check` was changed to start both sign-off runs at once. In a fresh-clone `.ci/run` at 1dcd6a5 (with a crossings sweep and a tolerance run sharing the machine) that put 12 to 17 runs on 8 cores, and all four of the core's settle runs passed signoff's 30-minute limit for a run, so the core's configuration ended in an error. The configurations run one after the other again.
