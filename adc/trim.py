@@ -7,7 +7,7 @@ from adc import bench, measure, parasitics, spice
 TRIM_TEMP = 27.0
 TRIM_VDD = 1.8
 INPUT = 0.04  # differential; keeps both first decisions at zero with 3 sigma of comparator offset
-WARMUP = 1  # a frame for the cmfb to settle after the first clock edges
+WARMUP = 1  # frames before the first measured one
 
 
 def gains(values, plus, minus):
@@ -41,22 +41,36 @@ def same_sample(first, second):
             raise spice.SimulationError(f"mismatch sample differs between runs ({key})")
 
 
-def search(header, netlist, root, folder):
-    """Codes 0 and 63 for both sets at the trim point, and the code each set needs.
+def pair_frames(code_a, code_b):
+    """A frame with no input before each measured frame, so that neither reads the one before.
 
-    The first frames only let the CMFB recover from the first clock edges.
+    On the extracted core a frame's r1 moved by 0.49 mV after a frame at -40 mV against one after a
+    frame with no input, 1.2 % of the earlier input (hand runs of the search deck at tt); read after
+    an opposite frame, that biases the gain by 0.3 %. Measuring both frames after a +40 mV frame
+    instead gave set A a step of 0.061 % at tt, so the memory reaches further back than one frame.
+    The first frame also takes the CMFB's recovery from the first clock edges or a change of codes.
+    Returns the frames and the indices of the plus and minus frames.
     """
-    low, high = 0, 63
-    frames = [bench.Frame(0.0, low, low)] * WARMUP + [
-        bench.Frame(INPUT, low, low),
-        bench.Frame(-INPUT, low, low),
-        bench.Frame(INPUT, high, high),
-        bench.Frame(-INPUT, high, high),
+    frames = [
+        bench.Frame(0.0, code_a, code_b),
+        bench.Frame(INPUT, code_a, code_b),
+        bench.Frame(0.0, code_a, code_b),
+        bench.Frame(-INPUT, code_a, code_b),
     ]
+    return frames, (1, 3)
+
+
+def search(header, netlist, root, folder):
+    """Codes 0 and 63 for both sets at the trim point, and the code each set needs."""
+    low, high = 0, 63
+    low_frames, (low_plus, low_minus) = pair_frames(low, low)
+    high_frames, (high_plus, high_minus) = pair_frames(high, high)
+    frames = low_frames + high_frames
     point = spice.at_point(header, TRIM_TEMP, TRIM_VDD)
     values = run_frames(point, netlist, root, folder, "search", frames, TRIM_VDD)
-    low_a, low_b = gains(values, WARMUP, WARMUP + 1)
-    high_a, high_b = gains(values, WARMUP + 2, WARMUP + 3)
+    low_a, low_b = gains(values, low_plus, low_minus)
+    offset = len(low_frames)
+    high_a, high_b = gains(values, offset + high_plus, offset + high_minus)
     result = {
         "code_a": measure.choose_code(low_a, high_a),
         "code_b": measure.choose_code(low_b, high_b),
@@ -69,13 +83,10 @@ def search(header, netlist, root, folder):
 
 def held(header, netlist, root, folder, name, code_a, code_b, temp, vdd):
     """Gains with the chosen codes at a temperature and supply."""
-    frames = [bench.Frame(0.0, code_a, code_b)] * WARMUP + [
-        bench.Frame(INPUT, code_a, code_b),
-        bench.Frame(-INPUT, code_a, code_b),
-    ]
+    frames, (plus, minus) = pair_frames(code_a, code_b)
     point = spice.at_point(header, temp, vdd)
     values = run_frames(point, netlist, root, folder, name, frames, vdd)
-    return {"trimmed": gains(values, WARMUP, WARMUP + 1), "values": values}
+    return {"trimmed": gains(values, plus, minus), "values": values}
 
 
 def middle(corner, found):

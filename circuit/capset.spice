@@ -78,7 +78,9 @@ cw11 keep vssd 2f
 cw12 ampkeep vssd 2f
 .ends capset
 
-* one half: C1 = 39u, C2 = 39u plus u/2 in series, bridge of 1u onto the trim node
+* one half: C1 = 39u, C2 = 39u, bridge of 1u onto the trim node
+* C2 once carried u/2 more (two units in series) to centre the trim at code 32; the drawn core
+* puts about as much between each summing node and the outputs (mdac_core), so C2 is 39u here
 .subckt capset_half in out sum refup refdown vcm sampe sampeb amp ampb selpix selpixb
 + selres selresb flip flipb dacup dacupb dacdown dacdownb daczero daczerob reset resetb
 + t0 t0b t1 t1b t2 t2b t3 t3b t4 t4b t5 t5b vdda vssa
@@ -86,8 +88,6 @@ cw12 ampkeep vssd 2f
 * capacitors, top plate on the summing side
 xc1 top bottom1 capset_units39
 xc2 top bottom2 capset_units39
-xhalf1 top middle sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
-xhalf2 middle bottom2 sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
 xbridge bridge top sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
 xtrim0 bridge bit0 sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
 xtrim1 bridge bit1 capset_units2
@@ -112,9 +112,8 @@ xsup bottom1 refup dacup dacupb vdda vssa capset_switch wn=6 wp=12
 xsdown bottom1 refdown dacdown dacdownb vdda vssa capset_switch wn=6 wp=12
 xszero bottom1 vcm daczero daczerob vdda vssa capset_switch wn=6 wp=12
 
-* floating nodes reset in H0, minimum size for least leakage
+* the floating bridge node reset in H0, minimum size for least leakage
 xsbridge bridge vcm reset resetb vdda vssa capset_switch wn=0.5 wp=1
-xsmiddle middle vcm reset resetb vdda vssa capset_switch wn=0.5 wp=1
 
 * trim bits follow C1 when set, else sit at vcm; width grows with the group
 xb0on bit0 bottom1 t0 t0b vdda vssa capset_switch wn=1 wp=2
@@ -131,11 +130,14 @@ xb5on bit5 bottom1 t5 t5b vdda vssa capset_switch wn=4 wp=8
 xb5off bit5 vcm t5b t5 vdda vssa capset_switch wn=4 wp=8
 
 * wire estimates; the bridge node one sets the trim step
+* the top plates' links pass over the units' lower plates: 15.2 fF onto C1 and 14.8 fF onto C2
+* in the drawn core, so C1 and C2 each take 15 fF here
 cwtop top vssa 10f
+cwtb1 top bottom1 15f
+cwtb2 top bottom2 15f
 cwb1 bottom1 vssa 12f
 cwb2 bottom2 vssa 10f
 cwbridge bridge vssa 7f
-cwmid middle vssa 1f
 .ends capset_half
 
 * transmission gate, bulks on the analog rails

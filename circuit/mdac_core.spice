@@ -23,4 +23,11 @@ cwsump sump vssa 8f
 cwsumn sumn vssa 8f
 cwoutp outp vssa 15f
 cwoutn outn vssa 15f
+* Each summing node sees its own output through 2.4 fF (p) and 4.5 fF (n) of wiring in the drawn
+* core, the channel's leads and the ota's own input and output runs, and the other output through
+* 1.0 fF. This coupling is not switched: it carries the previous pass's output into the next.
+cwfbp sump outp 3.5f
+cwfbn sumn outn 3.5f
+cwxp sump outn 1f
+cwxn sumn outp 1f
 .ends mdac_core

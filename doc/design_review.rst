@@ -231,7 +231,7 @@ The landed column was read from its netlists, benches and one CI run, with conve
    * - L3
      - The step must lie between 0.0381 % and 0.0400 % of C1 at every corner, while the unit moves by +-22 % with the cap corner and the bridge node's wiring does not. A one-unit bridge was thought to add about 1.9 % of step mismatch.
      - misses a limit
-     - The kit's model gives a unit a mismatch of 0.47 % um over the square root of its area, 0.29 % for the 1.65 um unit, not 1.9 %, so a one-unit bridge moves the step by 0.29 % (one sigma) against the window's half-width of 2.5 %, and the bridge stays one unit. The drawn core's bridge node carries 43.9 fF, of which 24 fF couples to its own trim plates and scales with the units, and 19.6 fF is fixed (extraction of the core). The fixed part is a twentieth of the node, so the step moves by about 1 % across the cap corners. The range is set by the 2.7 % difference between the sets' spans (L1), which a unit count of C1 cannot centre for both, so C1 stays 39u and the row stays pending.
+     - The kit's model gives a unit a mismatch of 0.47 % um over the square root of its area, 0.29 % for the 1.65 um unit, not 1.9 %, so a one-unit bridge moves the step by 0.29 % (one sigma) against the window's half-width of 2.5 %, and the bridge stays one unit. The drawn core's bridge node carries 45.4 fF, of which 24.3 fF couples to its own trim plates and scales with the units, and 20.9 fF is fixed (extraction of the core, the commit after ec769ea). The fixed part is a twentieth of the node, so the step moves by about 1 % across the cap corners. On the extraction the range reads 1.204 % to 1.226 % (met) and the step 0.0409 % to 0.0440 % (missed, pending): set A's span is 7 % to 15 % larger than set B's there, and the 5 % window holds both rows only if the two spans agree (trim bench on the extraction, signoff sim at the four corners).
      - trim bench at every corner and for every mismatch sample it runs (step_pct, range_pct)
    * - L4
      - The -50 mV input converts to 477 instead of 460 at ss_cold in one CI run, one pass ending 128 mV high, and the same deck with other ngspice settings converts it correctly.
@@ -256,5 +256,5 @@ The landed column was read from its netlists, benches and one CI run, with conve
    * - L8
      - Each capset holds 32 kit logic cells, so a drawing of capacitors and switches alone would fail LVS. The loop row is in the MDAC loop, extracted, so the OTA's loop measured alone is not that row.
      - misses a limit
-     - The core is drawn by layout/mdac_core.tcl with the kit's device generators and its logic cells, and passes DRC (KLayout deck and Magic's full rules) and LVS (1203 devices) in the mdac_core configuration, which holds core_settling on the extraction. The loop bench breaks the loop at the core's ports (otap and otan against outp and outn, cmr against vcmfb), which the level above joins. The first extraction put 14 fF to 21 fF between the summing nodes and the outputs and read set A's gain 3.1 % low. After shielded routing set B's gain reads 1.9855 on the extraction against 1.9974 on the schematic (settle bench at tt), so the models configuration still simulates the schematic core (pending: layout). On the extraction the +40 mV frame after the -0.5 V frame took a wrong first digit at ss_cold and ff_hot: the comparator's hold latch could not pull the 139 fF to 158 fF of extracted digit line within its set pulse. The hold latch now drives the line through a buf_2, and `signoff sim` of the settle bench on the extraction reads 110.6 ns at ss_cold and 97.7 ns at ff_hot.
+     - The core is drawn by layout/mdac_core.tcl with the kit's device generators and its logic cells, and passes DRC (KLayout deck and Magic's full rules) and LVS (1203 devices) in the mdac_core configuration, which holds core_settling on the extraction. The loop bench breaks the loop at the core's ports (otap and otan against outp and outn, cmr against vcmfb), which the level above joins. The first extraction put 14 fF to 21 fF between the summing nodes and the outputs and read set A's gain 3.1 % low. After shielded routing set B's gain read 1.9855 on the extraction against 1.9974 on the schematic (settle bench at tt). The trim bits then took 0.3 fF to 2.0 fF from the top plates and summing nodes, up to nine times a bit's share, which the drawing now keeps off (design notes, Layout); C2 lost its half unit, whose part the summing node's coupling to the outputs now plays; and the models configuration simulates the extraction in every bench that instantiates the core. On the extraction the +40 mV frame after the -0.5 V frame took a wrong first digit at ss_cold and ff_hot: the comparator's hold latch could not pull the 139 fF to 158 fF of extracted digit line within its set pulse. The hold latch now drives the line through a buf_2, and `signoff sim` of the settle bench on the extraction reads 110.6 ns at ss_cold and 97.7 ns at ff_hot.
      - mdac_core configuration (drc, lvs); loop bench on the core

@@ -257,7 +257,12 @@ proc draw_array {cells x0 y0 drops} {
     return [list $tracks $dropped]
 }
 
-# checkerboard C1/C2 array in a ring of dummies, the half units in its lowest row
+# checkerboard C1/C2 array in a ring of dummies; of the two cells left over in its lowest row
+# beside the centre, one holds the bridge unit and one is a dummy. The bridge unit's lower plate is
+# on the top plates' net, which so reaches the channel outside the trim bits' tracks and buses.
+# With the bridge unit in the odd column, its lower plate's neighbours are C1 units, which leaves
+# 15.2 fF of top-plate wiring over C1 and 14.8 fF over C2 (extraction of the core).
+# Returns the cells, the column and row counts and the bridge unit's place.
 proc main_array {c1} {
     set columns 8
     set rows [expr {int(ceil((2.0 * $c1 + 2) / $columns))}]
@@ -278,7 +283,7 @@ proc main_array {c1} {
         lassign $entry -> c r
         if {($c + $r) % 2} { lappend odd [list $c $r] } else { lappend even [list $c $r] }
     }
-    # the half units sit in the lowest row, beside the centre, to keep the middle node short
+    # the two cells that the checkerboard leaves over sit in the lowest row, beside the centre
     set lowest [lsort -real -index 0 [lmap entry $order {
         lassign $entry -> c r
         if {$r != 0} continue
@@ -288,7 +293,7 @@ proc main_array {c1} {
     set h2 [lrange [lindex [lmap entry $lowest {if {[lindex $entry 1] % 2 == 0} continue; set entry}] 0] 1 2]
     set even [lsearch -all -inline -not -exact $even $h1]
     set odd [lsearch -all -inline -not -exact $odd $h2]
-    set special [dict create $h1 {middle top} $h2 {bottom2 middle}]
+    set special [dict create $h2 {top bridge} $h1 {ring ring}]
     for {set i 0} {$i < $spare} {incr i} {
         set pool [expr {$i % 2 ? $odd : $even}]
         dict set special [lindex $pool [expr {$i / 2}]] {dummy dummy}
@@ -307,10 +312,11 @@ proc main_array {c1} {
             }
         }
     }
-    return [list $cells [expr {$columns + 2}] [expr {$rows + 2}]]
+    set shift {{place} {list [expr {[lindex $place 0] + 1}] [expr {[lindex $place 1] + 1}]}}
+    return [list $cells [expr {$columns + 2}] [expr {$rows + 2}] [apply $shift $h2]]
 }
 
-# binary trim array: the large bits in columns above, the small bits and the bridge unit in the lowest row
+# binary trim array: the large bits in columns above, the small bits in the lowest row
 proc trim_array {bits extra} {
     set rows 8
     set cells {}
@@ -329,11 +335,10 @@ proc trim_array {bits extra} {
             incr x
         }
     }
-    dict set cells [list $x 0] {top bridge}
     for {set i 0} {$i < $extra} {incr i} {
         dict set cells [list $x [expr {1 + $i}]] {vcm bridge}
     }
-    return [list $cells [expr {max($column, $x + 1)}] [expr {$rows + 1}]]
+    return [list $cells [expr {max($column, $x)}] [expr {$rows + 1}]]
 }
 
 # a bus order with an empty track either side of each quiet-sensitive net
@@ -380,14 +385,12 @@ proc capset_half {logic_room} {
     }
 
     # arrays
-    lassign [main_array $c1_units] main main_columns main_rows
+    lassign [main_array $c1_units] main main_columns main_rows bridge_unit
     lassign [trim_array $trim_bits $bridge_vcm_units] trim trim_columns trim_rows
     set array_y [expr {20.0 + 60 * $bus_pitch}]
     set main_x 4.0
     set trim_x [expr {$main_x + ($main_columns + 1) * $pitch_x}]
-    set h2 ""
-    dict for {place nets} $main { if {$nets eq {bottom2 middle}} { set h2 $place } }
-    set main_drops [list [list middle [lindex $h2 0] [lindex $h2 1]] [list top [expr {[lindex $h2 0] - 2}] 1] [list ring 0 0]]
+    set main_drops [list [list top [expr {[lindex $bridge_unit 0] - 2}] 1] [list ring 0 0] [list bridge {*}$bridge_unit]]
     lassign [draw_array $main $main_x $array_y $main_drops] main_tracks main_dropped
     lassign [draw_array $trim $trim_x $array_y [list [list bridge [expr {$trim_columns - 2}] 1]]] trim_tracks trim_dropped
 
@@ -395,7 +398,7 @@ proc capset_half {logic_room} {
     set drops [concat $main_dropped $trim_dropped]
 
     # channel nets: the arrays' first, nearest the arrays, with empty tracks between plate buses
-    set upper {bottom1 - ring top vcm - bottom2 - middle - bridge -}
+    set upper {bottom1 - ring vcm - bottom2 - bridge -}
     for {set bit 0} {$bit < $trim_bits} {incr bit} { lappend upper bit$bit }
     set lower {}
     foreach switch $switches {
@@ -404,7 +407,10 @@ proc capset_half {logic_room} {
         }
     }
     foreach net {vdda vssa} { if {[lsearch -exact $lower $net] < 0} { lappend lower $net } }
-    set nets [concat $upper [shielded [spaced $lower {refup refdown}] {in out sum}]]
+    # The top plates' bus lies below the trim bits', between shields, so that no stub on its way to
+    # the top plates runs past a trim bit: every fF from the top plates to a bit adds to that bit's
+    # weight, while a bit's step reaches C1 through the bridge as 0.08 fF.
+    set nets [concat $upper [shielded [concat top [spaced $lower {refup refdown}]] {top in out sum}]]
     set channel_top [expr {$array_y - 0.405 - 1.4}]
     set bus_y {}
     set shields {}
@@ -455,11 +461,13 @@ proc capset_half {logic_room} {
     set placed_x [lmap entry [lsort -real -index 0 $wanted] {lindex $entry 0}]
     set x 5.0
     set first_x ""
+    set shield_after ""
     foreach switch $switches want $placed_x {
         lassign $switch name a b on onb wn wp
         # switches on the signal and plate nets take their stubs further out, away from their gate stubs
         set reach [expr {$a in {top middle bridge} || $b in {in out sum} ? 1.4 : 0.9}]
         set x [expr {max($x, $want + 0.9) + $reach - 0.9}]
+        if {$shield_after ne ""} { set x [expr {$x + 1.6}] }
         if {$first_x eq ""} { set first_x $x; set first_reach $reach }
         # keep the stubs that reach the array nets clear of the array tracks
         while 1 {
@@ -506,10 +514,25 @@ proc capset_half {logic_room} {
             via2 $stub_x $y
             dict lappend taps $net $stub_x
         }
+        # A vssa stub runs up beside the summing stub, between it and the next switch's stubs: a
+        # trim bit's stub beside it put 2 fF from the summing node to a plate that follows the output.
+        if {$shield_after ne ""} {
+            lassign $shield_after sum_x sum_from
+            set sx [expr {($sum_x + $x - $reach) / 2.0}]
+            set sum_y [dict get $bus_y sum]
+            set above [tcl::mathfunc::min {*}[lmap y $shields {expr {$y > $sum_y ? $y : 1e9}}]]
+            rect m2 [expr {$sx - 0.13}] [expr {$sum_from - 0.16}] [expr {$sx + 0.13}] [expr {$above + 0.185}]
+            foreach y $shields { if {$y <= $above} { via2 $sx $y } }
+            via2 $sx [dict get $bus_y vssa]
+            dict lappend taps vssa $sx
+            set shield_after ""
+        }
+        if {$b eq "sum"} { set shield_after [list [expr {$x + $reach}] $yn_diff] }
         set last_x $x
         set last_reach $reach
         set x [expr {$x + $switch_pitch + $reach - 0.9}]
     }
+    if {$shield_after ne ""} { error "capset_half: the summing switch is the last one, with no shield beside it" }
 
     # wells and guard rings, each tied up to its rail
     set ring_left [expr {$first_x - $first_reach - 1.1}]

@@ -29,7 +29,7 @@ A frame is six clock periods, twelve half periods H0 to H11, and starts at the r
 
 The residue follows r(k) = 2 r(k-1) - d(k) Vr with r(0) the pixel and d in {-1, 0, +1} from thresholds at +-Vr/4. The raw code is D = sum of d(k) 2^(11-k) for k = 1 to 11, and dout = (D + 2048) >> 2. Eleven decisions for ten bits keep the last comparator's threshold error out of the output.
 
-The OTA is reset in ph1 of H0. Its inputs and outputs are tied to vcm, so that a residue that saturated in the previous conversion (an over-range pixel) leaves no charge behind. The floating nodes of both sets (the bridge node and the middle of the series half unit) are reset to vcm while ph1e is high in H0. Set B's switches follow ph1 in H0 as in any other ph1 half period, but its DAC takes the zero decision there. With the decision held from the previous frame, its DAC switches opened at vrefp and vrefn just as the OTA reset let go, and left about 100 uV of the previous d12 on the next r1.
+The OTA is reset in ph1 of H0. Its inputs and outputs are tied to vcm, so that a residue that saturated in the previous conversion (an over-range pixel) leaves no charge behind. The floating bridge node of each set is reset to vcm while ph1e is high in H0. Set B's switches follow ph1 in H0 as in any other ph1 half period, but its DAC takes the zero decision there. With the decision held from the previous frame, its DAC switches opened at vrefp and vrefn just as the OTA reset let go, and left about 100 uV of the previous d12 on the next r1.
 
 The logic drives one level, `first`, which rises at the falling edge that begins the half period before H0 and falls at the falling edge that ends H0. Each block that uses it re-times it in a kit latch that is transparent in ph2, and gates the latched level with its own phase, so that it acts in H0 only and no logic or bridge delay can race a sampling edge.
 
@@ -41,7 +41,7 @@ Each set latches the comparators' outputs while it samples and holds them while 
 |---|---|---|
 | bias | circuit/bias.spice | cascode mirrors from the reference current |
 | ota | circuit/ota.spice | telescopic cascode with gain-boosted NMOS cascodes, fully differential, switched-capacitor CMFB, H0 reset |
-| capset | circuit/capset.spice | C1, C2, series half unit, bridge and trim array for both halves, switches, decision latch |
+| capset | circuit/capset.spice | C1, C2, bridge and trim array for both halves, switches, decision latch |
 | comparator | circuit/comparator.spice | dynamic latch with a capacitive threshold at (refp - refn)/4, input select, SR hold latch |
 | clockgen | circuit/clockgen.spice | non-overlapping phases, early phases, comparator strobe |
 | mdac_core | circuit/mdac_core.spice | ota, set A (samples in ph1) and set B (samples in ph2), drawn as one cell |
@@ -52,14 +52,14 @@ Each set latches the comparators' outputs while it samples and holds them while 
 
 ### Capacitor set
 
-Each half of a set has C1 = 39u and C2 = 39u plus a half unit made of two units in series, so that the middle of the trim span gives a gain of two. The bridge capacitor Cb = 1u joins the summing side to the bridge node T, and the trim array of 1u, 2u, 4u, 8u, 16u and 32u hangs from T. A unit whose bit is set follows C1's bottom plate in both phases, and an unset one sits at vcm. The trim adds Cb n u / (Cb + 63u + Cp) to C1, with Cp the parasitic on T, estimated at 7 fF until the core is drawn.
+Each half of a set has C1 = 39u and C2 = 39u. The bridge capacitor Cb = 1u joins the summing side to the bridge node T, and the trim array of 1u, 2u, 4u, 8u, 16u and 32u hangs from T. A unit whose bit is set follows C1's bottom plate in both phases, and an unset one sits at vcm. The trim adds Cb n u / (Cb + 63u + Cp) to C1, with Cp the parasitic on T (45.4 fF in the drawn core, of which 24 fF couples to its own trim plates). C2 carried a half unit more (two units in series) until the core was drawn, to put a gain of two at the middle of the trim span; the drawn core puts 14.8 fF of top-plate wiring onto C2 against 15.2 fF onto C1, and 2.4 fF (p) and 4.5 fF (n) from each summing node to its own output against 1.0 fF to the other, which does that part instead (design notes, Layout). The schematic carries these as wire estimates.
 
 | Item | Value |
 |---|---|
 | unit u | cap_mim_m3_1, 1.5 um x 1.5 um, 5.45 fF at tt |
-| C1, C2 | 39u, 39u + u/2 |
+| C1, C2 | 39u, 39u |
 | Cb, trim array | 1u, 1u 2u 4u 8u 16u 32u |
-| units in the MDAC | 576 |
+| units in the MDAC | 572, and 164 dummies |
 
 ### OTA
 
@@ -93,7 +93,7 @@ The logic counts clock periods of a frame with posedge flops and keeps the digit
 
 ## Layout
 
-The MDAC core, `mdac_core`, is drawn by `layout/mdac_core.tcl`, a Magic script that places the kit's device generators and logic cells and wires them with straight runs (`make layout` writes build/layout/mdac_core.gds). One capset cell is placed twice beside each other and the OTA below them, with a wiring channel between. In each half of a capset, C1 and C2 are interleaved in an 8 by 10 checkerboard inside a ring of dummy units tied to vssa, the two series units of the half unit sit in the lowest row beside the centre, and the trim array and the bridge unit sit beside C1. The two halves are mirrored about the differential axis, with the set's kit logic cells between them on their own substrate tie. In the OTA the input pair and the loads are interleaved in ABBA order, the tail is 19 separate units, and both device rows have guard rings. The summing, output and input buses run between vssa shield tracks. Every port is labelled on metal in the top cell. doc/mdac_core_layout.png is written by `make layout-png` (layout/picture.py).
+The MDAC core, `mdac_core`, is drawn by `layout/mdac_core.tcl`, a Magic script that places the kit's device generators and logic cells and wires them with straight runs (`make layout` writes build/layout/mdac_core.gds). One capset cell is placed twice beside each other and the OTA below them, with a wiring channel between. In each half of a capset, C1 and C2 are interleaved in an 8 by 10 checkerboard inside a ring of dummy units tied to vssa; of the two cells that the checkerboard leaves in its lowest row beside the centre, one holds the bridge unit and one a dummy, and the trim array sits beside the checkerboard. The bridge unit sits among C1 and C2 rather than with the trim units, so that the top plates' net reaches the wiring channel outside the trim bits' tracks; the top plates' bus lies below the trim bits' buses between vssa shields, and a vssa stub runs beside the summing node's stub in the switch row (design notes, Layout). The two halves are mirrored about the differential axis, with the set's kit logic cells between them on their own substrate tie. In the OTA the input pair and the loads are interleaved in ABBA order, the tail is 19 separate units, and both device rows have guard rings. The summing, output and input buses run between vssa shield tracks. Every port is labelled on metal in the top cell. doc/mdac_core_layout.png is written by `make layout-png` (layout/picture.py).
 
 | Cell | Area | DRC | LVS |
 |---|---|---|---|
@@ -101,24 +101,29 @@ The MDAC core, `mdac_core`, is drawn by `layout/mdac_core.tcl`, a Magic script t
 | capset | 38,727 um2 | 0 errors | match |
 | ota | 23,695 um2 | 0 errors | match |
 
-The figures in this section come from `signoff run signoff/mdac_core.toml` at 72bfd45 (the extraction of the drawn core) unless another run is named. That configuration (kind analog) checks DRC and LVS of the three cells from the one GDS, extracts capacitance, and has the settle bench for the core's settling row. Because the bias, clock generator and comparators around the core in that bench are not drawn, `signoff run` does not judge the row (pending); `signoff sim` of the bench on the extracted core with those blocks as schematics read 110.6 ns at ss_cold and 97.7 ns at ff_hot, against at most 150 ns, with set B's own gain at 1.9907 and 1.9813 (at 91a7cb5's circuits). Before the comparator's digit-line buffer, the extracted runs at ss_cold and ff_hot stopped on a wrong first digit: the comparator's hold latch could not pull the 139 fF to 158 fF that the digit lines carry across the core within its set pulse (design notes, Layout). The models configuration still simulates the schematic core, with estimated wire loads, because on the extraction set A's gain at the middle code is about 0.9 % low (the small frames of the settle bench at ss_cold: 1.982) and set B's 0.4 % (ss_cold) to 0.9 % (ff_hot) low against the schematic, which the trim's range of about 1.2 % does not absorb beside the schematic's own spread, and the trim runs on the extraction were not made.
+The capacitances below come from the extraction of the core as drawn at this commit (`signoff run signoff/mdac_core.toml --only pex`, which extracts the three cells from the one GDS); the other figures name their runs. The configuration `signoff/mdac_core.toml` (kind analog) checks DRC and LVS of the three cells and has the settle bench for the core's settling row. Because the bias, clock generator and comparators around the core in that bench are not drawn, `signoff run` does not judge that row (pending). The models configuration `signoff/cyclic_adc.toml` gives mdac_core its layout (parasitics "c"), so that every bench that instantiates the core (trim, converter, loop, settle, power) simulates the extraction, with the other blocks as schematics.
+
+Three faults of the first drawing were found on its extraction and mended (design notes, Layout): the comparator's hold latch could not drive the 139 fF to 158 fF of digit line across the core; the trim bits had 0.3 fF to 2.0 fF to the top plates and the summing nodes, up to nine times a bit's own share; and each summing node's coupling to the outputs, which is never switched, makes set A's pixel pass read about 0.5 % below the passes that start from a residue. The couplings from the summing nodes to the outputs remain, and so does a memory of the previous frame that the schematic does not show (design notes, Layout).
 
 | Net (each half) | Extracted | Schematic estimate |
 |---|---|---|
-| summing node (sump, sumn) | 154 fF, of which 102 fF to vssa | 8 fF |
-| OTA output (otap, otan) | 140 fF and 154 fF | 10 fF |
-| output line (outp, outn) | 104 fF | 15 fF |
-| top plate | 70 fF (15.6 fF to bottom1, 15.0 fF to bottom2) | 10 fF |
-| bridge node | 43.9 fF, of which 24 fF to its own trim plates | 7 fF |
+| summing node (sump, sumn) | 140.5 fF and 142.1 fF, of which 94 fF to 96 fF to vssa | 8 fF |
+| summing node to its own output (outp and otap, outn and otan) | 2.4 fF (p), 4.5 fF (n) | 3.5 fF |
+| summing node to the other output | 1.0 fF | 1.0 fF |
+| OTA output (otap, otan) | 139.1 fF and 152.9 fF | 10 fF |
+| output line (outp, outn) | 105.9 fF and 107.0 fF | 15 fF |
+| top plate | 64.5 fF (15.2 fF to bottom1, 14.8 fF to bottom2) | 10 fF, 15 fF, 15 fF |
+| top plate or summing node to any trim bit | below Magic's extraction threshold | none |
+| bridge node | 45.4 fF, of which 24.3 fF to its own trim plates and 11.3 fF to vssa | 7 fF |
 
 ## Verification
 
-Every row of the specification is judged by `signoff run signoff/cyclic_adc.toml` at tt, ss_cold, ss_hot and ff_hot, on the schematic with estimated wire loads. The MDAC core is drawn, but its extraction is simulated only in `signoff/mdac_core.toml` and in hand runs (see Layout), so no row of the models configuration is an extracted figure yet. The benches feed the column through 2 kOhm for the pixel and 100 Ohm for the references, with 1 ns clock edges. The converter's conversion deck and the settle bench integrate with gear: under the trapezoidal rule a held kit latch flipped in one time step at ss_cold and turned -126 mV into 400 instead of 383. The trim, search and comparator decks stay on the trapezoidal rule, because under gear with their longer steps a comparator failed to resolve in some mismatch samples (design notes, Converter).
+Every row of the specification is judged by `signoff run signoff/cyclic_adc.toml` at tt, ss_cold, ss_hot and ff_hot. The MDAC core is simulated from its extraction in every bench that instantiates it (trim, converter, loop, settle, power); the bias, comparators and clock generator, and the OTA alone in the booster and noise benches, are schematics with estimated wire loads. The benches feed the column through 2 kOhm for the pixel and 100 Ohm for the references, with 1 ns clock edges. The converter's conversion deck and the settle bench integrate with gear: under the trapezoidal rule a held kit latch flipped in one time step at ss_cold and turned -126 mV into 400 instead of 383. The trim, search and comparator decks stay on the trapezoidal rule, because under gear with their longer steps a comparator failed to resolve in some mismatch samples (design notes, Converter).
 
 | Bench | Kind | What it does |
 |---|---|---|
 | converter | command (adc/converter.py) | trim search at 27 C and 1.8 V with the corner's process and mismatch, then the whole column with the logic in d_cosim starts from a supply ramp (supplies and references from zero over 2 us, clock running, reset released at the ramp's end) and converts a full-scale pixel and eight DC inputs back to back at the corner; INL from the best-fit line, the time to the first valid code and the full-scale frame's code |
-| trim | command (adc/trim.py) | codes 0 and 63 for both sets at 27 C and 1.8 V, the code each set needs from the line through them, then the chosen codes at the corner; gains from pairs of opposite inputs (+-40 mV), each transient opening with a warm-up frame; the untrimmed figure is the chosen code's gain moved to code 32 along the line found at 27 C; step and range for every run, mismatch samples included, and the capacitance on the bridge nodes read from the simulated netlist |
+| trim | command (adc/trim.py) | codes 0 and 63 for both sets at 27 C and 1.8 V, the code each set needs from the line through them, then the chosen codes at the corner; gains from a +40 mV frame and a -40 mV frame that both follow a +40 mV frame, so that the extracted core's memory of the previous frame leaves their difference alone; the untrimmed figure is the chosen code's gain moved to code 32 along the line found at 27 C; step and range for every run, mismatch samples included, and the capacitance on the bridge nodes read from the simulated netlist |
 | loop | deck | the MDAC core with set A amplifying and set B sampling, the comparators on the residue lines; DC gain, large-signal gain over +-0.25 V and +-0.26 V a side, 1/(A beta) and its drift from 27 C and 1.8 V, differential and common-mode loop margins by Tian's method at the core's loop-break ports, with set B at the middle code (heaviest load) and at code 0 (lightest) |
 | booster | deck | loop gain of each gain booster by Tian's method, in a copy of the OTA that make writes with the cascode gates cut off the booster outputs, in an amplify network of MIM units; run with `signoff sim`, as no row uses it |
 | settle | deck | a warm-up frame, then pixels of +0.5 V and -0.5 V and of +40 mV and -40 mV; settling of set A's residue from the bench clock edge to the last exit from 0.1 mV of its final value, and the residue check of set B against its own gain from the small frames |

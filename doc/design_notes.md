@@ -92,6 +92,12 @@ The same deck with `method=gear` converted -126 mV to 383 (the line through the 
 
 **The extracted core took a wrong first digit at ss_cold: the comparator's hold latch drove the digit line.** On the extraction, the +40 mV frame after the -0.5 V frame took d1 = -1 at ss_cold and ff_hot (signoff run of mdac_core at 72bfd45, and again under gear integration in a signoff sim at a0378f6). A hand run of that deck with the comparators' nodes saved shows the low comparator deciding right, with +117 mV between its latch inputs at the strobe: its output ql rose to 0.61 V within 2 ns and then fell back to 0 V once the strobe ended, so set A held the previous frame's -1. The hold latch (two nand2_1) drove ql directly, and the extraction puts 139 fF on ql and 158 fF on qh, where the digit lines cross the core to both capsets, against 5 fF estimated at the column level. At ss_cold the nand could not pull that line past its partner's threshold within the 3.8 ns set pulse, so the latch fell back when the latch nodes precharged. Each output of the hold latch now drives the line through a buf_2, and the latch's own nodes see one gate each.
 
+**The trim bits coupled straight onto the summing side: each bit weighed up to nine times its share.** A trim unit reaches C1 through the bridge as about 0.08 fF, so every fF between a trim bit and the top plates or the summing node adds that much to the bit's weight. The extraction at ec769ea put 0.29 fF to 1.26 fF between the top plate and each bit (bit 1, worth 0.17 fF, took 1.26 fF) and 2.0 fF between each summing node and the bit 5 plates of both sets. The top plates' bus lay above the bits' buses in the channel, so the stubs from the top-plate and summing switches rose past the bits' column tracks and crossed their buses, the summing switch's stub ran 1.4 um from the next switch's bit 5 stub over 30 um, and the bridge unit, whose lower plate is on the top plates' net, sat in the trim array's lowest row. On that extraction the trim bench at tt read a trimmed gain error of 0.29 %, a step of 0.0456 % and a range of 0.97 % (signoff sim of the trim bench with the core's extraction). The top plates' bus now lies below the bits' buses between vssa shields, so that its stubs never pass a bit, the bridge unit moved into the checkerboard's lowest row, and a vssa stub runs beside the summing switch's stub; the extraction then shows no coupling from the top plates or summing nodes to any bit (none above Magic's extraction threshold), and 0.60 fF from each top plate to its own bridge node.
+
+**A coupling from the summing node to the output carries the last pass into the next.** The shielded drawing still puts 2.4 fF (p) and 4.5 fF (n) between each summing node and its own output and 1.0 fF to the other, a net 1.5 fF and 3.4 fF. Unlike C2 this coupling is never switched, so a pass that starts from the previous residue r(k-1) ends at [(C1 + C2) r(k-1) + Cso r(k-1)] / (C2 + Cso) at d = 0, while the first pass of a frame starts from the OTA's reset and loses the Cso r(k-1) term: set A's pixel pass reads about Cso/C2, 0.5 % of its gain, below its later passes, and the trim, set on the pixel pass, leaves set A's later passes about that much high (an estimate from the extracted values, not a separate run). The coupling also took over the job of the half unit that C2 carried to centre the trim, so that unit was removed (C2 = 39u): on the extraction set B's untrimmed gain then reads -0.06 % and set A's -0.45 % at tt (signoff sim of the trim bench on the extracted core, at the commit after ec769ea), where the half unit would put both about 0.6 % lower and set A beyond the trim's reach. The schematic carries the couplings as wire estimates.
+
+**On the extraction a frame remembers the one before.** Hand runs of the search deck on the extraction at tt read set A's r1 for a +40 mV frame as 76.64 mV after a frame with no input and 76.14 mV after a -40 mV frame, at code 0 and again at code 63 (77.57 and 77.10 mV), while the -40 mV frames after a +40 mV frame agreed within 2 uV. The same deck on the schematic core agrees within 1 uV. Saved nodes show no differential difference at the end of H0; the two frames differ only in common mode (0.3 mV to 0.4 mV on the tail, the CMFB sense node and the outputs), and the differential difference appears while the summing nodes float between ph1 falling and ph2 rising, as 0.33 mV on set A's top plates. So a common-mode history that the CMFB carries from frame to frame turns into a differential error through the drawing's asymmetry; which asymmetry was not found. In the trim bench the +40 mV frame followed a frame with no input and the -40 mV frame followed the +40 mV one, which biased set A's measured gain by about 0.3 %, and the first frames after the codes changed read set A 0.26 % low. The trim bench now puts a frame with no input before every measured frame. The memory itself stays: about 1.2 % of the previous frame's input on r1, or 0.6 % referred to the input, is row-to-row crosstalk in an image sensor, and no row of the specification measures it yet.
+
 ## Crossings
 
 **Three crossings break a block (signoff sim of benches/sweeps.toml at 91a7cb5's circuits, schematic), not mended.** At ff with res and cap high, 1.89 V and 85 C, set A's residue settles with a slow tail of about 40 ns time constant, 2.4 mV from its final value at 80 ns and 0.14 mV at 200 ns, so the settle bench reads 212.8 ns against 150 ns; sf_hot shows a smaller tail (117.2 ns). A tail of that shape is what a gain booster whose loop is slower than the main loop leaves (a pole-zero doublet); the boosters have no capacitor of their own, their output pole being the gates of the 120 um cascodes, while the main loop's load grows with the cap corner. That is the first suspect, and it is not measured yet. At fs and 1.71 V, set B's gain after trim is 0.086 % (cold) and 0.087 % (hot) high, the same at both temperatures, so it comes with the supply step from the trim point at 1.8 V, not with temperature; the search chose code 40 for set B where the other corners choose 34 to 36. At fs_cold the comparator bench found no trip point, neither output rising during its ramp, while the settle and trim benches at fs_cold took the expected digits from the same comparators; the bench's waveforms were not saved. The sweep ran that bench under gear, which stalled a deciding comparator in some mismatch samples at tt as well (Converter), so this may be the integration rather than the circuit; it was not rerun under the trapezoidal rule.
