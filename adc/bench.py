@@ -164,7 +164,9 @@ cwlogic2 la 0 5f
 cwlogic3 hb 0 5f
 cwlogic4 lb 0 5f
 * trapezoidal rule: under gear with this deck's steps a comparator failed to resolve (design notes, Converter)
-.options {tolerance} klu
+* itl1 and itl6 above their defaults: with the extracted core the operating point of two mismatch
+* samples at ss_hot failed gmin and source stepping under the defaults (design notes, Benches)
+.options {tolerance} klu itl1=1000 itl6=1000
 .control
 set num_threads=1
 save v(xcolumn.outp) v(xcolumn.outn) v(vinp) v(vinn) v(ha) v(la) v(hb) v(lb)

@@ -241,7 +241,7 @@ The landed column was read from its netlists, benches and one CI run, with conve
    * - L5
      - The settle bench compares r2 with 2 r1 - d2 Vr at the middle trim code, so the untrimmed gain error alone could exceed the 0.2 mV check.
      - costs margin
-     - The check now uses set B's own gain G, taken in the same run from two small frames with d2 = 0, and expects r2 = G r1 - (G - 1) d2 Vr. At r1 near Vr a ratio error cancels from this check anyway. What remains (1.79 mV at tt on the schematic, 3.3 mV on the core's extraction) is a DAC step about 0.36 % larger than G - 1, which the OTA's finite gain (0.009 %) does not explain. Its cause is not found.
+     - The check now uses set B's own gain G, taken in the same run from two small frames with d2 = 0, and expects r2 = G r1 - (G - 1) d2 Vr. At r1 near Vr a ratio error cancels from this check anyway. What remains (1.79 mV at tt on the schematic, 3.7 mV at tt and up to 4.9 mV at ff_hot on the core's extraction, fresh-clone `.ci/run` at 79ca092) is a DAC step about 0.36 % larger than G - 1 on the schematic, which the OTA's finite gain (0.009 %) does not explain. Its cause is not found.
      - settle bench (residue_error_mv, gain_b)
    * - L6
      - `adc/spice.run` reused the log of an identical deck from another run of the same sign-off, so a bench could report a figure that another run simulated.

@@ -24,32 +24,31 @@ The design, its ports and its timing are described in [doc/datasheet.md](doc/dat
 
 ## Results
 
-The figures below are from the schematic with estimated wire loads, except where a row names the extraction of the drawn core. Most come from a fresh-clone `.ci/run` at commit 1dcd6a5 (8 cores, empty HOME). That run failed: in it the trim, search and comparator decks integrated with gear, and the comparator bench then found no trip point in 5 of its 30 mismatch samples and one trim run (ss_cold sample 7) took a nonzero first digit, so those decks are back on the trapezoidal rule in this commit, and their rows below name the last run that judged them so. The converter and settle benches integrate with gear in both. The model rows and the logic's flow rows are not measured, because the model and the flow are not built yet.
+Every bench that instantiates the MDAC core simulates the extraction of the drawn core (OTA, both capacitor sets and their trim arrays); the bias, the comparators and the clock generator are schematics with estimated wire loads. `signoff` labels every row of this configuration "on the schematic", because not all of its cells are drawn. The figures below come from the fresh-clone `.ci/run` at commit 79ca092 (8 cores, empty HOME, 66 minutes). That run failed: two mismatch samples of the trim bench at ss_hot stopped on their operating point, which the trim decks now reach with more iterations, and the mismatch row was not on the pending list; it is now. The model rows and the logic's flow rows are not measured, because the model and the flow are not built yet.
 
-| Row | Limit | Worst | Where | Status | Run |
-|---|---|---|---|---|---|
-| Whole converter after trim, eight DC inputs, deviation from the best-fit line, typical | at most 2 LSB | 0.579 LSB | tt | met | .ci/run at 1dcd6a5 |
-| Whole converter after trim, eight DC inputs, deviation from the best-fit line | at most 4 LSB | 0.640 LSB | ff_hot | met (0.549 LSB at ss_cold and ss_hot) | .ci/run at 1dcd6a5 |
-| Interstage gain error of each capacitor set after trim, codes chosen at 27 C and 1.8 V | at most 0.08 % | 0.0346 % | ff_hot | met | CI at b8f1f8e (trapezoidal trim decks; 0.0356 % under gear at 1dcd6a5) |
-| Interstage gain error of each capacitor set after trim, every mismatch sample | at most 0.08 % | 0.0427 % | ff_hot sample 6 | met in all 32 samples | CI at b8f1f8e (under gear at 1dcd6a5, 31 samples within 0.0475 % and ss_cold sample 7 stopped; with this commit's settings the 7 ss_cold samples read 0.039 % at worst, signoff sim) |
-| Trim step, the span over 63 codes, as a share of C1 | at most 0.04 % | 0.0391 % | ss_cold | met | .ci/run at 1dcd6a5 (gear; 0.0390 % at b8f1f8e) |
-| Trim range, half the span, as a share of C1 either way | at least 1.2 % | 1.165 % | ff_hot | missed (pending) | .ci/run at 1dcd6a5 (gear; 1.164 % at b8f1f8e) |
-| OTA DC gain in the MDAC feedback loop | at least 68 dB | 83.5 dB | ff_hot | met (schematic core) | .ci/run at 1dcd6a5 |
-| Phase margin of the differential MDAC feedback loop | at least 60 deg | 79.3 deg | ff_hot | met (schematic core) | .ci/run at 1dcd6a5 |
-| Phase margin of the switched-capacitor common-mode feedback loop | at least 60 deg | 80.0 deg | tt | met (schematic core) | .ci/run at 1dcd6a5 |
-| Residue within 0.1 mV of final after a 0.5 V differential step | at most 150 ns | 92.1 ns | ss_hot | met (61.7 ns at tt); the 75 ns stretch row is missed | .ci/run at 1dcd6a5 |
-| Residue of the extracted core within 0.1 mV of final (mdac_core configuration) | at most 150 ns | 110.6 ns | ss_cold | not judged by signoff run (pending); 97.7 ns at ff_hot | signoff sim of the settle bench on the extraction, circuits of 91a7cb5 |
-| Offset sigma of the +Vref/4 and -Vref/4 comparators, 30 samples | at most 15 mV | 7.22 mV, 7.80 mV | tt | met | signoff sim of the comparator bench with this commit's circuits and settings (trapezoidal); 6.49 mV and 4.38 mV at b8f1f8e, before the digit-line buffer (the difference is not analysed); not measured under gear at 1dcd6a5 |
-| Power at 250 kS/s, logic included | at most 0.5 mW | 0.226 mW | tt | met | .ci/run at 1dcd6a5 |
-| Input-referred noise, rms, an estimate from .noise | at most 300 uV | 264 uV | ff_hot | met | .ci/run at 1dcd6a5 |
+| Row | Limit | Worst | Where | Status |
+|---|---|---|---|---|
+| Whole converter after trim, eight DC inputs, deviation from the best-fit line, typical | at most 2 LSB | 1.138 LSB | tt | met |
+| Whole converter after trim, eight DC inputs, deviation from the best-fit line | at most 4 LSB | 1.138 LSB | tt | met (0.759 LSB at ss_cold, 1.017 LSB at ff_hot) |
+| Interstage gain error of each capacitor set after trim, codes chosen at 27 C and 1.8 V | at most 0.08 % | 0.0578 % | tt | met |
+| Interstage gain error of each capacitor set after trim, every mismatch sample | at most 0.08 % | 0.150 % | ss_cold sample 1 | missed (pending); 0.125 % at ss_hot sample 1, the other 28 samples that gave a value within 0.067 % |
+| Trim step, the span over 63 codes, as a share of C1 | at most 0.04 % | 0.0440 % | ff_hot | missed (pending); set A's span is 7 % to 15 % larger than set B's |
+| Trim range, half the span, as a share of C1 either way | at least 1.2 % | 1.204 % | ss_cold | met |
+| OTA DC gain in the MDAC feedback loop | at least 68 dB | 82.6 dB | ff_hot | met |
+| Phase margin of the differential MDAC feedback loop | at least 60 deg | 74.7 deg | ff_hot | met |
+| Phase margin of the switched-capacitor common-mode feedback loop | at least 60 deg | 77.3 deg | ss_cold | met |
+| Residue within 0.1 mV of final after a 0.5 V differential step | at most 150 ns | 131.6 ns | ss_cold | met (95.6 ns at tt); the 75 ns stretch row is missed |
+| Offset sigma of the +Vref/4 and -Vref/4 comparators, 30 samples (no core in the deck) | at most 15 mV | 7.22 mV, 7.80 mV | tt | met |
+| Power at 250 kS/s, logic included | at most 0.5 mW | 0.255 mW | tt | met |
+| Input-referred noise, rms, an estimate from .noise (OTA schematic in a MIM network) | at most 300 uV | 264 uV | ff_hot | met |
 
-The core's configuration (`signoff run signoff/mdac_core.toml`, run by hand on the 1dcd6a5 clone after the CI run's own attempt timed out) ended in SIGNOFF OPEN: DRC, LVS and extraction pass, the fault is caught, and the settle bench met 150 ns on the schematic core at every corner. The converter's supply ramp gave its first valid code 7.1 us after the ramp began, with the full-scale frame at 1023 (ss_cold). Crossings, tolerance and run time are in the datasheet.
+On the extraction set A's pixel pass reads about 0.4 % below set B's gain, because each summing node's coupling to the outputs is never switched and the first pass of a frame starts from the OTA's reset, and a frame's first residue moves by about 1.2 % of the previous frame's input, which the schematic does not show (design notes, Layout). The core's configuration (`signoff run signoff/mdac_core.toml`) ended in SIGNOFF OPEN in the same run: DRC, LVS and extraction pass, the layout fault is caught, and the core's settling row, which it cannot judge while the blocks around the core are undrawn, is pending; the models configuration judges the same settle bench on the same extraction. The converter's supply ramp gave its first valid code 7.1 us after the ramp began, with the full-scale frame at 1020 (tt). Crossings, tolerance and run time are in the datasheet; the crossings and the tolerance run were made on the schematic core, before the extraction was adopted.
 
 ## Use
 
 The tools come with the machine: ngspice 45 with Verilator support, Icarus Verilog, Verilator, Yosys, Magic, Netgen, KLayout, the SKY130 PDK under `$PDK_ROOT`, and `signoff`, the project's sign-off command, which the project needs and does not ship. Only a run whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on the pending list in `signoff/pending`.
 
-Convert eight DC inputs with the whole column on transistors at the typical corner, after a trim search (it builds the logic library and the drawn core first):
+Convert eight DC inputs with the whole column on transistors at the typical corner, after a trim search, with the extracted core (it builds the logic library and draws the core first; about 30 minutes):
 
     make converter
 

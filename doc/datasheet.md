@@ -93,12 +93,12 @@ The logic counts clock periods of a frame with posedge flops and keeps the digit
 
 ## Layout
 
-The MDAC core, `mdac_core`, is drawn by `layout/mdac_core.tcl`, a Magic script that places the kit's device generators and logic cells and wires them with straight runs (`make layout` writes build/layout/mdac_core.gds). One capset cell is placed twice beside each other and the OTA below them, with a wiring channel between. In each half of a capset, C1 and C2 are interleaved in an 8 by 10 checkerboard inside a ring of dummy units tied to vssa; of the two cells that the checkerboard leaves in its lowest row beside the centre, one holds the bridge unit and one a dummy, and the trim array sits beside the checkerboard. The bridge unit sits among C1 and C2 rather than with the trim units, so that the top plates' net reaches the wiring channel outside the trim bits' tracks; the top plates' bus lies below the trim bits' buses between vssa shields, and a vssa stub runs beside the summing node's stub in the switch row (design notes, Layout). The two halves are mirrored about the differential axis, with the set's kit logic cells between them on their own substrate tie. In the OTA the input pair and the loads are interleaved in ABBA order, the tail is 19 separate units, and both device rows have guard rings. The summing, output and input buses run between vssa shield tracks. Every port is labelled on metal in the top cell. doc/mdac_core_layout.png is written by `make layout-png` (layout/picture.py).
+The MDAC core, `mdac_core`, is drawn by `layout/mdac_core.tcl`, a Magic script that places the kit's device generators and logic cells and wires them with straight runs (`make layout` writes build/layout/mdac_core.gds). One capset cell is placed twice beside each other and the OTA below them, with a wiring channel between. In each half of a capset, C1 and C2 are interleaved in an 8 by 10 checkerboard inside a ring of dummy units tied to vssa; of the two cells that the checkerboard leaves in its lowest row beside the centre, one holds the bridge unit and one a dummy, and the trim array sits beside the checkerboard. The bridge unit sits among C1 and C2 rather than with the trim units, so that the top plates' net reaches the wiring channel outside the trim bits' tracks; the top plates' bus lies below the trim bits' buses between vssa shields, and a vssa stub runs beside the summing node's stub in the switch row (design notes, Layout). The two halves are mirrored about the differential axis, with the set's kit logic cells between them on their own substrate tie. In the OTA the input pair and the loads are interleaved in ABBA order, the tail is 19 separate units, and both device rows have guard rings. The summing, output and input buses run between vssa shield tracks. Every port is labelled on metal in the top cell. doc/mdac_core_layout.png is written by `make layout-png` (layout/picture.py). The areas, DRC and LVS below come from `signoff run signoff/mdac_core.toml` in the fresh-clone `.ci/run` at 79ca092.
 
 | Cell | Area | DRC | LVS |
 |---|---|---|---|
-| mdac_core | 183,940 um2 (646.8 um x 284.4 um) | 0 errors (KLayout deck and Magic's full rules) | match, 1203 devices |
-| capset | 38,727 um2 | 0 errors | match |
+| mdac_core | 178,900 um2 | 0 errors (KLayout deck and Magic's full rules) | match |
+| capset | 38,305 um2 | 0 errors | match |
 | ota | 23,695 um2 | 0 errors | match |
 
 The capacitances below come from the extraction of the core as drawn at this commit (`signoff run signoff/mdac_core.toml --only pex`, which extracts the three cells from the one GDS); the other figures name their runs. The configuration `signoff/mdac_core.toml` (kind analog) checks DRC and LVS of the three cells and has the settle bench for the core's settling row. Because the bias, clock generator and comparators around the core in that bench are not drawn, `signoff run` does not judge that row (pending). The models configuration `signoff/cyclic_adc.toml` gives mdac_core its layout (parasitics "c"), so that every bench that instantiates the core (trim, converter, loop, settle, power) simulates the extraction, with the other blocks as schematics.
@@ -138,15 +138,16 @@ The trim and converter commands check that every ngspice run they make draws the
 
 ### Run time
 
-No bench reuses another run's results. The CI run at 98a8941 took 4900 s on 8 cores and failed (the core's settle bench at ss_cold, the trapezoidal latch flip). Since then the conversion deck and the settle bench integrate with gear, which costs CPU: one trim search deck at tt took 251 CPU-seconds under the trapezoidal rule with a 5 ns maximum step, 309 s under gear with 5 ns and 284 s under gear with 20 ns (three hand runs sharing the machine). The trim decks stay on the trapezoidal rule with 5 ns (design notes, Converter). The fresh-clone `.ci/run` at 1dcd6a5, with gear in every deck and with a crossings sweep and a tolerance run sharing the machine for its first 30 minutes, took 106 minutes and 649 CPU-minutes. CPU time of one run of each bench, measured with `/usr/bin/time` on `signoff sim` at one corner:
+No bench reuses another run's results. The fresh-clone `.ci/run` at 79ca092, the first with the extracted core in every column bench, took 66 minutes on 8 cores (the models configuration's benches 3817 s); the one at ec769ea, with the schematic core, took 48 minutes (pytest, the models configuration's benches in 1922 s, then the core's configuration in about 13 minutes, all of it the settle bench). Simulating the extracted core costs 2.2 to 2.5 times the schematic's CPU in every column deck (design notes, CI time), and the trim bench now takes 12 frames where it took 8, so the models configuration's CPU roughly doubles. Against that, the converter bench starts first, and the core's configuration runs no bench (its settling row is judged on the same extraction in the models configuration). CPU time of single runs, from the file times of `signoff sim` runs with seven to nine runs sharing the 8 cores:
 
-| Bench | Corner | CPU | Conditions |
+| Bench | Corner | Schematic core (CI at ec769ea) | Extracted core (signoff sim at 79ca092's circuits) |
 |---|---|---|---|
-| trim (search and held codes) | tt | 286 s | trapezoidal rule, 5 ns, machine otherwise idle (before the change) |
-| trim (search and held codes) | tt | 452 s | gear, 5 ns, six to nine runs sharing the machine |
-| trim (search and held codes) | ff_hot | 483 s | gear, 20 ns, six to nine runs sharing the machine |
-
-The converter (a trim search and a 39.4 us conversion deck) took about 35 minutes of wall time at ss_cold with six to nine runs sharing the machine, and the settle bench on the extracted core about 25 minutes. The other benches were not timed one by one. A CI run of both configurations takes well over the 30 minutes aimed at; the column's own cost (about 930 transistors, half of them in kit logic cells) is still the lever, and no cut of it was made here.
+| trim (search and held codes) | tt | 2.9 min (8 frames) | 10.7 min (12 frames) |
+| settle | tt | 6.0 min | 13.2 min |
+| loop | tt | 1.3 min | 1.2 min |
+| converter (search and conversion) | tt | 15.3 min | 29.0 min (CI at 79ca092) |
+| power | tt | 5.7 min | not run alone |
+| comparator, one mismatch sample | tt | 1.5 to 2.4 min | (no core in the deck) |
 
 ### Crossings
 

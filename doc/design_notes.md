@@ -16,6 +16,8 @@ Each entry is a failure met while designing, with its cause and the fix. Every f
 
 **The residue check reads 1.44 mV.** In the settle bench r2 differs from 2 r1 - d2 Vr by +1.44 mV for d2 = +1 and -1.44 mV for d2 = -1, and set A's r1 differs from 2 vin - d1 Vr by about 0.8 mV against d1. At r1 = Vr a capacitor ratio error cancels from this check, and the OTA's finite gain accounts for about 0.3 mV of the opposite sign, so the cause is still open. The converter's INL at tt (0.55 LSB) shows no code error from it.
 
+**Two mismatch samples at ss_hot found no operating point on the extracted core.** In the fresh-clone `.ci/run` at 79ca092 the corner deck of the trim bench at ss_hot (85 C, 1.71 V) stopped for samples 2 and 7: the transient's operating point failed under Newton, gmin stepping and source stepping, with the clock generator's nodes running off to 1e17 V in the last iteration, while the same samples' search at 27 C and every other sample converged. A hand run of sample 2's deck reached its operating point by source stepping as a plain `op`, and as the transient's operating point once the iteration limits were raised (itl1 = 1000, itl6 = 1000, dynamic gmin stepping then completed); sample 7 then converged without stepping. The trim and search decks carry those limits now. A run that converged under the defaults takes the same path, because the limits only let a failing one go on longer.
+
 ## Comparator
 
 **Thresholds spread outward by +33 mV and -23 mV at tt.** When the latch's input pair forms its channel, the floating latch inputs drop by about 90 mV together, and residue switches of 1 um with unequal resistance on the two sides turned that common drop into a differential error. The residue and pixel switches are lvt devices 16 um wide.
@@ -96,7 +98,7 @@ The same deck with `method=gear` converted -126 mV to 383 (the line through the 
 
 **A coupling from the summing node to the output carries the last pass into the next.** The shielded drawing still puts 2.4 fF (p) and 4.5 fF (n) between each summing node and its own output and 1.0 fF to the other, a net 1.5 fF and 3.4 fF. Unlike C2 this coupling is never switched, so a pass that starts from the previous residue r(k-1) ends at [(C1 + C2) r(k-1) + Cso r(k-1)] / (C2 + Cso) at d = 0, while the first pass of a frame starts from the OTA's reset and loses the Cso r(k-1) term: set A's pixel pass reads about Cso/C2, 0.5 % of its gain, below its later passes, and the trim, set on the pixel pass, leaves set A's later passes about that much high (an estimate from the extracted values, not a separate run). The coupling also took over the job of the half unit that C2 carried to centre the trim, so that unit was removed (C2 = 39u): on the extraction set B's untrimmed gain then reads -0.06 % and set A's -0.45 % at tt (signoff sim of the trim bench on the extracted core, at the commit after ec769ea), where the half unit would put both about 0.6 % lower and set A beyond the trim's reach. The schematic carries the couplings as wire estimates.
 
-**On the extraction a frame remembers the one before.** Hand runs of the search deck on the extraction at tt read set A's r1 for a +40 mV frame as 76.64 mV after a frame with no input and 76.14 mV after a -40 mV frame, at code 0 and again at code 63 (77.57 and 77.10 mV), while the -40 mV frames after a +40 mV frame agreed within 2 uV. The same deck on the schematic core agrees within 1 uV. Saved nodes show no differential difference at the end of H0; the two frames differ only in common mode (0.3 mV to 0.4 mV on the tail, the CMFB sense node and the outputs), and the differential difference appears while the summing nodes float between ph1 falling and ph2 rising, as 0.33 mV on set A's top plates. So a common-mode history that the CMFB carries from frame to frame turns into a differential error through the drawing's asymmetry; which asymmetry was not found. In the trim bench the +40 mV frame followed a frame with no input and the -40 mV frame followed the +40 mV one, which biased set A's measured gain by about 0.3 %, and the first frames after the codes changed read set A 0.26 % low. The trim bench now puts a frame with no input before every measured frame. The memory itself stays: about 1.2 % of the previous frame's input on r1, or 0.6 % referred to the input, is row-to-row crosstalk in an image sensor, and no row of the specification measures it yet.
+**On the extraction a frame remembers the one before.** Hand runs of the search deck on the extraction at tt read set A's r1 for a +40 mV frame as 76.64 mV after a frame with no input and 76.14 mV after a -40 mV frame, at code 0 and again at code 63 (77.57 and 77.10 mV), while the -40 mV frames after a +40 mV frame agreed within 2 uV. The same deck on the schematic core agrees within 1 uV. Saved nodes show no differential difference at the end of H0; the two frames differ only in common mode (0.3 mV to 0.4 mV on the tail, the CMFB sense node and the outputs), and the differential difference appears while the summing nodes float between ph1 falling and ph2 rising, as 0.33 mV on set A's top plates. So a common-mode history that the CMFB carries from frame to frame turns into a differential error through the drawing's asymmetry; which asymmetry was not found. In the trim bench the +40 mV frame followed a frame with no input and the -40 mV frame followed the +40 mV one, which biased set A's measured gain by about 0.3 %, and the first frames after the codes changed read set A 0.26 % low. The trim bench now puts a frame with no input before every measured frame (8 frames in the search, 4 at the corner, against 5 and 3 before). Reading both measured frames after a +40 mV frame instead (6 and 3 frames) was tried on the extraction and gave set A a step of 0.061 % at tt and a trimmed error of 0.61 %, so the memory reaches back further than one frame, and that scheme was dropped. The memory itself stays: about 1.2 % of the previous frame's input on r1, or 0.6 % referred to the input, is row-to-row crosstalk in an image sensor, and no row of the specification measures it yet. With it, and with set A's later passes about 0.5 % above its trimmed pixel pass, the converter's INL on the extraction reads 1.138 LSB at tt, 0.759 at ss_cold and 1.017 at ff_hot, against 0.579, 0.549 and 0.640 on the schematic core (fresh-clone `.ci/run` at 79ca092 and at 1dcd6a5).
 
 ## Crossings
 
@@ -107,3 +109,5 @@ The same deck with `method=gear` converted -126 mV to 383 (the line through the 
 **The whole sign-off needed 341 CPU-minutes.** The plan's budget was 150, and the CI run did not finish within its two hours. Four changes cut it: the lean clock generator; KLU and a 5 ns maximum step in the column decks (a 20 ns one in the converter's conversion deck, whose codes need no more); reltol 1e-4 instead of 1e-5 in the trim and search decks, which moved the set gains by 0.002 % at tt in hand runs; and shorter benches (the trim runs lose the middle-code frames and the idle period before the warm-up frame, the power bench measures the first frame after start, the settle bench takes a 5 ns maximum step, and the comparator ramps take 2 mV steps). The converter's conversion deck runs at the default reltol of 1e-3, which moved no code by more than one at tt. Shortening the warm-up itself was tried and dropped: with no warm-up frame set A's first gain moved by 0.07 %, and with a one-period warm-up straight after the start by 0.15 %. The CI run at 2282ad2 then took 242 CPU-minutes (36 minutes on 8 cores), and the trim bench alone 153 of them. Reusing the log of an identical deck within one sign-off run (ss_cold and ss_hot share their 27 C search, and the converter shares the nominal trim search) saves 13 of the 40 search transients. The whole run is still over the plan's budget, and no run on 2 cores was made. The column itself is the cost: 930 transistors, half of them in kit logic cells, at about 16 s of CPU for each microsecond at reltol 1e-4, with about a quarter of the time points rejected.
 
 **Running both configurations side by side hit the time-out.** To fill the cores that the column's last long runs leave idle, `make check` was changed to start both sign-off runs at once. In a fresh-clone `.ci/run` at 1dcd6a5 (with a crossings sweep and a tolerance run sharing the machine) that put 12 to 17 runs on 8 cores, and all four of the core's settle runs passed signoff's 30-minute limit for a run, so the core's configuration ended in an error. The configurations run one after the other again.
+
+**The extracted core costs 2.2 to 2.5 times the schematic's CPU in every column deck.** One trim run (search and held codes) at tt took 2.9 minutes on the schematic in the CI run at ec769ea and 10.7 minutes on the extraction with the trim bench's 12 frames instead of 8, with seven to nine runs sharing 8 cores in both; the settle bench took 6 and 13 minutes. So the models configuration's CPU roughly doubles once every bench that instantiates the core simulates its extraction. Three changes keep the wall time down without dropping a run: the converter bench, whose runs are the longest (a trim search and a 39.4 us conversion deck), is listed first so that it starts first; the core's configuration no longer runs the settle bench, whose row it cannot judge while the blocks around the core are undrawn and which the models configuration now runs on the same extraction for its settling row; and the benches' time limits were raised (converter 90 minutes, trim and settle 45) so that a loaded machine does not turn a long run into an error.
