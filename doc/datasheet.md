@@ -101,7 +101,7 @@ The MDAC core, `mdac_core`, is drawn by `layout/mdac_core.tcl`, a Magic script t
 | capset | 38,305 um2 | 0 errors | match |
 | ota | 23,695 um2 | 0 errors | match |
 
-The capacitances below come from the extraction of the core as drawn at this commit (`signoff run signoff/mdac_core.toml --only pex`, which extracts the three cells from the one GDS); the other figures name their runs. The configuration `signoff/mdac_core.toml` (kind analog) checks DRC and LVS of the three cells and has the settle bench for the core's settling row. Because the bias, clock generator and comparators around the core in that bench are not drawn, `signoff run` does not judge that row (pending). The models configuration `signoff/cyclic_adc.toml` gives mdac_core its layout (parasitics "c"), so that every bench that instantiates the core (trim, converter, loop, settle, power) simulates the extraction, with the other blocks as schematics.
+The capacitances below come from the extraction of the core as drawn at this commit (`signoff run signoff/mdac_core.toml --only pex`, which extracts the three cells from the one GDS); the other figures name their runs. The configuration `signoff/mdac_core.toml` (kind analog) checks DRC and LVS of the three cells and holds the core's settling row. Because the bias, clock generator and comparators that the settle bench runs around the core are not drawn, `signoff run` cannot judge that row there (pending), so that configuration runs no bench, and the models configuration judges the same settle bench on the same extraction for its settling row. The models configuration `signoff/cyclic_adc.toml` gives mdac_core its layout (parasitics "c"), so that every bench that instantiates the core (trim, converter, loop, settle, power) simulates the extraction, with the other blocks as schematics.
 
 Three faults of the first drawing were found on its extraction and mended (design notes, Layout): the comparator's hold latch could not drive the 139 fF to 158 fF of digit line across the core; the trim bits had 0.3 fF to 2.0 fF to the top plates and the summing nodes, up to nine times a bit's own share; and each summing node's coupling to the outputs, which is never switched, makes set A's pixel pass read about 0.5 % below the passes that start from a residue. The couplings from the summing nodes to the outputs remain, and so does a memory of the previous frame that the schematic does not show (design notes, Layout).
 
