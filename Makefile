@@ -119,3 +119,28 @@ layout-png: doc/mdac_core_layout.png
 
 doc/mdac_core_layout.png: $(BUILD)/layout/mdac_core.gds layout/picture.py
 	LAYOUT_GDS=$< LAYOUT_PNG=$@ klayout -zz -r layout/picture.py
+
+# control logic through the stock OpenROAD flow into build/flow, with its figures
+
+.PHONY: flow
+
+flow:
+	$(PYTHON) -m adc.flow
+
+# datasheet plots: the model and the settle bench at tt, then adc/plots.py
+
+.PHONY: plots
+
+plots: all
+	signoff sim signoff/cyclic_adc.toml model --corner tt --out $(BUILD)/plots/model
+	signoff sim signoff/cyclic_adc.toml settle --corner tt --out $(BUILD)/plots/settle
+	$(PYTHON) -m adc.plots $(BUILD)/plots/model/spec/model/tt $(BUILD)/plots/settle/spec/settle/tt \
+	  "signoff sim at tt, commit $$(git rev-parse --short HEAD)"
+
+# the datasheet's table of every row at every corner, from the last signoff run of the models
+# configuration (make check)
+
+.PHONY: corner-table
+
+corner-table:
+	$(PYTHON) -m adc.corner_table $(BUILD)/signoff/cyclic_adc/spec/values.csv

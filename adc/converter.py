@@ -3,7 +3,7 @@
 import argparse
 import sys
 
-from adc import bench, measure, spice, trim
+from adc import bench, measure, model, spice, trim
 
 INPUTS = [0.05, -0.45, -0.3, -0.126, -0.05, 0.126, 0.3, 0.45]
 OVER_RANGE = 0.5  # frame before the first input, at full scale, so that a saturated residue would show
@@ -150,6 +150,14 @@ def main():
     print(f"search_temp_c = {found['values']['temperature']:g}")
     print(f"corner_temp_c = {values['temperature']:g}")
 
+    # the model, given this corner's block parameters, converts the inputs the transistors converted
+    parameters = model.block_parameters(header, netlist, folder, temp, vdd, found, root)
+    image = model.compile_model(folder, root)
+    modelled, _ = model.convert(image, folder, "agreement", parameters, inputs, codes)
+    for index, code in enumerate(modelled):
+        print(f"model_code{index} = {code}")
+    print(f"model_agreement_lsb = {max(abs(a - b) for a, b in zip(converted, modelled))}")
+
     if arguments.compare:
         _, tight, tight_values = convert(point, netlist, root, folder, INPUTS, codes, vdd,
                                          name="column_tight", settings="tight")
@@ -162,6 +170,7 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (spice.SimulationError, measure.MeasurementError, KeyError, OSError) as error:
+    except (spice.SimulationError, measure.MeasurementError, model.ModelError, KeyError,
+            OSError) as error:
         print(f"converter: {error}", file=sys.stderr)
         sys.exit(1)

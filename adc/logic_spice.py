@@ -9,6 +9,8 @@ from pathlib import Path
 PORTS = (["clk", "rst_n", "start", "ha", "la", "hb", "lb", "first"]
          + [f"dout{bit}" for bit in range(10)] + ["dvalid"])
 SUPPLY = {"VPWR": "vddd", "VPB": "vddd", "VGND": "vssd", "VNB": "vssd"}
+# the transistor benches run normal frames only
+TIED = {"swap": "vssd"}
 
 
 def kit_ports(path):
@@ -25,10 +27,15 @@ def kit_ports(path):
 
 def net_names(module):
     names = {}
+    tied = set()
     for port, info in module["ports"].items():
         bits = info["bits"]
         for index, bit in enumerate(bits):
-            names[bit] = port if len(bits) == 1 else f"{port}{index}"
+            if port in TIED:
+                names[bit] = TIED[port]
+                tied.add(bit)
+            else:
+                names[bit] = port if len(bits) == 1 else f"{port}{index}"
     for name, info in sorted(module["netnames"].items()):
         if info.get("hide_name"):
             continue
@@ -36,7 +43,8 @@ def net_names(module):
         for index, bit in enumerate(info["bits"]):
             if isinstance(bit, int):
                 names.setdefault(bit, clean if len(info["bits"]) == 1 else f"{clean}_{index}")
-    if len(set(names.values())) != len(names):
+    free = [name for bit, name in names.items() if bit not in tied]
+    if len(set(free)) != len(free):
         raise ValueError("two nets share a name")
     return names
 
@@ -46,6 +54,12 @@ def netlist(design, cells, top="adc_ctrl"):
     missing = [port for port in PORTS if port.rstrip("0123456789") not in module["ports"]]
     if missing:
         raise ValueError(f"{top} lacks ports {missing}")
+    listed = {port.rstrip("0123456789") for port in PORTS}
+    for port, info in module["ports"].items():
+        if port in TIED and info["direction"] != "input":
+            raise ValueError(f"{top} port {port} is tied but is an {info['direction']}")
+        if info["direction"] == "input" and port not in listed and port not in TIED:
+            raise ValueError(f"{top} input {port} is neither a subcircuit port nor tied")
     names = net_names(module)
 
     def net(bit):

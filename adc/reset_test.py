@@ -1,4 +1,4 @@
-"""Reset test of the control logic in Icarus: outputs still unknown after reset."""
+"""Reset test of the column's logic top in Icarus: outputs still unknown after reset."""
 
 import re
 import shutil
@@ -10,6 +10,8 @@ from pathlib import Path
 SUMMARY = re.compile(
     r"^case (\w+) checks (\d+) failures (\d+) unknown outputs (\d+) loads (-?\d+)\s*$"
 )
+BENCH = Path("tests") / "cases" / "tb_column_logic.sv"
+SOURCES = [Path("rtl") / name for name in ("column_logic.sv", "adc_ctrl.sv", "trim_chain.sv")]
 
 
 class ResetTestError(RuntimeError):
@@ -35,7 +37,7 @@ def run(root):
             raise ResetTestError(f"{tool} is not installed")
     with tempfile.TemporaryDirectory() as folder:
         image = Path(folder) / "tb.vvp"
-        sources = [root / "tests" / "cases" / "tb_adc_ctrl.sv", root / "rtl" / "adc_ctrl.sv"]
+        sources = [root / path for path in [BENCH, *SOURCES]]
         build = subprocess.run(
             ["iverilog", "-g2012", "-o", str(image)] + [str(path) for path in sources],
             capture_output=True, text=True,

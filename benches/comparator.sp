@@ -1,7 +1,5 @@
 comparator thresholds from slow residue ramps
 
-.param vdd=1.8
-.param vddd=vdd
 .param period=666.67n
 .param half={period/2}
 .param step=2m

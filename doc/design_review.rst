@@ -53,8 +53,8 @@ Plan review
    * - R8
      - One trim step moves the code jump at +Vr/4 by 0.4 raw codes, so integer readings of the jump leave up to 0.05 % of gain error.
      - misses a limit
-     - The production procedure fits lines to the dithered extended code on each side of a threshold.
-     - not built yet (pending: trim procedure)
+     - The production procedure fits lines to the dithered extended code on each side of a threshold, in both modes, and solves both sets together (B3 to B5).
+     - tests/test_trim_procedure.py, on the model; the comparison with the transistor search is pending (test_mode)
    * - R9
      - Capturing d11 on the edge that loads dout gives 512 for an input of -0.2 mV instead of 511.
      - costs margin
@@ -86,8 +86,8 @@ Second review of the plan
    * - I4-3
      - Trimming set B needs a role-swap test mode, which the phase wiring and the comparator's select re-timing do not allow, and the ports have no extended-code output.
      - breaks function
-     - Not built yet. The test mode needs its own port, re-timing of the H0 level for both phases, and one transistor run in swapped mode.
-     - pending: test mode
+     - Built in the logic and the model: the held register's swap bit starts the frame at the falling edge, so H0 is a ph2 half period and set B takes the pixel, and the extended code is captured into the serial register and shifted out. The analog re-timing of H0 in swap mode and the transistor run in swapped mode are not built (B7, B8).
+     - logic bench (test mode cases); tests/test_model.py; pending: test_mode
    * - I4-4
      - A load-compensated OTA has its worst phase margin at the lightest load. In H0 set A leaves the output and the margin could fall to about 32 degrees.
      - misses a limit
@@ -258,3 +258,68 @@ The landed column was read from its netlists, benches and one CI run, with conve
      - misses a limit
      - The core is drawn by layout/mdac_core.tcl with the kit's device generators and its logic cells, and passes DRC (KLayout deck and Magic's full rules) and LVS (1203 devices) in the mdac_core configuration, which holds core_settling on the extraction. The loop bench breaks the loop at the core's ports (otap and otan against outp and outn, cmr against vcmfb), which the level above joins. The first extraction put 14 fF to 21 fF between the summing nodes and the outputs and read set A's gain 3.1 % low. After shielded routing set B's gain read 1.9855 on the extraction against 1.9974 on the schematic (settle bench at tt). The trim bits then took 0.3 fF to 2.0 fF from the top plates and summing nodes, up to nine times a bit's share, which the drawing now keeps off (design notes, Layout); C2 lost its half unit, whose part the summing node's coupling to the outputs now plays; and the models configuration simulates the extraction in every bench that instantiates the core. On the extraction the +40 mV frame after the -0.5 V frame took a wrong first digit at ss_cold and ff_hot: the comparator's hold latch could not pull the 139 fF to 158 fF of extracted digit line within its set pulse. The hold latch now drives the line through a buf_2, and `signoff sim` of the settle bench on the extraction reads 110.6 ns at ss_cold and 97.7 ns at ff_hot.
      - mdac_core configuration (drc, lvs); loop bench on the core
+
+Review of the test-mode, trim-register and model amendment
+----------------------------------------------------------
+
+The serial trim register, the role-swap test mode, the real-number model and the production trim procedure were put to a reviewer as an amendment, with the specification alone beside it. The reviewer worked the cases by hand and in a behavioural model of the amendment's own equations, with no transistor run. The amendment described each set's C1 and C2 as 39 units each, without the drawn core's couplings, which is where B1 starts.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 28 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - B1
+     - The trim only adds to C1, less than one unit through the bridge, so with C1 = C2 = 39u the trim spans C1/C2 from 1.000 to 1.025 and reaches only -0.18 % below a gain of two. A column whose C1 is 0.5 % above C2 is out of range.
+     - misses a limit
+     - Not changed. On the drawn core the summing node's couplings to the outputs (2.4 fF and 4.5 fF, never switched) lower both sets' gains, so a gain of two falls inside the span: the trim search chose codes 24 to 52 over all 32 mismatch samples and the four corners, and every sample met the gain error row after trim (0.0716 % at worst, tt sample 1, fresh-clone `.ci/run` at 7de64f1). Each end's reach is not a row of its own; the untrimmed gain at code 32 is reported (0.22 % to 0.62 % below two).
+     - trim bench at every corner and mismatch sample (gain_error_pct, untrimmed_error_pct)
+   * - B2
+     - A one-unit bridge with whole-unit trim bits puts the step at 1/(64 + Cp) unit, over 0.04 % of C1 for a small Cp, and its own mismatch moves the step and the range together.
+     - costs margin
+     - Open: the step reads 0.0413 % to 0.0440 % on the extraction and is pending (trim_step), because set A's span is larger than set B's there. A drawn capacitor from the bridge node to ground is the reviewer's fix and has not been tried.
+     - trim bench (step_pct, range_pct); pending: trim_step
+   * - B3
+     - At a first-decision threshold r1 swings from +Vr/2 to -Vr/2, so d2 flips too and each mode's jump is about 2048 (1 - W of the pixel set) - 1024 (1 - W of the next set). Solving each set from its own jump leaves it off by half the other set's error (about 13 codes for 0.5 %).
+     - misses a limit
+     - The procedure measures both modes at four pairs of codes, fits a bilinear surface to each mode's jump and solves both jumps to zero together. Zero jump in both modes means both gains are two within 1/(1 + A beta).
+     - tests/test_trim_procedure.py: gain errors of +-0.05 % and +-0.5 % on each set, both sets different, random comparator offsets and the model's noise, within one step of the known answer
+   * - B4
+     - The jump bends away from the answer as later decisions change inside the fit window, so the line through codes 0 and 63 misses by up to 5.6 steps.
+     - misses a limit
+     - After codes 0 and 63 the procedure measures again at the first answer +-8 codes (once more if the answer leaves that bracket).
+     - tests/test_trim_procedure.py
+   * - B5
+     - With 300 points a side and 300 uV of noise one column in three falls outside one step; the count must follow the noise.
+     - fails CI
+     - The windows near the answer take 1201 points (401 at the end codes), and the line fits drop inputs within 0.75 mV of the threshold and re-fit without codes whose decisions flipped with noise. On the model with 225 uV per sampled value (260 uV input-referred) the random error of the answer is about 0.3 code.
+     - tests/test_trim_procedure.py (noise_pass 225 uV, fixed seeds)
+   * - B6
+     - The model added each pass's measured error only where the DAC moved, so the pass's offset, present at every digit on transistors, became a DAC error in the model: 0.5 LSB of DNL per mV of offset.
+     - fails CI
+     - The held frames now give each set's error with d = 0 as well (the mean of the two small frames' errors, residual_a_zero and residual_b_zero), and the model adds the error for every digit. The gains are taken from the difference of the two frames.
+     - tests/test_model.py (residuals with offsets); model bench
+   * - B7
+     - With back-to-back frames `first` rises at the start of the previous frame's H11, so a re-timing latch transparent in ph2 keeps the H0 level high through H11, and in swap mode set B would sample the pixel in H11 in place of the residue (d12 wrong).
+     - costs margin
+     - Open: the analog re-timing of the swap mode is not built. Set A's pixel switch must be gated by ph1, the re-timed level and normal mode, and set B's by ph2, the re-timed level and swap mode, with a two-frame transistor run that checks d12.
+     - pending: test_mode
+   * - B8
+     - The analog blocks would take the mode from the held swap bit, which the tester may change in H0 of a frame in flight.
+     - breaks function
+     - Open for the analog part, which must take the logic's per-frame mode. The model and the procedure change swap only with start low and a whole frame of idle clocks before the next start.
+     - pending: test_mode
+   * - B9
+     - The shift register had no reset, so sdo would stay unknown after reset.
+     - fails CI
+     - Already built so: reset loads the shift register with the default setting (32, 32, normal) as well as the held register.
+     - reset test (unknown_outputs, sdo among the outputs)
+   * - B10
+     - A solution of -0.4 or 63.4 would be reported out of range though the end code is within half a step.
+     - costs margin
+     - The procedure rounds first and reports out of range only when the rounded code leaves 0 to 63, with the unrounded codes in the error.
+     - tests/test_trim_procedure.py (set A +1.5 %, set B -1.5 %)

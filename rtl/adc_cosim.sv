@@ -13,6 +13,7 @@ module adc_cosim (
       .clk   (din[6]),
       .rst_n (din[5]),
       .start (din[4]),
+      .swap  (1'b0),
       .ha    (din[3]),
       .la    (din[2]),
       .hb    (din[1]),

@@ -7,7 +7,9 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 RTL = [ROOT / "rtl" / "adc_ctrl.sv", ROOT / "rtl" / "adc_cosim.sv"]
+COLUMN_RTL = [ROOT / "rtl" / name for name in ("column_logic.sv", "adc_ctrl.sv", "trim_chain.sv")]
 BENCH = ROOT / "tests" / "cases" / "tb_adc_ctrl.sv"
+COLUMN_BENCH = ROOT / "tests" / "cases" / "tb_column_logic.sv"
 CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.ref" / "sky130_fd_sc_hd"
 
 
@@ -55,9 +57,62 @@ def test_unknown_case_fails(bench):
     assert "FAIL unknown case missing" in result.stdout
 
 
+# column_logic: both modes of the sequencer and the trim chain
+
+def check_pass(result, case):
+    output = result.stdout + result.stderr
+    assert result.returncode == 0, output
+    assert "FAIL" not in output, output
+    assert "\nPASS\n" in result.stdout, output
+    assert f"case {case} " in result.stdout, output
+
+
+COLUMN_CASES = [
+    ("directed", 1),
+    ("single", 1),
+    ("swap_single", 3),
+    ("back_to_back", 11),
+    ("swap_back_to_back", 29),
+    ("mixed_back_to_back", 3),
+    ("mixed_back_to_back", 19),
+    ("swap_at_decision", 1),
+    ("reset", 5),
+    ("random", 23),
+    ("swap_random", 17),
+    ("swap_random", 31),
+    ("trim_shift", 1),
+    ("trim_capture", 1),
+    ("trim_hold", 41),
+]
+
+
+@pytest.fixture(scope="module")
+def column_bench(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("tb_column_logic")
+    image = folder / "tb.vvp"
+    result = run([tool("iverilog"), "-g2012", "-o", image, COLUMN_BENCH, *COLUMN_RTL], folder)
+    assert result.returncode == 0, result.stdout + result.stderr
+    return image
+
+
+@pytest.mark.parametrize("case, seed", COLUMN_CASES)
+def test_column_bench(column_bench, case, seed):
+    result = run([tool("vvp"), "-n", column_bench, f"+case={case}", f"+seed={seed}"],
+                 column_bench.parent)
+    check_pass(result, case)
+
+
+def test_column_unknown_case_fails(column_bench):
+    result = run([tool("vvp"), "-n", column_bench, "+case=missing"], column_bench.parent)
+    assert "PASS" not in result.stdout
+    assert "FAIL unknown case missing" in result.stdout
+
+
 @pytest.mark.parametrize("top, sources", [
     ("adc_ctrl", RTL[:1]),
     ("adc_cosim", RTL),
+    ("trim_chain", COLUMN_RTL[2:]),
+    ("column_logic", COLUMN_RTL),
 ])
 def test_lint(tmp_path, top, sources):
     result = run([tool("verilator"), "--lint-only", "-Wall", "--top-module", top, *sources],
@@ -94,6 +149,47 @@ def test_gate_level(synthesised, case, seed):
     assert result.returncode == 0, result.stdout + result.stderr
     assert "FAIL" not in result.stdout, result.stdout
     assert "\nPASS\n" in result.stdout, result.stdout
+
+
+# the logic top through the same yosys steps as the Makefile's adc_ctrl
+@pytest.fixture(scope="module")
+def column_gates(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("column_gates")
+    liberty = CELLS / "lib" / "sky130_fd_sc_hd__tt_025C_1v80.lib"
+    dont_use = "-dont_use *lpflow* -dont_use *probe*"
+    sources = " ".join(str(path) for path in COLUMN_RTL)
+    script = (f"read_liberty -lib {liberty}; read_slang {sources}; "
+              f"synth -top column_logic -flatten; dfflibmap -liberty {liberty} {dont_use}; "
+              f"abc -liberty {liberty} {dont_use}; opt_clean; "
+              "hilomap -singleton -hicell sky130_fd_sc_hd__conb_1 HI "
+              "-locell sky130_fd_sc_hd__conb_1 LO; "
+              "insbuf -buf sky130_fd_sc_hd__buf_2 A X; opt_clean; check -assert; "
+              "write_verilog -noattr -noexpr column_logic.v")
+    result = run([tool("yosys"), "-q", "-l", "yosys.log", "-p", script], folder)
+    assert result.returncode == 0, result.stdout + result.stderr
+    models = CELLS / "verilog"
+    image = folder / "gates.vvp"
+    result = run([tool("iverilog"), "-g2012", "-DFUNCTIONAL", "-DUNIT_DELAY=#1", "-o", image,
+                  COLUMN_BENCH, folder / "column_logic.v", models / "primitives.v",
+                  models / "sky130_fd_sc_hd.v"], folder)
+    assert result.returncode == 0, result.stdout + result.stderr
+    return image
+
+
+@pytest.mark.parametrize("case, seed", [
+    ("directed", 1),
+    ("mixed_back_to_back", 3),
+    ("swap_at_decision", 1),
+    ("reset", 5),
+    ("swap_random", 17),
+    ("trim_shift", 1),
+    ("trim_capture", 1),
+    ("trim_hold", 41),
+])
+def test_column_gate_level(column_gates, case, seed):
+    result = run([tool("vvp"), "-n", column_gates, f"+case={case}", f"+seed={seed}"],
+                 column_gates.parent)
+    check_pass(result, case)
 
 
 def test_spice_subcircuit(synthesised):

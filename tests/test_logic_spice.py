@@ -74,3 +74,34 @@ def test_empty_kit_fails(tmp_path):
     path.write_text("* nothing here\n")
     with pytest.raises(ValueError):
         logic_spice.kit_ports(path)
+
+
+def with_swap(cells):
+    tested = design(cells)
+    module = tested["modules"]["adc_ctrl"]
+    module["ports"]["swap"] = {"direction": "input", "bits": [21]}
+    module["ports"]["dext"] = {"direction": "output", "bits": list(range(22, 35))}
+    module["netnames"] = {"swap": {"hide_name": 0, "bits": [21]},
+                          "mode": {"hide_name": 0, "bits": [40]}}
+    return tested
+
+
+def test_swap_port_on_ground(kit):
+    lines = logic_spice.netlist(with_swap({"a": inverter(21, 9), "b": inverter(40, 12)}), kit)
+    assert lines == ["x1 vssd vssd vssd vddd vddd first sky130_fd_sc_hd__clkinv_1",
+                     "x2 mode vssd vssd vddd vddd dout2 sky130_fd_sc_hd__clkinv_1"]
+    assert not any("swap" in line.split() for line in lines)
+
+
+def test_unlisted_input_fails(kit):
+    broken = with_swap({"a": inverter(2, 9)})
+    broken["modules"]["adc_ctrl"]["ports"]["scan"] = {"direction": "input", "bits": [41]}
+    with pytest.raises(ValueError, match="scan"):
+        logic_spice.netlist(broken, kit)
+
+
+def test_tied_output_fails(kit):
+    broken = with_swap({"a": inverter(2, 9)})
+    broken["modules"]["adc_ctrl"]["ports"]["swap"]["direction"] = "output"
+    with pytest.raises(ValueError, match="swap"):
+        logic_spice.netlist(broken, kit)

@@ -36,3 +36,33 @@ def test_reset_case_runs_clean(tmp_path):
     summary = reset_test.run(Path(__file__).resolve().parents[1])
     assert summary["unknowns"] == 0
     assert summary["failures"] == 0
+
+
+def copy_sources(root, folder):
+    for path in [reset_test.BENCH, *reset_test.SOURCES]:
+        (folder / path).parent.mkdir(parents=True, exist_ok=True)
+        (folder / path).write_text((root / path).read_text())
+
+
+def test_reset_case_sees_trim_register_without_reset(tmp_path):
+    from pathlib import Path
+
+    root = Path(__file__).resolve().parents[1]
+    copy_sources(root, tmp_path)
+    chain = tmp_path / "rtl" / "trim_chain.sv"
+    text = chain.read_text()
+    reset = "if (!rst_n)\n      {swap, trim_b, trim_a} <= DEFAULT;\n    else if (supd)"
+    assert text.count(reset) == 1
+    chain.write_text(text.replace(reset, "if (supd)"))
+    summary = reset_test.run(tmp_path)
+    assert summary["unknowns"] > 0
+    assert summary["failures"] >= summary["unknowns"]
+
+
+def test_missing_source_fails(tmp_path):
+    from pathlib import Path
+
+    copy_sources(Path(__file__).resolve().parents[1], tmp_path)
+    (tmp_path / "rtl" / "trim_chain.sv").unlink()
+    with pytest.raises(reset_test.ResetTestError, match="iverilog failed"):
+        reset_test.run(tmp_path)

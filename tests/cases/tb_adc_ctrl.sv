@@ -9,6 +9,7 @@ module tb_adc_ctrl;
   logic        clk = 1'b0;
   logic        rst_n;
   logic        start = 1'b0;
+  logic        swap = 1'b0;
   logic        ha = 1'b0, la = 1'b0, hb = 1'b0, lb = 1'b0;
   logic        first;
   logic [9:0]  dout;

@@ -1,0 +1,328 @@
+"""Real-number model of the column: block parameters from transistor runs, conversions in Icarus."""
+
+import itertools
+import math
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+from adc import bench, linearity, measure, spice, trim, trim_procedure
+
+ROOT = Path(__file__).resolve().parents[1]
+SOURCES = ["model/tb_model.sv", "model/adc_model.sv", "rtl/column_logic.sv", "rtl/adc_ctrl.sv",
+           "rtl/trim_chain.sv"]
+
+# model records
+BITS = 10
+SINE_COUNT = 4096
+SINE_CYCLES = 1031  # prime, so every sample falls on its own phase
+SINE_AMPLITUDE = 0.49  # volts differential, 0.18 dB below full scale
+HISTOGRAM_AMPLITUDE = 0.52  # over full scale, so that both end codes collect the clipped samples
+HISTOGRAM_RESOLUTION = 0.1  # LSB
+NOISE_SEED = 11
+
+# frames of the digital-to-analog check: both first digits nonzero, then a zero digit
+DAC_INPUT = 0.35
+LINE = re.compile(r"^(-?\d+) (-?\d+)$")
+FIGURE = re.compile(r"^(\w+) = (\S+)\s*$")
+
+PARAMETERS = ("vr", "a_beta", "ratio_a", "ratio_b", "code_held_a", "code_held_b", "ratio_step_a",
+              "ratio_step_b", "residual_a_plus", "residual_a_zero", "residual_a_minus",
+              "residual_b_plus", "residual_b_zero", "residual_b_minus", "threshold_high", "threshold_low", "noise_pass", "noise_seed")
+
+
+class ModelError(RuntimeError):
+    pass
+
+
+# block runs
+
+def bench_deck(name, header, netlist, root=ROOT):
+    """A plain bench deck with the corner's models and cells in place of its own settings."""
+    lines = (root / "benches" / f"{name}.sp").read_text().splitlines()
+    body = []
+    for line in lines[1:]:
+        word = line.strip().lower()
+        if re.match(r"\.param\s+vddd?\s*=", word) or word == ".end":
+            continue
+        body.append(line.replace("$ROOT", str(root)))
+    return f"{lines[0]}\n{header}\n{netlist}\n" + "\n".join(body) + "\n.end\n"
+
+
+def figures_of_log(text, expect):
+    """The 'name = number' lines that a plain bench deck prints."""
+    values = {}
+    for line in text.splitlines():
+        match = FIGURE.match(line.strip())
+        if match and match.group(1) in expect:
+            try:
+                values[match.group(1)] = float(match.group(2))
+            except ValueError as error:
+                raise spice.SimulationError(f"unreadable figure in {line!r}") from error
+    missing = [name for name in expect if name not in values]
+    if missing:
+        raise spice.SimulationError(f"no figure {', '.join(missing)} in the bench's log")
+    return values
+
+
+def run_bench(name, header, netlist, folder, expect, root=ROOT):
+    spice.run(bench_deck(name, header, netlist, root), folder, f"model_{name}")
+    return figures_of_log((Path(folder) / f"model_{name}.log").read_text(), expect)
+
+
+def dac_frames(code_a, code_b):
+    """Opposite small inputs for the gains, then opposite large ones whose first two digits move."""
+    frames, (plus, minus) = trim.pair_frames(code_a, code_b)
+    large = [
+        bench.Frame(0.0, code_a, code_b),
+        bench.Frame(DAC_INPUT, code_a, code_b),
+        bench.Frame(0.0, code_a, code_b),
+        bench.Frame(-DAC_INPUT, code_a, code_b),
+    ]
+    offset = len(frames)
+    return frames + large, (plus, minus), (offset + 1, offset + 3)
+
+
+def digit(values, high, low, level):
+    plus = values[high] > level / 2
+    minus = not plus and values[low] < level / 2
+    return int(plus) - int(minus)
+
+
+def residuals(values, small, large, a_beta, vr, level):
+    """Gains of both sets from the small frames, and each pass's error for each digit.
+
+    The error is what the pass leaves beyond G r - d (C1/C2) Vr / (1 + 1/(A beta)), with C1/C2
+    taken from the same pass's gain. With d = 0 it is the pass's offset, the mean of the two small
+    frames' errors; where the DAC moves it also carries the DAC's own ratio and the large step's
+    settling.
+    """
+    gain_a, gain_b = trim.gains(values, *small)
+    result = {"gain_a": gain_a, "gain_b": gain_b}
+    closed = 1.0 + 1.0 / a_beta
+    plus, minus = small
+    result["residual_a_zero"] = (values[f"r1_{plus}"] + values[f"r1_{minus}"]
+                                 - gain_a * (values[f"vin{plus}"] + values[f"vin{minus}"])) / 2.0
+    result["residual_b_zero"] = (values[f"r2_{plus}"] + values[f"r2_{minus}"]
+                                 - gain_b * (values[f"r1_{plus}"] + values[f"r1_{minus}"])) / 2.0
+    for index, sign in zip(large, ("plus", "minus")):
+        expected = 1 if sign == "plus" else -1
+        first = digit(values, f"ha{index}", f"la{index}", level)
+        second = digit(values, f"hb{index}", f"lb{index}", level)
+        if first != expected or second != expected:
+            raise spice.SimulationError(
+                f"the {sign} {DAC_INPUT:g} V frame took digits {first} and {second}, not {expected}")
+        for set_name, gain, previous, residue, held in (
+            ("a", gain_a, values[f"vin{index}"], values[f"r1_{index}"], first),
+            ("b", gain_b, values[f"r1_{index}"], values[f"r2_{index}"], second),
+        ):
+            ratio = gain * closed - 1.0
+            result[f"residual_{set_name}_{sign}"] = (
+                residue - (gain * previous - held * ratio / closed * vr))
+    return result
+
+
+def block_parameters(header, netlist, folder, temp, vdd, found, root=ROOT):
+    """Every model parameter from transistor runs at this corner and mismatch sample."""
+    loop = run_bench("loop", header, netlist, folder, ["inverse_loop_gain_pct"], root)
+    a_beta = 100.0 / loop["inverse_loop_gain_pct"]
+
+    code_a, code_b = found["code_a"], found["code_b"]
+    frames, small, large = dac_frames(code_a, code_b)
+    point = spice.at_point(header, temp, vdd)
+    deck, names = bench.mdac_deck(point, netlist, root, frames, vdd)
+    values = spice.run(deck, folder, "model_frames", expect=names + ["unit_a", "unit_b"])
+    trim.check_zero_decisions(values, [small[0], small[1]], vdd)
+    trim.same_sample(found["values"], values)
+    vr = bench.VREFP - bench.VREFN
+    passes = residuals(values, small, large, a_beta, vr, vdd)
+
+    comparator = run_bench("comparator", header, netlist, folder, ["trip_high_mv", "trip_low_mv"],
+                           root)
+    noise = run_bench("noise", header, netlist, folder, ["input_noise_uv"], root)
+
+    return derive(a_beta, vr, found, passes, comparator, noise)
+
+
+def derive(a_beta, vr, found, passes, comparator, noise):
+    """Model parameters from the block figures; the equations are those of adc_model."""
+    if not a_beta > 0:
+        raise measure.MeasurementError(f"loop gain {a_beta!r} is not positive")
+    closed = 1.0 + 1.0 / a_beta
+    parameters = {"vr": vr, "a_beta": a_beta}
+    for set_name, (low, high) in zip(("a", "b"), found["lines"]):
+        parameters[f"ratio_{set_name}"] = passes[f"gain_{set_name}"] * closed - 1.0
+        parameters[f"code_held_{set_name}"] = found[f"code_{set_name}"]
+        parameters[f"ratio_step_{set_name}"] = (high - low) / 63 * closed
+        for sign in ("plus", "zero", "minus"):
+            parameters[f"residual_{set_name}_{sign}"] = passes[f"residual_{set_name}_{sign}"]
+    parameters["threshold_high"] = 1e-3 * comparator["trip_high_mv"]
+    parameters["threshold_low"] = 1e-3 * comparator["trip_low_mv"]
+    if not parameters["threshold_low"] < 0 < parameters["threshold_high"]:
+        raise measure.MeasurementError("comparator thresholds are not either side of zero")
+    # input-referred noise sigma_in is the sum of every pass's, each divided by 2^(k-1):
+    # sigma_in^2 = sigma_pass^2 (1 + 1/4 + 1/16 ...) = 4/3 sigma_pass^2
+    parameters["noise_pass"] = 1e-6 * noise["input_noise_uv"] * math.sqrt(3.0) / 2.0
+    parameters["noise_seed"] = NOISE_SEED
+    for name in PARAMETERS:
+        value = parameters[name]
+        if not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise measure.MeasurementError(f"model parameter {name} is {value!r}")
+    return parameters
+
+
+# model runs
+
+def compile_model(folder, root=ROOT):
+    for tool in ("iverilog", "vvp"):
+        if shutil.which(tool) is None:
+            raise ModelError(f"{tool} is not installed")
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    image = folder / "model.vvp"
+    result = subprocess.run(["iverilog", "-g2012", "-s", "tb_model", "-o", str(image)]
+                            + [str(root / source) for source in SOURCES],
+                            capture_output=True, text=True)
+    if result.returncode != 0:
+        raise ModelError("iverilog failed:\n" + result.stdout + result.stderr)
+    return image
+
+
+def write_parameters(path, parameters):
+    missing = [name for name in PARAMETERS if name not in parameters]
+    if missing:
+        raise ModelError(f"no value for {', '.join(missing)}")
+    Path(path).write_text("".join(f"{name} {float(parameters[name]):.12e}\n" for name in PARAMETERS))
+
+
+def read_codes(path, count):
+    codes, extended = [], []
+    lines = Path(path).read_text().splitlines()
+    if len(lines) != count:
+        raise ModelError(f"{path}: {len(lines)} results for {count} inputs")
+    for line in lines:
+        match = LINE.match(line.strip())
+        if not match:
+            raise ModelError(f"{path}: unreadable result {line!r}")
+        code, ext = int(match.group(1)), int(match.group(2))
+        if not 0 <= code < 2 ** BITS or not -4095 <= ext <= 4095:
+            raise ModelError(f"{path}: result {line!r} out of range")
+        codes.append(code)
+        extended.append(ext)
+    return codes, extended
+
+
+def convert(image, folder, name, parameters, inputs, codes, swap=False, chain=False):
+    """Output codes and extended codes of the model, one input a frame.
+
+    With swap, set B takes the pixel; with chain, every extended code is also shifted out
+    through the serial chain and must equal the one the logic holds.
+    """
+    folder = Path(folder)
+    inputs = list(inputs)
+    if not inputs:
+        raise ModelError("no inputs")
+    parameter_file = folder / f"{name}.parameters"
+    input_file = folder / f"{name}.inputs"
+    code_file = folder / f"{name}.codes"
+    write_parameters(parameter_file, parameters)
+    input_file.write_text("".join(f"{value:.9e}\n" for value in inputs))
+    result = subprocess.run(
+        ["vvp", "-n", str(image), f"+parameters={parameter_file}", f"+inputs={input_file}",
+         f"+codes={code_file}", f"+trim_a={codes[0]}", f"+trim_b={codes[1]}",
+         f"+swap={int(bool(swap))}", f"+chain={int(bool(chain))}"],
+        capture_output=True, text=True, cwd=folder)
+    (folder / f"{name}.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0 or f"converted {len(inputs)} frames" not in result.stdout:
+        raise ModelError(f"{name}: the model run failed, see {folder / name}.log")
+    return read_codes(code_file, len(inputs))
+
+
+def production_codes(image, folder, parameters):
+    """Codes that the production procedure chooses on the model, as a tester would on the column.
+
+    Returns the codes, the unrounded solution and whether it lay inside the trim range; beyond
+    the range the nearest end codes are used, and the caller prints that it was so.
+    """
+    names = itertools.count()
+
+    def read(inputs, codes, swap):
+        _, extended = convert(image, folder, f"procedure{next(names)}", parameters, inputs, codes,
+                              swap=swap, chain=True)
+        return extended
+
+    try:
+        result = trim_procedure.trim(read, parameters["vr"], check=False)
+    except trim_procedure.TrimRangeError as error:
+        solution = error.solution
+        codes = tuple(min(max(int(math.floor(value + 0.5)), 0), trim_procedure.TOP_CODE)
+                      for value in solution)
+        return codes, tuple(solution), False
+    return (result["code_a"], result["code_b"]), tuple(result["solution"]), True
+
+
+def sine(count, cycles, amplitude):
+    return [amplitude * math.sin(2.0 * math.pi * cycles * index / count) for index in range(count)]
+
+
+def histogram_record():
+    count = linearity.histogram_samples(BITS, HISTOGRAM_RESOLUTION)
+    # a prime cycle count that shares no factor with the length spreads the phases evenly
+    cycles = 7919
+    while math.gcd(cycles, count) != 1:
+        cycles += 2
+    return sine(count, cycles, HISTOGRAM_AMPLITUDE)
+
+
+def figures(image, folder, parameters, codes, name=""):
+    sine_codes, _ = convert(image, folder, f"sine{name}", parameters,
+                            sine(SINE_COUNT, SINE_CYCLES, SINE_AMPLITUDE), codes)
+    sndr = linearity.sndr_db(sine_codes, SINE_CYCLES, BITS)
+    histogram_codes, _ = convert(image, folder, f"histogram{name}", parameters, histogram_record(),
+                                 codes)
+    static = linearity.sine_histogram(histogram_codes, BITS, HISTOGRAM_RESOLUTION)
+    return sndr, static
+
+
+def main():
+    run = spice.command("build/model")
+    found = trim.search(run.header, run.netlist, run.root, run.folder)
+    parameters = block_parameters(run.header, run.netlist, run.folder, run.temp, run.vdd, found,
+                                  run.root)
+    searched = (found["code_a"], found["code_b"])
+    image = compile_model(run.folder, run.root)
+
+    # the rows take the codes that the production procedure chooses on this corner's model; the
+    # transistor search's codes are shown beside them
+    codes, solution, in_range = production_codes(image, run.folder, parameters)
+    sndr, static = figures(image, run.folder, parameters, codes)
+    _, searched_static = figures(image, run.folder, parameters, searched, "_search")
+
+    for name in PARAMETERS:
+        print(f"{name} = {parameters[name]:.6g}")
+    print(f"search_code_a = {searched[0]}")
+    print(f"search_code_b = {searched[1]}")
+    print(f"procedure_solution_a = {solution[0]:.2f}")
+    print(f"procedure_solution_b = {solution[1]:.2f}")
+    print(f"procedure_in_range = {int(in_range)}")
+    print(f"code_a = {codes[0]}")
+    print(f"code_b = {codes[1]}")
+    print(f"procedure_search_difference = {max(abs(a - b) for a, b in zip(codes, searched))}")
+    print(f"dnl_search_codes_lsb = {searched_static.max_abs_dnl:.4f}")
+    print(f"missing_codes_search_codes = {len(searched_static.missing_codes)}")
+    print(f"sndr_db = {sndr:.3f}")
+    print(f"dnl_lsb = {static.max_abs_dnl:.4f}")
+    print(f"dnl_code = {static.worst_dnl_code}")
+    print(f"inl_lsb = {static.max_abs_inl:.4f}")
+    print(f"missing_codes = {len(static.missing_codes)}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (spice.SimulationError, measure.MeasurementError, linearity.LinearityError, ModelError,
+            KeyError, OSError, ValueError) as error:
+        print(f"model: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,128 @@
+`timescale 1ns / 1ps
+
+// real-number model of one column around its own logic
+module adc_model (
+    input  logic        clk,
+    input  logic        rst_n,
+    input  logic        start,
+    input  real         vin,
+    input  logic        sclk,
+    input  logic        sdi,
+    input  logic        scap,
+    input  logic        supd,
+    output logic        first,
+    output logic [9:0]  dout,
+    output logic        dvalid,
+    output logic [12:0] dext,
+    output logic        sdo,
+    output logic [5:0]  trim_a,
+    output logic [5:0]  trim_b,
+    output logic        swap
+);
+
+  // block parameters, from the corner's block simulations
+  real vr = 0.5;             // reference difference
+  real a_beta = 1.0e4;       // loop gain A beta of the feedback pass
+  real ratio_a = 1.0;        // C1/C2 of set A at its held code, trim share included
+  real ratio_b = 1.0;
+  real code_held_a = 32.0;   // code at which ratio_a was measured
+  real code_held_b = 32.0;
+  real ratio_step_a = 0.0;   // change of C1/C2 per trim code
+  real ratio_step_b = 0.0;
+  real residual_a_plus = 0.0;   // residue error of a pass with d = +1, volts
+  real residual_a_zero = 0.0;   // with d = 0, the pass's offset
+  real residual_a_minus = 0.0;  // and with d = -1
+  real residual_b_plus = 0.0;
+  real residual_b_zero = 0.0;
+  real residual_b_minus = 0.0;
+  real threshold_high = 0.125;  // comparator trip points, volts
+  real threshold_low = -0.125;
+  real noise_pass = 0.0;     // rms noise added to every sampled value
+  integer noise_seed = 1;
+
+  // capacitor sets: held value and digit
+  real    held_a = 0.0, held_b = 0.0;
+  integer digit_a = 0, digit_b = 0;
+  logic   ha, la, hb, lb;
+
+  // H0 level re-timed for the set that samples in it
+  logic   pixel_half = 1'b0;
+
+  column_logic logic_top (
+      .clk, .rst_n, .start, .ha, .la, .hb, .lb, .sclk, .sdi, .scap, .supd,
+      .first, .dout, .dvalid, .sdo, .trim_a, .trim_b, .swap, .dext
+  );
+
+  function automatic real gaussian();
+    real u1, u2;
+    u1 = ($unsigned($random(noise_seed)) + 1.0) / 4294967297.0;
+    u2 = ($unsigned($random(noise_seed)) + 1.0) / 4294967297.0;
+    return $sqrt(-2.0 * $ln(u1)) * $cos(6.283185307179586 * u2);
+  endfunction
+
+  function automatic integer decide(real value);
+    if (value > threshold_high) return 1;
+    if (value < threshold_low) return -1;
+    return 0;
+  endfunction
+
+  // r(k) = [(1 + C1/C2) r(k-1) - d(k) (C1/C2) Vr] / (1 + 1/(A beta)), plus the pass's residual
+  function automatic real pass(real previous, integer digit, real ratio, real plus, real zero,
+                               real minus);
+    real residue;
+    residue = ((1.0 + ratio) * previous - digit * ratio * vr) / (1.0 + 1.0 / a_beta);
+    if (digit > 0) residue += plus;
+    else if (digit < 0) residue += minus;
+    else residue += zero;
+    return residue;
+  endfunction
+
+  function automatic real ratio_at(real ratio, real step, real held_code, logic [5:0] code);
+    return ratio + (code - held_code) * step;
+  endfunction
+
+  // the sets take turns: set A samples while clk is high and set B while it is low, each
+  // holding what the other set's pass (or the pixel, in H0) left at the end of the half period
+  always @(negedge clk or negedge rst_n) begin : sample_a
+    real sampled;
+    if (!rst_n) begin
+      held_a = 0.0;
+      digit_a = 0;
+    end else begin
+      if (pixel_half)
+        sampled = vin;
+      else
+        sampled = pass(held_b, digit_b, ratio_at(ratio_b, ratio_step_b, code_held_b, trim_b),
+                       residual_b_plus, residual_b_zero, residual_b_minus);
+      held_a = sampled + noise_pass * gaussian();
+      digit_a = decide(held_a);
+    end
+  end
+
+  always @(posedge clk or negedge rst_n) begin : sample_b
+    real sampled;
+    if (!rst_n) begin
+      held_b = 0.0;
+      digit_b = 0;
+    end else begin
+      if (pixel_half)
+        sampled = vin;
+      else
+        sampled = pass(held_a, digit_a, ratio_at(ratio_a, ratio_step_a, code_held_a, trim_a),
+                       residual_a_plus, residual_a_zero, residual_a_minus);
+      held_b = sampled + noise_pass * gaussian();
+      digit_b = decide(held_b);
+    end
+  end
+
+  // a half period is H0 when the logic's level was high at its start, for the set of its phase
+  always @(posedge clk) pixel_half <= first && !swap;
+  always @(negedge clk) pixel_half <= first && swap;
+
+  // held digits as the capacitor sets drive them, d = h - !(h || l)
+  assign ha = digit_a > 0;
+  assign la = digit_a >= 0;
+  assign hb = digit_b > 0;
+  assign lb = digit_b >= 0;
+
+endmodule

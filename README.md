@@ -46,7 +46,7 @@ On the extraction set A's pixel pass reads about 0.4 % below set B's gain, becau
 
 ## Use
 
-The tools come with the machine: ngspice 45 with Verilator support, Icarus Verilog, Verilator, Yosys, Magic, Netgen, KLayout, the SKY130 PDK under `$PDK_ROOT`, and `signoff`, the project's sign-off command, which the project needs and does not ship. Only a run whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on the pending list in `signoff/pending`.
+The tools come with the machine: ngspice 45 with Verilator support, Icarus Verilog, Verilator, Yosys, OpenROAD with its stock flow under `$FLOW_HOME`, Magic, Netgen, KLayout, the SKY130 PDK under `$PDK_ROOT`, and `signoff`, the project's sign-off command, which the project needs and does not ship. Only a run whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on the pending list in `signoff/pending`.
 
 Convert eight DC inputs with the whole column on transistors at the typical corner, after a trim search, with the extracted core (it builds the logic library and draws the core first; about 30 minutes):
 
@@ -56,18 +56,20 @@ Run the tests: pytest, then `signoff run` on each configuration in `signoff/`:
 
     make check
 
-`.ci/run` installs the Python packages and runs `make check`.
+`.ci/run` installs the Python packages (pytest, numpy, and matplotlib for the plots) and runs `make check`.
 
-Two sweeps are kept outside CI, and their results are recorded in the datasheet. `make crossings` runs each block's shortest bench at the crossings of the specification's ranges (sf and fs at 1.71 V and both temperature ends, and the passives against the transistors), and `make tolerance` converts the eight inputs again with reltol ten times tighter and a 2 ns maximum step and prints the code differences. Both use the configuration `benches/sweeps.toml`, which adds those corners and the comparison bench to the sign-off configuration.
+`make flow` takes the logic through the OpenROAD flow alone, `make plots` writes the datasheet's plots from a model run and a settle run at tt (adc/plots.py), and `make corner-table` prints the datasheet's table of every row at every corner from the last `make check` (adc/corner_table.py). Two sweeps are kept outside CI, and their results are recorded in the datasheet. `make crossings` runs each block's shortest bench at the crossings of the specification's ranges (sf and fs at 1.71 V and both temperature ends, and the passives against the transistors), and `make tolerance` converts the eight inputs again with reltol ten times tighter and a 2 ns maximum step and prints the code differences. Both use the configuration `benches/sweeps.toml`, which adds those corners and the comparison bench to the sign-off configuration.
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | circuit | one SPICE subcircuit a block, the drawn cell mdac_core, and the levels mdac, column and adc |
-| benches | ngspice decks, one a bench |
-| rtl | control logic and its co-simulation wrapper |
-| adc | Python: command benches, measurements, netlist generator |
+| benches | ngspice decks, one a bench, and the logic's self-checking bench around the model |
+| rtl | control logic, serial trim register, the logic top and the co-simulation wrapper |
+| model | real-number model of the column and its converter bench |
+| flow | the OpenROAD flow script of the logic, its constraints and timing step |
+| adc | Python: command benches, measurements, the production trim procedure, netlist and plot generators |
 | tests | pytest, with project-written inputs in tests/cases and planted faults in tests/faults |
 | signoff | sign-off configurations of the column (models) and the drawn core (analog), the locked limits and the pending list |
 | layout | the Magic script that draws mdac_core, and its picture generator |

@@ -12,9 +12,29 @@ crag-column is one column of a global-shutter image sensor readout: a 10-bit cyc
 | iref | in | 5 uA sunk into the column |
 | clk | in | 1.5 MHz clock |
 | rst_n, start | in | asynchronous reset, frame start |
-| trima0 to trima5, trimb0 to trimb5 | in | trim codes of sets A and B |
+| sclk | in | serial register clock, up to 10 MHz, asynchronous to clk |
+| sdi, sdo | in, out | serial data from the previous column, to the next |
+| scap, supd | in | capture the last extended code, update the held setting (at an sclk rising edge) |
 | dout0 to dout9, dvalid | out | conversion result, and its valid flag |
 | vdda, vssa, vddd, vssd | supply | 1.71 V to 1.89 V, analog and digital |
+
+The trim codes and the test mode come from the serial register. In the transistor benches the column's trim nets (trima0 to trima5, trimb0 to trimb5) are driven by sources that stand for the held register, and the logic in d_cosim is adc_ctrl with swap held low; the register itself is run in Icarus (logic bench, reset test) and through the OpenROAD flow.
+
+## Registers
+
+The column's serial register is a 13-bit shift register clocked by sclk. Columns are chained sdo to sdi. sdi enters at bit 12 and bit 0 leaves first at sdo, so a setting is shifted in trim_a[0] first and swap last. With supd high at an sclk rising edge the shift register is copied to the held register, which drives the capacitor sets and the logic, so that shifting never disturbs a conversion; that edge also shifts one bit, and the held register takes the value from before it. With scap high at an sclk rising edge the shift register captures the extended code of the last conversion, which then leaves bit 0 first. rst_n loads both registers with the default setting.
+
+| Bits | Field | Reset | Description |
+|---|---|---|---|
+| 5:0 | trim_a | 32 | trim code of set A |
+| 11:6 | trim_b | 32 | trim code of set B |
+| 12 | swap | 0 | test mode: set B takes the pixel |
+
+| Capture bits | Field | Description |
+|---|---|---|
+| 12:0 | dext | extended code, sum of d(k) 2^(12-k) for k = 1 to 12, two's complement |
+
+swap may change only while start is low and the frame in flight has loaded, and a capture must fall between two loads.
 
 ## Conversion
 
@@ -33,6 +53,8 @@ The OTA is reset in ph1 of H0. Its inputs and outputs are tied to vcm, so that a
 
 The logic drives one level, `first`, which rises at the falling edge that begins the half period before H0 and falls at the falling edge that ends H0. Each block that uses it re-times it in a kit latch that is transparent in ph2, and gates the latched level with its own phase, so that it acts in H0 only and no logic or bridge delay can race a sampling edge.
 
+In test mode (swap set) the roles of the sets are exchanged: the frame starts at the falling edge after start is seen high, so H0 is a ph2 half period, set B samples the pixel and gives d1, and set A gives d2. Every capture edge moves by half a period, d12 comes from set A, and the result loads one half period after H11. The logic samples swap once a frame, at the edge that decides the frame, and a change of mode costs one half period between frames. The extended code is read through the serial register. The analog blocks' re-timing of H0 in a ph2 half period is not built yet, so the test mode runs in the logic and in the model only (review B7, B8).
+
 Each set latches the comparators' outputs while it samples and holds them while it amplifies. The held digits drive the set's DAC switches through gates, with no path through the logic, and they are also what the logic captures: set A's at the rising edges that end H1, H3 ... H11 and set B's at the falling edges that end H2 ... H10. The DAC and the code therefore use one latched digit. dout and dvalid load at the falling edge one half period after H11, whether or not another frame starts, and dvalid stays high for twelve half periods.
 
 ## Blocks
@@ -48,7 +70,10 @@ Each set latches the comparators' outputs while it samples and holds them while 
 | mdac (level) | circuit/mdac.spice | bias and mdac_core, with the core's loop-break ports joined |
 | column (level) | circuit/column.spice | mdac, both comparators and the clock generator |
 | adc (level) | circuit/adc.spice | column with the control logic in d_cosim behind kit buffers |
-| adc_ctrl | rtl/adc_ctrl.sv | half-period sequencer, digit capture, RSD sum |
+| adc_ctrl | rtl/adc_ctrl.sv | half-period sequencer in both modes, digit capture, RSD sum |
+| trim_chain | rtl/trim_chain.sv | serial register: shift, capture, update |
+| column_logic | rtl/column_logic.sv | the macro's logic: adc_ctrl and trim_chain |
+| adc_model | model/adc_model.sv | real-number model of the column around column_logic |
 
 ### Capacitor set
 
@@ -84,12 +109,78 @@ Each input node of the dynamic latch carries a signal capacitor and a reference 
 
 ### Control logic
 
-The logic counts clock periods of a frame with posedge flops and keeps the digits in two register files, one written at rising edges (set A's digits) and one at falling edges (set B's). `first` is a negedge flop. The result is the difference of the plus and minus digit bits, formed at the load, so no register is written from both edges. In ngspice the logic runs through d_cosim as a Verilator library, with adc_bridge inputs at vddd/2 and dac_bridge outputs followed by kit buffers. For the power bench it is the synthesised sky130_fd_sc_hd netlist on transistors (254 cells, 55 flops).
+The logic counts clock periods of a frame with posedge flops and keeps the digits in register files written at rising edges and at falling edges. A frame is decided by a negedge flop in normal mode and by a posedge flop in test mode, each of which checks the other, and `first` is the OR of the two. Frames of each mode load their own result registers, and an owner flag selects which drives dout and dext, so no register is written from both edges. In ngspice the logic runs through d_cosim as a Verilator library, with adc_bridge inputs at vddd/2 and dac_bridge outputs followed by kit buffers. For the power bench it is the synthesised sky130_fd_sc_hd netlist of adc_ctrl on transistors (412 cells, 88 flops, swap tied to vssd).
+
+The macro's logic, column_logic, goes through the PDK's stock OpenROAD flow for sky130hd by `flow/run.sh` (`make flow`), with the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty views, which bound the supply and temperature range, a hold margin of 0.1 ns and a 5 % derate. Setup is then timed at the slow corner and hold at the fast one, each with one corner's Liberty loaded (flow/slack.tcl). The clock is constrained at 1.5 MHz and sclk at 10 MHz, and the crossings between them are bounded at 100 ns.
+
+| Flow figure (flow bench, signoff sim, this commit's logic) | Value |
+|---|---|
+| routing, DRC and antenna violations | 0 |
+| worst setup slack, slow corner | 49.50 ns (the 100 ns bound on rst_n into the sclk registers) |
+| worst hold slack, fast corner | 0.121 ns |
 
 | d_cosim vector | Bits, most significant first |
 |---|---|
 | input din[6:0] | clk, rst_n, start, ha, la, hb, lb |
 | output dout_vec[24:0] | first, dout[9:0], dvalid, dext[12:0] |
+
+## Trim procedure
+
+The trim is set on the tester at 27 C and 1.8 V, with `adc/trim_procedure.py`. The tester steps the input across the +Vr/4 and -Vr/4 first-decision thresholds, reads the extended code of every conversion through the serial register, and does so in both modes. At a first-decision threshold r1 swings from +Vr/2 to -Vr/2, so d2 flips as well, and the extended code jumps by about 2048 (1 - W1) - 1024 (1 - W2), with W1 the DAC weight of the set that takes the pixel and W2 that of the other set. The normal mode's jump therefore weighs set A twice and set B once, and the test mode's the other way round, and both codes are solved together.
+
+1. A coarse sweep of +-40 mV about each threshold in both modes at the four pairs of the end codes (0 and 63) finds each comparator's threshold.
+2. In windows of up to +-6 mV about each threshold, placed clear of the nearest second- or third-decision change, 401 points at the end codes and 1201 near the answer are converted, with the converter's own noise dithering the codes. The first frames of each sweep are dropped, because the extracted core's first residue remembers earlier frames.
+3. Two lines of a common slope are fitted to the codes either side of the threshold, leaving out inputs within 0.75 mV of it and codes whose decision flipped with the noise. The split that minimises the summed residual of every record at that threshold places it, and the jump is the gap between the lines, averaged over both thresholds.
+4. Each mode's jump is fitted as a bilinear function of the two codes over the four pairs, and both jumps are solved to zero together. The codes are measured again at the answer +-8 codes (and once more if the answer leaves that bracket), because far from the answer later decisions bend the jump.
+5. The codes are rounded. A code that rounds outside 0 to 63 is reported as out of range, with the unrounded answer.
+
+Zero jump in both modes means a gain of two within 1/(1 + A beta) for both sets. The procedure refuses a record of the wrong length, with unknown or non-integer codes, codes outside -4095 to 4095, inputs that do not rise, a side whose codes do not rise with the input, a code far off its line, or no jump where one must be. On the model, with gain errors of +-0.05 % and +-0.5 % on each set, comparator offsets drawn with a sigma of 8 mV and 260 uV of input-referred noise, the procedure chose codes within one step of the known answer in every case, and reported +1.5 % on set A and -1.5 % on set B as out of range (tests/test_trim_procedure.py). It has not been run on the transistor column, because the analog part of the test mode is not built.
+
+## Real-number model
+
+`model/adc_model.sv` carries the column around the same logic (column_logic). At every clock edge the set that was sampling holds the pixel (in H0) or the residue of the other set's pass, with Gaussian noise added, and takes its comparator decision: d = +1 above threshold_high, -1 below threshold_low, 0 between. A pass of a set with held value r and digit d gives
+
+r' = [(1 + C1/C2) r - d (C1/C2) Vr] / (1 + 1/(A beta)) + e(d)
+
+with C1/C2 at the set's trim code c equal to ratio + (c - code_held) ratio_step, and e(d) the pass's own error for that digit. `model/tb_model.sv` loads the trim codes and the mode through the serial register and converts one input a frame, and `adc/model.py` runs it in Icarus.
+
+Every parameter comes from transistor runs of the same sign-off run, at the same corner and mismatch sample, with the extracted core:
+
+| Parameter | Run | Taken as |
+|---|---|---|
+| A beta | loop deck | 100 / inverse_loop_gain_pct (wide-swing DC gain at +-0.26 V a side times 0.44) |
+| code_held, ratio_step | trim search at 27 C and 1.8 V | each set's chosen code, and (gain at 63 - gain at 0)/63 x (1 + 1/(A beta)) |
+| ratio | held frames at the corner, +-40 mV | gain G from the difference of the two frames (set A over the pixel, set B over r1), ratio = G (1 + 1/(A beta)) - 1 |
+| e(0) | held frames, +-40 mV | the mean of the two frames' errors, the pass's offset |
+| e(+1), e(-1) | held frames, +-0.35 V (d1 = d2 = +-1) | each frame's residue less G r - d (C1/C2) Vr / (1 + 1/(A beta)) |
+| threshold_high, threshold_low | comparator deck (slow residue ramps, no core) | the trip points |
+| noise per sampled value | noise deck | sigma_in sqrt(3)/2, so that the passes referred to the input add to sigma_in |
+| Vr | the benches' references | 0.5 V |
+
+The model bench (`python3 -m adc.model`) makes these runs, has the production trim procedure choose both codes on the corner's model as a tester would on the column, then converts a coherent sine of 4096 samples and 1031 cycles at 0.49 V for the SNDR (FFT, no window, every bin but DC and the tone counted as noise and distortion), and a sine of 168,892 samples at 0.52 V, clipping at both ends, for the DNL, INL (end-point) and missing codes by the code density test, enough for 0.1 LSB of DNL resolution (adc/linearity.py). It runs at every corner with that corner's parameters. The same records are converted again with the transistor trim search's codes, and their DNL and missing codes are printed beside the rows' figures. The converter bench gives the model its corner's parameters and the eight inputs that the transistors converted, and model_agreement_lsb is the largest difference of the codes.
+
+| Model figure | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|
+| A beta | 10,376 | 12,774 | 6,284 | 5,460 |
+| C1/C2 at the held code, set A / set B | 0.99904 / 1.00038 | 1.00000 / 1.00109 | 1.00038 / 1.00035 | 1.00106 / 1.00106 |
+| C1/C2 per code, set A / set B | 0.000416 / 0.000389 | 0.000411 / 0.000384 | 0.000411 / 0.000384 | 0.000434 / 0.000382 |
+| pass error e(+1), e(0), e(-1) of set A, mV | -6.73, -2.32, +2.26 | -6.00, -2.09, +1.72 | -5.79, -1.92, +1.95 | -7.04, -2.64, +1.99 |
+| pass error e(+1), e(0), e(-1) of set B, mV | +1.01, +2.45, +4.11 | +2.43, +1.80, +2.10 | +1.70, +1.84, +2.46 | +1.71, +3.27, +5.08 |
+| comparator trip points, mV | +126.0 / -126.0 | +124.0 / -124.0 | +126.0 / -130.0 | +128.0 / -148.0 |
+| noise per sampled value, uV | 181 | 146 | 175 | 229 |
+| trim search's codes, set A / set B | 51 / 35 | 43 / 25 | 43 / 25 | 62 / 44 |
+| procedure's codes on the model, set A / set B | 44 / 44 | 30 / 36 | 31 / 37 | 51 / 52 |
+| SNDR, dB (at least 55) | 59.76 | 60.37 | 59.98 | 58.91 |
+| DNL, LSB (at most 0.9) | 0.156 | 0.139 | 0.174 | 0.176 |
+| INL, end-point, LSB | 0.161 | 0.253 | 0.178 | 0.208 |
+| missing codes (none allowed) | 0 | 0 | 0 | 0 |
+| SNDR with the search's codes, dB | 57.10 | 54.89 | 55.34 | 55.95 |
+| DNL with the search's codes, LSB | 0.937 | 0.962 | 0.850 | 1.150 |
+| model codes against transistor codes, eight inputs, LSB (at most 2) | 1 | 2 | 2 | 2 |
+
+The parameters, the search's codes and the figures with the search's codes come from `signoff sim` of the model bench at each corner at this commit's circuits; the procedure's codes and the figures with them come from the same bench at tt, and at the other three corners from adc/model.py's procedure and records run again on the parameters that those runs printed. The last line is the converter bench's, `signoff sim` at each corner. The model's codes for the eight inputs differ from the transistors' by at most one code at tt and two at the other corners.
+
+The production procedure and the transistor trim search choose codes 7 to 13 apart. The search sets each set's small-signal gain to two from +-40 mV frames. The procedure zeroes the code's jumps at the first-decision thresholds, which also carry each pass's error where its DAC moves: e(+1) - e(0) and e(-1) - e(0) are about -4 mV and +4 mV for set A, a DAC step about 0.8 % of Vr smaller than its gain implies (review L5 saw the same on the schematic, about 0.36 %). With the search's codes that error stands at every first-decision threshold and the model's DNL reads 0.85 to 1.15 LSB; the procedure trims it out, and the rows are judged with the procedure's codes, the trim that ships. The cause of the DAC step error is not found.
 
 ## Layout
 
@@ -132,9 +223,23 @@ Every row of the specification is judged by `signoff run signoff/cyclic_adc.toml
 | noise | deck | `.noise` of the OTA in the amplify network referred to the input, with the sampled 2kT/(C1 + C2); an estimate |
 | power | deck | the column with the synthesised logic on kit transistors, the first frame after start at 250 kS/s; bias current and references counted apart |
 | clockgen | deck | phase gaps, early-phase lead, strobe position and width, recovery from the strobe's end to the late phase's fall; run with `signoff sim`, as no row uses it |
-| reset | command (adc/reset_test.py) | the logic's reset case in Icarus; outputs still unknown after reset |
+| reset | command (adc/reset_test.py) | the reset case of column_logic's Icarus bench; every output, the serial register's included, still unknown after reset |
+| model | command (adc/model.py) | the model's parameters from a trim search, held frames, the loop, comparator and noise decks at the corner, the production trim procedure on the model, then SNDR from a coherent sine and DNL, INL and missing codes from a sine histogram |
+| logic | command (adc/logic_bench.py) | the self-checking bench benches/logic_bench.sv around the model with ideal block parameters, in Icarus, two seeds: back-to-back frames, a single start, reset in a frame, test mode and its changes, the serial register, and every digit pattern class; failed checks |
+| flow | command (adc/flow.py) | column_logic through the stock OpenROAD flow (flow/run.sh); routing, DRC and antenna violations, setup slack at the slow corner and hold slack at the fast one |
 
-The trim and converter commands check that every ngspice run they make draws the same mismatch sample, by comparing the value of two capacitor units of the comparators, and print the temperature each run used. Every run simulates what it reports, and no bench reads another's results.
+The converter also gives the model its corner's parameters (the same runs as the model bench, with the converter's own search) and the eight measured inputs, and prints the model's codes beside the transistors'. The trim, converter and model commands check that every ngspice run they make draws the same mismatch sample, by comparing the value of two capacitor units of the comparators, and print the temperature each run used. Every run simulates what it reports, and no bench reads another's results.
+
+### Planted faults
+
+Each fault is a patch that `signoff run` applies to a copy of the project, and the row or check it names must fail there.
+
+| Patch | Slip | Caught by |
+|---|---|---|
+| tests/faults/bias_cascode_resistor.patch | the PMOS cascode bias resistor a tenth as long | ota_gain (cyclic_adc) |
+| tests/faults/bias_reference_fingers.patch | the bias reference diode drawn with four fingers where one tail unit was meant, so the OTA tail runs at a quarter of its current | sndr (cyclic_adc): the model read 54.24 dB at tt, with A beta 519, 451 uV per sampled value and set B beyond the trim's reach (signoff sim of the model bench on a patched copy) |
+| tests/faults/rsd_digit_sign.patch | d6 summed with the wrong sign in the logic | logic_bench (cyclic_adc): 4145 failed checks over two seeds |
+| tests/faults/c1_unit_top_open.patch | one C1 unit's top plate left unconnected in the drawing | lvs (mdac_core) |
 
 ### Run time
 

@@ -100,6 +100,22 @@ The same deck with `method=gear` converted -126 mV to 383 (the line through the 
 
 **On the extraction a frame remembers the one before.** Hand runs of the search deck on the extraction at tt read set A's r1 for a +40 mV frame as 76.64 mV after a frame with no input and 76.14 mV after a -40 mV frame, at code 0 and again at code 63 (77.57 and 77.10 mV), while the -40 mV frames after a +40 mV frame agreed within 2 uV. The same deck on the schematic core agrees within 1 uV. Saved nodes show no differential difference at the end of H0; the two frames differ only in common mode (0.3 mV to 0.4 mV on the tail, the CMFB sense node and the outputs), and the differential difference appears while the summing nodes float between ph1 falling and ph2 rising, as 0.33 mV on set A's top plates. So a common-mode history that the CMFB carries from frame to frame turns into a differential error through the drawing's asymmetry; which asymmetry was not found. In the trim bench the +40 mV frame followed a frame with no input and the -40 mV frame followed the +40 mV one, which biased set A's measured gain by about 0.3 %, and the first frames after the codes changed read set A 0.26 % low. The trim bench now puts a frame with no input before every measured frame (8 frames in the search, 4 at the corner, against 5 and 3 before). Reading both measured frames after a +40 mV frame instead (6 and 3 frames) was tried on the extraction and gave set A a step of 0.061 % at tt and a trimmed error of 0.61 %, so the memory reaches back further than one frame, and that scheme was dropped. The memory itself stays: about 1.2 % of the previous frame's input on r1, or 0.6 % referred to the input, is row-to-row crosstalk in an image sensor, and no row of the specification measures it yet. With it, and with set A's later passes about 0.5 % above its trimmed pixel pass, the converter's INL on the extraction reads 1.138 LSB at tt, 0.759 at ss_cold and 1.017 at ff_hot, against 0.579, 0.549 and 0.640 on the schematic core (fresh-clone `.ci/run` at 79ca092 and at 1dcd6a5).
 
+## Model and trim procedure
+
+**A set's digit outputs in the model stayed unknown for a first frame with a zero digit.** The model drove ha, la, hb and lb from an `always @*` block on the held digits. Icarus runs such a block only when an input changes, and the held digits start at zero, so a first frame whose d1 was 0 left set A's outputs unknown and the first result read x (an input of +0.1 V). The outputs are continuous assignments now.
+
+**dvalid stays high through back-to-back frames.** The model bench first took each result at the rising edge of dvalid and got one result for 25 frames, because a load every twelve half periods keeps dvalid high. Results are taken at the edge that loads them, the one ending H0 of the next frame.
+
+**The plain benches' figures carry no prefix.** The model bench's first runs at all four corners stopped after their trim search, because the loop deck prints `inverse_loop_gain_pct = ...` and the command read only the `value name = number` lines of its own decks. It reads the plain form for the bench decks it runs now (adc/model.py, figures_of_log, with tests).
+
+**The comparator deck set its own supply after the corner's.** benches/comparator.sp carried `.param vdd=1.8` and `.param vddd=vdd`, and signoff places a deck's lines after its header, so the comparator bench ran at 1.8 V at every corner. Its row is judged at tt only, where that is the corner's supply, so no figure changed; the lines are gone, and the model bench drops such lines from every deck that it runs.
+
+**The model turned each pass's offset into a DAC error (review B6).** The model first added a pass's measured error only where its DAC moved, taken from the +-0.35 V frames, while that error also holds the pass's offset, which the transistors carry at every digit. The offset then made a jump at each first-decision threshold, about 0.5 LSB of DNL per mV. The held frames now give the error with d = 0 too (the mean of the +-40 mV frames' errors), and the model adds the error at every digit.
+
+**Each mode's jump weighs both sets (review B3).** At a first-decision threshold r1 swings from +Vr/2 to -Vr/2, so d2 flips with d1, and the extended code jumps by about 2048 (1 - W1) - 1024 (1 - W2). On the model, moving set B from code 0 to 63 moved the normal mode's jump by +21.5 codes (+23.2 predicted) and moving set A by -49.9 (-51.6 predicted). Solving each set from its own mode's jump would leave it off by about half the other set's error, so the procedure solves both jumps to zero together. Codes 0 and 63 alone missed by up to about 9 codes, because far from the answer later decisions change inside the fit window and bend the jump, so the procedure measures again at the first answer +-8 codes.
+
+**With the trim search's codes the model missed the DNL row; the procedure's codes meet it.** The first model runs took the transistor trim search's codes and read a DNL of 0.937 LSB at tt, 0.962 at ss_cold, 0.850 at ss_hot and 1.150 at ff_hot, and an SNDR of 54.89 dB at ss_cold (signoff sim of the model bench at each corner). The worst codes sat beside the first-decision thresholds (383, 379, 361). The held frames show why: set A's pass error where its DAC moves, e(+1) - e(0) and e(-1) - e(0), is about -4 mV and +4 mV at every corner, a DAC step about 0.8 % of Vr smaller than its gain implies, which a small-signal gain of two leaves standing at every first-decision threshold. The production procedure zeroes those jumps instead. Run on each corner's model it chose codes 7 to 13 away from the search's and gave a DNL of 0.14 to 0.18 LSB and an SNDR of 58.9 to 60.4 dB, so the model bench now takes the procedure's codes, the trim that ships, and prints the figures with the search's codes beside them. The DAC step error itself is the one that review L5 saw on the schematic (0.36 %); its cause is not found. It also means that the procedure and the transistor search, which the plan wanted within one step of each other, aim at different codes on this core.
+
 ## Crossings
 
 **Three crossings break a block (signoff sim of benches/sweeps.toml at 91a7cb5's circuits, schematic), not mended.** At ff with res and cap high, 1.89 V and 85 C, set A's residue settles with a slow tail of about 40 ns time constant, 2.4 mV from its final value at 80 ns and 0.14 mV at 200 ns, so the settle bench reads 212.8 ns against 150 ns; sf_hot shows a smaller tail (117.2 ns). A tail of that shape is what a gain booster whose loop is slower than the main loop leaves (a pole-zero doublet); the boosters have no capacitor of their own, their output pole being the gates of the 120 um cascodes, while the main loop's load grows with the cap corner. That is the first suspect, and it is not measured yet. At fs and 1.71 V, set B's gain after trim is 0.086 % (cold) and 0.087 % (hot) high, the same at both temperatures, so it comes with the supply step from the trim point at 1.8 V, not with temperature; the search chose code 40 for set B where the other corners choose 34 to 36. At fs_cold the comparator bench found no trip point, neither output rising during its ramp, while the settle and trim benches at fs_cold took the expected digits from the same comparators; the bench's waveforms were not saved. The sweep ran that bench under gear, which stalled a deciding comparator in some mismatch samples at tt as well (Converter), so this may be the integration rather than the circuit; it was not rerun under the trapezoidal rule.
