@@ -296,7 +296,13 @@ def main():
 
     # the rows take the codes that the production procedure chooses on this corner's model; the
     # transistor search's codes are shown beside them
-    codes, solution, in_range = production_codes(image, run.folder, parameters)
+    refused = ""
+    try:
+        codes, solution, in_range = production_codes(image, run.folder, parameters)
+    except trim_procedure.RecordError as error:
+        # a tester would reject such a column; the figures then stand on the search's codes
+        refused = str(error)
+        codes, solution, in_range = searched, searched, True
     sndr, static = figures(image, run.folder, parameters, codes)
     _, searched_static = figures(image, run.folder, parameters, searched, "_search")
 
@@ -307,6 +313,10 @@ def main():
     print(f"procedure_solution_a = {solution[0]:.2f}")
     print(f"procedure_solution_b = {solution[1]:.2f}")
     print(f"procedure_in_range = {int(in_range)}")
+    print(f"procedure_refused = {int(bool(refused))}")
+    if refused:
+        print(f"model: the procedure refused the model's records ({refused}); "
+              "the figures take the trim search's codes", file=sys.stderr)
     print(f"code_a = {codes[0]}")
     print(f"code_b = {codes[1]}")
     print(f"procedure_search_difference = {max(abs(a - b) for a, b in zip(codes, searched))}")

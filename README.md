@@ -24,31 +24,39 @@ The design, its ports and its timing are described in [doc/datasheet.md](doc/dat
 
 ## Results
 
-Every bench that instantiates the MDAC core simulates the extraction of the drawn core (OTA, both capacitor sets and their trim arrays); the bias, the comparators and the clock generator are schematics with estimated wire loads. `signoff` labels every row of this configuration "on the schematic", because not all of its cells are drawn. The figures below come from the fresh-clone `.ci/run` at commit 79ca092 (8 cores, empty HOME, 66 minutes). That run failed: two mismatch samples of the trim bench at ss_hot stopped on their operating point, which the trim decks now reach with more iterations, and the mismatch row was not on the pending list; it is now. The model rows and the logic's flow rows are not measured, because the model and the flow are not built yet.
+Every bench that instantiates the MDAC core simulates the extraction of the drawn core (OTA, both capacitor sets and their trim arrays); the bias, the comparators and the clock generator are schematics with estimated wire loads. The real-number model takes every parameter from transistor runs of the same corner, and the trim codes that its rows use are chosen on it by the production trim procedure. `signoff` labels every row of this configuration "on the schematic", because not all of its cells are drawn. The figures below come from the fresh-clone `.ci/run` at commit df11dd1 (8 cores, empty HOME), whose rows ended with the trim step as the only failed one (pending). That run still failed, because the planted bias fault left the model bench at ff_hot without a value and so was not counted as caught; the model bench now falls back to the search's codes where the procedure refuses a column (datasheet, Planted faults). The run time is in the datasheet.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
 | Whole converter after trim, eight DC inputs, deviation from the best-fit line, typical | at most 2 LSB | 1.138 LSB | tt | met |
 | Whole converter after trim, eight DC inputs, deviation from the best-fit line | at most 4 LSB | 1.138 LSB | tt | met (0.759 LSB at ss_cold, 1.017 LSB at ff_hot) |
+| Model codes against transistor codes on the eight-input test | at most 2 LSB | 2 LSB | ss_cold | met (1 LSB at tt) |
 | Interstage gain error of each capacitor set after trim, codes chosen at 27 C and 1.8 V | at most 0.08 % | 0.0578 % | tt | met |
-| Interstage gain error of each capacitor set after trim, every mismatch sample | at most 0.08 % | 0.150 % | ss_cold sample 1 | missed (pending); 0.125 % at ss_hot sample 1, the other 28 samples that gave a value within 0.067 % |
+| Interstage gain error of each capacitor set after trim, every mismatch sample | at most 0.08 % | 0.0716 % | tt sample 1 | met (32 samples) |
 | Trim step, the span over 63 codes, as a share of C1 | at most 0.04 % | 0.0440 % | ff_hot | missed (pending); set A's span is 7 % to 15 % larger than set B's |
-| Trim range, half the span, as a share of C1 either way | at least 1.2 % | 1.204 % | ss_cold | met |
+| Trim range, half the span, as a share of C1 either way | at least 1.2 % | 1.206 % | ss_cold | met |
 | OTA DC gain in the MDAC feedback loop | at least 68 dB | 82.6 dB | ff_hot | met |
 | Phase margin of the differential MDAC feedback loop | at least 60 deg | 74.7 deg | ff_hot | met |
 | Phase margin of the switched-capacitor common-mode feedback loop | at least 60 deg | 77.3 deg | ss_cold | met |
 | Residue within 0.1 mV of final after a 0.5 V differential step | at most 150 ns | 131.6 ns | ss_cold | met (95.6 ns at tt); the 75 ns stretch row is missed |
 | Offset sigma of the +Vref/4 and -Vref/4 comparators, 30 samples (no core in the deck) | at most 15 mV | 7.22 mV, 7.80 mV | tt | met |
-| Power at 250 kS/s, logic included | at most 0.5 mW | 0.255 mW | tt | met |
+| Power at 250 kS/s, logic included | at most 0.5 mW | 0.257 mW | tt | met |
 | Input-referred noise, rms, an estimate from .noise (OTA schematic in a MIM network) | at most 300 uV | 264 uV | ff_hot | met |
+| Model SNDR, after trim | at least 55 dB | 58.91 dB | ff_hot | met (59.76 dB at tt) |
+| Model DNL, after trim | at most 0.9 LSB | 0.176 LSB | ff_hot | met |
+| Model missing codes, after trim | none | 0 | every corner | met |
+| Logic bench around the model, failed checks | 0 | 0 | | met (25,074 checks) |
+| Outputs unknown after reset in Icarus | 0 | 0 | | met |
+| Routing, DRC and antenna violations of the logic, stock OpenROAD flow | 0 | 0 | | met |
+| Setup slack at the slow corner, hold slack at the fast corner, 5 % derate | at least 0 ns | 49.50 ns, 0.121 ns | | met |
 
-On the extraction set A's pixel pass reads about 0.4 % below set B's gain, because each summing node's coupling to the outputs is never switched and the first pass of a frame starts from the OTA's reset, and a frame's first residue moves by about 1.2 % of the previous frame's input, which the schematic does not show (design notes, Layout). The core's configuration (`signoff run signoff/mdac_core.toml`) ended in SIGNOFF OPEN in the same run: DRC, LVS and extraction pass, the layout fault is caught, and the core's settling row, which it cannot judge while the blocks around the core are undrawn, is pending; the models configuration judges the same settle bench on the same extraction. The converter's supply ramp gave its first valid code 7.1 us after the ramp began, with the full-scale frame at 1020 (tt). Crossings, tolerance and run time are in the datasheet; the crossings and the tolerance run were made on the schematic core, before the extraction was adopted.
+With the transistor trim search's codes instead of the procedure's, the model reads a DNL of 0.85 to 1.15 LSB and an SNDR of 54.89 dB at ss_cold, because set A's DAC step is about 0.8 % of Vr smaller than its gain implies, which the procedure trims out and a small-signal gain of two does not (datasheet, Real-number model). The test mode is built in the logic and the model only, so the procedure has not been run on the transistor column. On the extraction a frame's first residue also moves by about 1.2 % of the previous frame's input, which the schematic does not show (design notes, Layout). The crossings and the tolerance run were made on the schematic core, before the extraction was adopted.
 
 ## Use
 
 The tools come with the machine: ngspice 45 with Verilator support, Icarus Verilog, Verilator, Yosys, OpenROAD with its stock flow under `$FLOW_HOME`, Magic, Netgen, KLayout, the SKY130 PDK under `$PDK_ROOT`, and `signoff`, the project's sign-off command, which the project needs and does not ship. Only a run whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on the pending list in `signoff/pending`.
 
-Convert eight DC inputs with the whole column on transistors at the typical corner, after a trim search, with the extracted core (it builds the logic library and draws the core first; about 30 minutes):
+Convert eight DC inputs with the whole column on transistors at the typical corner, after a trim search, with the extracted core, and the real-number model with the same corner's block parameters converting the same inputs (it builds the logic library and draws the core first; about 40 minutes):
 
     make converter
 

@@ -113,7 +113,7 @@ The logic counts clock periods of a frame with posedge flops and keeps the digit
 
 The macro's logic, column_logic, goes through the PDK's stock OpenROAD flow for sky130hd by `flow/run.sh` (`make flow`), with the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty views, which bound the supply and temperature range, a hold margin of 0.1 ns and a 5 % derate. Setup is then timed at the slow corner and hold at the fast one, each with one corner's Liberty loaded (flow/slack.tcl). The clock is constrained at 1.5 MHz and sclk at 10 MHz, and the crossings between them are bounded at 100 ns.
 
-| Flow figure (flow bench, signoff sim, this commit's logic) | Value |
+| Flow figure (flow bench, fresh-clone `.ci/run` at df11dd1) | Value |
 |---|---|
 | routing, DRC and antenna violations | 0 |
 | worst setup slack, slow corner | 49.50 ns (the 100 ns bound on rst_n into the sclk registers) |
@@ -157,7 +157,7 @@ Every parameter comes from transistor runs of the same sign-off run, at the same
 | noise per sampled value | noise deck | sigma_in sqrt(3)/2, so that the passes referred to the input add to sigma_in |
 | Vr | the benches' references | 0.5 V |
 
-The model bench (`python3 -m adc.model`) makes these runs, has the production trim procedure choose both codes on the corner's model as a tester would on the column, then converts a coherent sine of 4096 samples and 1031 cycles at 0.49 V for the SNDR (FFT, no window, every bin but DC and the tone counted as noise and distortion), and a sine of 168,892 samples at 0.52 V, clipping at both ends, for the DNL, INL (end-point) and missing codes by the code density test, enough for 0.1 LSB of DNL resolution (adc/linearity.py). It runs at every corner with that corner's parameters. The same records are converted again with the transistor trim search's codes, and their DNL and missing codes are printed beside the rows' figures. The converter bench gives the model its corner's parameters and the eight inputs that the transistors converted, and model_agreement_lsb is the largest difference of the codes.
+The model bench (`python3 -m adc.model`) makes these runs, has the production trim procedure choose both codes on the corner's model as a tester would on the column, then converts a coherent sine of 4096 samples and 1031 cycles at 0.49 V for the SNDR (FFT, no window, every bin but DC and the tone counted as noise and distortion), and a sine of 168,892 samples at 0.52 V, clipping at both ends, for the DNL, INL (end-point) and missing codes by the code density test, enough for 0.1 LSB of DNL resolution (adc/linearity.py). If the procedure refuses the model's records, as a tester would reject such a column, the bench prints procedure_refused = 1 and the figures take the search's codes. It runs at every corner with that corner's parameters. The same records are converted again with the transistor trim search's codes, and their DNL and missing codes are printed beside the rows' figures. The converter bench gives the model its corner's parameters and the eight inputs that the transistors converted, and model_agreement_lsb is the largest difference of the codes.
 
 | Model figure | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
@@ -178,9 +178,17 @@ The model bench (`python3 -m adc.model`) makes these runs, has the production tr
 | DNL with the search's codes, LSB | 0.937 | 0.962 | 0.850 | 1.150 |
 | model codes against transistor codes, eight inputs, LSB (at most 2) | 1 | 2 | 2 | 2 |
 
-The parameters, the search's codes and the figures with the search's codes come from `signoff sim` of the model bench at each corner at this commit's circuits; the procedure's codes and the figures with them come from the same bench at tt, and at the other three corners from adc/model.py's procedure and records run again on the parameters that those runs printed. The last line is the converter bench's, `signoff sim` at each corner. The model's codes for the eight inputs differ from the transistors' by at most one code at tt and two at the other corners.
+Every figure in this table comes from the model bench and the converter bench of the fresh-clone `.ci/run` at df11dd1 (the procedure's codes and the figures with the search's codes from the model bench's own printout). The model's codes for the eight inputs differ from the transistors' by at most one code at tt and two at the other corners.
 
 The production procedure and the transistor trim search choose codes 7 to 13 apart. The search sets each set's small-signal gain to two from +-40 mV frames. The procedure zeroes the code's jumps at the first-decision thresholds, which also carry each pass's error where its DAC moves: e(+1) - e(0) and e(-1) - e(0) are about -4 mV and +4 mV for set A, a DAC step about 0.8 % of Vr smaller than its gain implies (review L5 saw the same on the schematic, about 0.36 %). With the search's codes that error stands at every first-decision threshold and the model's DNL reads 0.85 to 1.15 LSB; the procedure trims it out, and the rows are judged with the procedure's codes, the trim that ships. The cause of the DAC step error is not found.
+
+![Model DNL and INL](model_linearity.png)
+
+![Model spectrum](model_spectrum.png)
+
+The two plots above and the settling plot below are written by `make plots` (adc/plots.py) and here from the run folders of the fresh-clone `.ci/run` at df11dd1 at tt: the model's sine histogram and coherent sine with the procedure's codes, and the settle bench's plus step on the extracted core.
+
+![Settling of the extracted core](core_settling.png)
 
 ## Layout
 
@@ -230,6 +238,39 @@ Every row of the specification is judged by `signoff run signoff/cyclic_adc.toml
 
 The converter also gives the model its corner's parameters (the same runs as the model bench, with the converter's own search) and the eight measured inputs, and prints the model's codes beside the transistors'. The trim, converter and model commands check that every ngspice run they make draws the same mismatch sample, by comparing the value of two capacitor units of the comparators, and print the temperature each run used. Every run simulates what it reports, and no bench reads another's results.
 
+### Results by corner
+
+The table is written by `make corner-table` (adc/corner_table.py) from the values of the fresh-clone `.ci/run` at df11dd1, 8 cores, empty HOME. A figure is the worst of its corner, mismatch samples folded in. `signoff` labels these rows "on the schematic", because not all cells are drawn; the last column says where each figure comes from. In that run every row was met but the trim step (pending), and the stretch row for 500 kS/s settling was missed.
+
+| Row | Limit | tt | ss_cold | ss_hot | ff_hot | From |
+|---|---|---|---|---|---|---|
+| Whole converter after trim, eight DC inputs, deviation from the best-fit line, typical | at most 2 LSB | 1.138 |  |  |  | transistors, extracted core |
+| Whole converter after trim, eight DC inputs, deviation from the best-fit line | at most 4 LSB | 1.138 | 0.759 | 0.769 | 1.017 | transistors, extracted core |
+| Model codes against transistor codes on the eight-input test | at most 2 LSB | 1 | 2 | 2 | 2 | transistors, extracted core |
+| Interstage gain error of each capacitor set after trim, codes chosen at 27 C and 1.8 V | at most 0.08 % | 0.05776 | 0.01569 | 0.01475 | 0.03476 | transistors, extracted core |
+| Interstage gain error of each capacitor set after trim, every mismatch sample | at most 0.08 % | 0.07157 | 0.04281 | 0.03119 | 0.05818 | transistors, extracted core |
+| Interstage gain error of each capacitor set before trim (middle code), reported | reported (stretch) | 0.4527 | 0.2339 | 0.223 | 0.6164 | transistors, extracted core |
+| Trim step, the span over 63 codes, as a share of C1 | at most 0.04 % | 0.04191 | 0.04129 | 0.04129 | 0.04398 | transistors, extracted core |
+| Trim range, half the span, as a share of C1 either way | at least 1.2 % | 1.226 | 1.206 | 1.206 | 1.21 | transistors, extracted core |
+| OTA DC gain in the MDAC feedback loop | at least 68 dB | 88.19 | 90.37 | 85.88 | 82.61 | transistors, extracted core |
+| Phase margin of the differential MDAC feedback loop | at least 60 deg | 76.72 | 87.02 | 78.89 | 74.74 | transistors, extracted core |
+| Phase margin of the switched-capacitor common-mode feedback loop | at least 60 deg | 81.24 | 77.29 | 81.11 | 83.63 | transistors, extracted core |
+| Residue within 0.1 mV of final after a 0.5 V differential step | at most 150 ns | 95.64 | 131.6 | 121.4 | 97.46 | transistors, extracted core |
+| Residue within 0.1 mV of final after a 0.5 V differential step, for 500 kS/s | at most 75 ns (stretch) | 95.64 | 131.6 | 121.4 | 97.46 | transistors, extracted core |
+| Offset sigma of the +Vref/4 comparator, untrimmed, schematic mismatch | at most 15 mV | 7.216 |  |  |  | transistors, schematic |
+| Offset sigma of the -Vref/4 comparator, untrimmed, schematic mismatch | at most 15 mV | 7.804 |  |  |  | transistors, schematic |
+| Power at 250 kS/s, logic included, bench references excluded, on transistors | at most 0.5 mW | 0.2567 |  |  |  | transistors, extracted core |
+| Input-referred noise, rms, an estimate from .noise | at most 300 uV (stretch) | 208.7 | 168.5 | 202.6 | 264 | transistors, schematic |
+| Model SNDR with the corner's block parameters, after trim | at least 55 dB | 59.76 | 60.37 | 59.98 | 58.91 | model, parameters from the extracted core |
+| Model DNL magnitude with the corner's block parameters, after trim | at most 0.9 LSB | 0.1561 | 0.1392 | 0.1743 | 0.176 | model, parameters from the extracted core |
+| Model missing codes with the corner's block parameters, after trim | at most 0 | 0 | 0 | 0 | 0 | model, parameters from the extracted core |
+| Self-checking bench of the control logic around the model, failed checks | at most 0 | 0 |  |  |  | logic in Icarus |
+| Outputs still unknown after reset in Icarus | at most 0 | 0 |  |  |  | logic in Icarus |
+| Routing, DRC and antenna violations of the logic through the stock OpenROAD flow | at most 0 | 0 |  |  |  | routed logic |
+| Worst setup slack of the routed logic at the slow corner, 5% derate | at least 0 ns | 49.5 |  |  |  | routed logic |
+| Worst hold slack of the routed logic at the fast corner, 5% derate | at least 0 ns | 0.1208 |  |  |  | routed logic |
+
+
 ### Planted faults
 
 Each fault is a patch that `signoff run` applies to a copy of the project, and the row or check it names must fail there.
@@ -237,13 +278,13 @@ Each fault is a patch that `signoff run` applies to a copy of the project, and t
 | Patch | Slip | Caught by |
 |---|---|---|
 | tests/faults/bias_cascode_resistor.patch | the PMOS cascode bias resistor a tenth as long | ota_gain (cyclic_adc) |
-| tests/faults/bias_reference_fingers.patch | the bias reference diode drawn with four fingers where one tail unit was meant, so the OTA tail runs at a quarter of its current | sndr (cyclic_adc): the model read 54.24 dB at tt, with A beta 519, 451 uV per sampled value and set B beyond the trim's reach (signoff sim of the model bench on a patched copy) |
+| tests/faults/bias_reference_fingers.patch | the bias reference diode drawn with four fingers where one tail unit was meant, so the OTA tail runs at a quarter of its current | sndr (cyclic_adc): in the fault run of the fresh-clone `.ci/run` at df11dd1 the model read 54.24 dB at tt (A beta 519, 451 uV per sampled value, set B beyond the trim's reach), 53.04 dB at ss_cold and 45.73 dB at ss_hot, and at ff_hot the procedure refused the records (a code 29 codes off its line), which left that run without a value and the fault counted as not caught; the bench now falls back to the search's codes there, which give 50.46 dB (adc/model.py's procedure and records run again on that run's parameters) |
 | tests/faults/rsd_digit_sign.patch | d6 summed with the wrong sign in the logic | logic_bench (cyclic_adc): 4145 failed checks over two seeds |
 | tests/faults/c1_unit_top_open.patch | one C1 unit's top plate left unconnected in the drawing | lvs (mdac_core) |
 
 ### Run time
 
-No bench reuses another run's results. The fresh-clone `.ci/run` at 79ca092, the first with the extracted core in every column bench, took 66 minutes on 8 cores (the models configuration's benches 3817 s); the one at ec769ea, with the schematic core, took 48 minutes (pytest, the models configuration's benches in 1922 s, then the core's configuration in about 13 minutes, all of it the settle bench). Simulating the extracted core costs 2.2 to 2.5 times the schematic's CPU in every column deck (design notes, CI time), and the trim bench now takes 12 frames where it took 8, so the models configuration's CPU roughly doubles. Against that, the converter bench starts first, and the core's configuration runs no bench (its settling row is judged on the same extraction in the models configuration). CPU time of single runs, from the file times of `signoff sim` runs with seven to nine runs sharing the 8 cores:
+No bench reuses another run's results. The fresh-clone `.ci/run` at df11dd1, which adds the model bench at four corners, the model's parameters in the converter bench, the logic and flow benches and two faults, ran pytest (348 tests in about 75 s), the models configuration's benches in 2744 s and its faults in 934 s (most of it the bias fault's model runs at four corners), 73 minutes in all, and stopped there because that fault was not counted as caught (Planted faults), so the core's configuration did not run. The one at 7de64f1 took 50 minutes. The fresh-clone `.ci/run` at 79ca092, the first with the extracted core in every column bench, took 66 minutes on 8 cores (the models configuration's benches 3817 s); the one at ec769ea, with the schematic core, took 48 minutes (pytest, the models configuration's benches in 1922 s, then the core's configuration in about 13 minutes, all of it the settle bench). Simulating the extracted core costs 2.2 to 2.5 times the schematic's CPU in every column deck (design notes, CI time), and the trim bench now takes 12 frames where it took 8, so the models configuration's CPU roughly doubles. Against that, the converter bench starts first, and the core's configuration runs no bench (its settling row is judged on the same extraction in the models configuration). CPU time of single runs, from the file times of `signoff sim` runs with seven to nine runs sharing the 8 cores:
 
 | Bench | Corner | Schematic core (CI at ec769ea) | Extracted core (signoff sim at 79ca092's circuits) |
 |---|---|---|---|

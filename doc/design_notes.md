@@ -116,6 +116,8 @@ The same deck with `method=gear` converted -126 mV to 383 (the line through the 
 
 **With the trim search's codes the model missed the DNL row; the procedure's codes meet it.** The first model runs took the transistor trim search's codes and read a DNL of 0.937 LSB at tt, 0.962 at ss_cold, 0.850 at ss_hot and 1.150 at ff_hot, and an SNDR of 54.89 dB at ss_cold (signoff sim of the model bench at each corner). The worst codes sat beside the first-decision thresholds (383, 379, 361). The held frames show why: set A's pass error where its DAC moves, e(+1) - e(0) and e(-1) - e(0), is about -4 mV and +4 mV at every corner, a DAC step about 0.8 % of Vr smaller than its gain implies, which a small-signal gain of two leaves standing at every first-decision threshold. The production procedure zeroes those jumps instead. Run on each corner's model it chose codes 7 to 13 away from the search's and gave a DNL of 0.14 to 0.18 LSB and an SNDR of 58.9 to 60.4 dB, so the model bench now takes the procedure's codes, the trim that ships, and prints the figures with the search's codes beside them. The DAC step error itself is the one that review L5 saw on the schematic (0.36 %); its cause is not found. It also means that the procedure and the transistor search, which the plan wanted within one step of each other, aim at different codes on this core.
 
+**The planted bias fault left one corner without a value, and so went uncaught.** Under the bias reference drawn with four fingers the model read an SNDR of 54.24 dB at tt, 53.04 at ss_cold and 45.73 at ss_hot, but at ff_hot the production procedure refused the model's records (a code 29 codes off its line, against 24 allowed), the model bench exited with an error, and signoff did not count the row as failed (fault run of the fresh-clone `.ci/run` at df11dd1). A tester would reject such a column. The bench now prints procedure_refused = 1 and takes the search's codes when the procedure refuses, which at ff_hot give 50.46 dB (the procedure and the records run again on that run's parameters).
+
 ## Crossings
 
 **Three crossings break a block (signoff sim of benches/sweeps.toml at 91a7cb5's circuits, schematic), not mended.** At ff with res and cap high, 1.89 V and 85 C, set A's residue settles with a slow tail of about 40 ns time constant, 2.4 mV from its final value at 80 ns and 0.14 mV at 200 ns, so the settle bench reads 212.8 ns against 150 ns; sf_hot shows a smaller tail (117.2 ns). A tail of that shape is what a gain booster whose loop is slower than the main loop leaves (a pole-zero doublet); the boosters have no capacitor of their own, their output pole being the gates of the 120 um cascodes, while the main loop's load grows with the cap corner. That is the first suspect, and it is not measured yet. At fs and 1.71 V, set B's gain after trim is 0.086 % (cold) and 0.087 % (hot) high, the same at both temperatures, so it comes with the supply step from the trim point at 1.8 V, not with temperature; the search chose code 40 for set B where the other corners choose 34 to 36. At fs_cold the comparator bench found no trip point, neither output rising during its ramp, while the settle and trim benches at fs_cold took the expected digits from the same comparators; the bench's waveforms were not saved. The sweep ran that bench under gear, which stalled a deciding comparator in some mismatch samples at tt as well (Converter), so this may be the integration rather than the circuit; it was not rerun under the trapezoidal rule.
