@@ -73,16 +73,17 @@ def run_bench(name, header, netlist, folder, expect, root=ROOT):
 
 
 def dac_frames(code_a, code_b):
-    """Opposite small inputs for the gains, then opposite large ones whose first two digits move."""
+    """Opposite small inputs for the gains, then opposite large ones whose first two digits move.
+
+    The large frames follow two frames with no input each, like the small ones (trim.pair_frames),
+    so that their residuals do not carry the frames before them.
+    """
     frames, (plus, minus) = trim.pair_frames(code_a, code_b)
-    large = [
-        bench.Frame(0.0, code_a, code_b),
-        bench.Frame(DAC_INPUT, code_a, code_b),
-        bench.Frame(0.0, code_a, code_b),
-        bench.Frame(-DAC_INPUT, code_a, code_b),
-    ]
+    large, (large_plus, large_minus) = trim.pair_frames(code_a, code_b)
+    large[large_plus] = bench.Frame(DAC_INPUT, code_a, code_b)
+    large[large_minus] = bench.Frame(-DAC_INPUT, code_a, code_b)
     offset = len(frames)
-    return frames + large, (plus, minus), (offset + 1, offset + 3)
+    return frames + large, (plus, minus), (offset + large_plus, offset + large_minus)
 
 
 def digit(values, high, low, level):

@@ -11,6 +11,7 @@ SUMMARY = re.compile(
     r"^case (\w+) checks (\d+) failures (\d+) unknown outputs (\d+) loads (-?\d+)\s*$"
 )
 BENCH = Path("tests") / "cases" / "tb_column_logic.sv"
+HEADER = BENCH.parent / "frame_checks.svh"
 SOURCES = [Path("rtl") / name for name in ("column_logic.sv", "adc_ctrl.sv", "trim_chain.sv")]
 
 
@@ -39,7 +40,8 @@ def run(root):
         image = Path(folder) / "tb.vvp"
         sources = [root / path for path in [BENCH, *SOURCES]]
         build = subprocess.run(
-            ["iverilog", "-g2012", "-o", str(image)] + [str(path) for path in sources],
+            ["iverilog", "-g2012", f"-I{root / HEADER.parent}", "-o", str(image)]
+            + [str(path) for path in sources],
             capture_output=True, text=True,
         )
         if build.returncode != 0:

@@ -42,22 +42,28 @@ def same_sample(first, second):
 
 
 def pair_frames(code_a, code_b):
-    """A frame with no input before each measured frame, so that neither reads the one before.
+    """Two frames with no input before the plus frame and one before the minus frame.
 
-    On the extracted core a frame's r1 moved by 0.49 mV after a frame at -40 mV against one after a
-    frame with no input, 1.2 % of the earlier input (hand runs of the search deck at tt); read after
-    an opposite frame, that biases the gain by 0.3 %. Measuring both frames after a +40 mV frame
-    instead gave set A a step of 0.061 % at tt, so the memory reaches further back than one frame.
-    The first frame also takes the CMFB's recovery from the first clock edges or a change of codes.
+    On the extracted core the first frames after start-up or a change of codes read differently:
+    a +40 mV frame read r1 0.14 mV lower as the second frame after start-up, and 0.02 mV lower as
+    the second frame after a change of codes, than later in the run, while -40 mV frames agreed
+    within 1 uV, and a frame's r1 carries about 1.2 % of the input one frame back (hand runs of
+    the search deck at tt). With a single frame of no input before each measured frame, the
+    search read set A's step 0.0420 % with code 0 measured first and 0.0361 % with code 63 first
+    (set B's 0.0389 % and 0.0388 %). With two before the plus frame, code 0 read the same gains
+    after start-up as after the code 63 frames (set A within 0.006 %) and both sets' steps
+    0.0389 % to 0.0394 % (design notes, Benches). The first frames also take the CMFB's recovery
+    from the first clock edges.
     Returns the frames and the indices of the plus and minus frames.
     """
     frames = [
+        bench.Frame(0.0, code_a, code_b),
         bench.Frame(0.0, code_a, code_b),
         bench.Frame(INPUT, code_a, code_b),
         bench.Frame(0.0, code_a, code_b),
         bench.Frame(-INPUT, code_a, code_b),
     ]
-    return frames, (1, 3)
+    return frames, (2, 4)
 
 
 def search(header, netlist, root, folder):

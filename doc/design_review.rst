@@ -231,13 +231,13 @@ The landed column was read from its netlists, benches and one CI run, with conve
    * - L3
      - The step must lie between 0.0381 % and 0.0400 % of C1 at every corner, while the unit moves by +-22 % with the cap corner and the bridge node's wiring does not. A one-unit bridge was thought to add about 1.9 % of step mismatch.
      - misses a limit
-     - The kit's model gives a unit a mismatch of 0.47 % um over the square root of its area, 0.29 % for the 1.65 um unit, not 1.9 %, so a one-unit bridge moves the step by 0.29 % (one sigma) against the window's half-width of 2.5 %, and the bridge stays one unit. The drawn core's bridge node carries 45.4 fF, of which 24.3 fF couples to its own trim plates and scales with the units, and 20.9 fF is fixed (extraction of the core, the commit after ec769ea). The fixed part is a twentieth of the node, so the step moves by about 1 % across the cap corners. On the extraction the range reads 1.204 % to 1.226 % (met) and the step 0.0409 % to 0.0440 % (missed, pending): set A's span is 7 % to 15 % larger than set B's there, and the 5 % window holds both rows only if the two spans agree (trim bench on the extraction, signoff sim at the four corners).
+     - The kit's model gives a unit a mismatch of 0.47 % um over the square root of its area, 0.29 % for the 1.65 um unit, not 1.9 %, so a one-unit bridge moves the step by 0.29 % (one sigma) against the window's half-width of 2.5 %, and the bridge stays one unit. The drawn core's bridge node carries 45.4 fF, of which 24.3 fF couples to its own trim plates and scales with the units, and 20.9 fF is fixed (extraction of the core, the commit after ec769ea). The fixed part is a twentieth of the node, so the step moves by about 1 % across the cap corners. On the extraction the step read 0.0409 % to 0.0440 % with set A's span 7 % to 15 % above set B's, until hand runs of the search deck showed that the order of the codes and the column's start-up made most of that (design notes, Benches). With two frames of no input before each plus frame the step reads 0.0393 % to 0.0396 % (met) and the range 1.1955 % to 1.2194 %, missed at ss_cold and ss_hot (pending: trim_range), because set A's span still reads 1.5 % (tt) to 4.3 % (ss, cap high) above set B's (signoff sim of the trim bench at the four corners, this commit).
      - trim bench at every corner and for every mismatch sample it runs (step_pct, range_pct)
    * - L4
      - The -50 mV input converts to 477 instead of 460 at ss_cold in one CI run, one pass ending 128 mV high, and the same deck with other ngspice settings converts it correctly.
      - breaks function
      - Found: trapezoidal integration. A hand run of the exact conversion deck of the tolerance run at ss_cold reproduced 400 for -126 mV with the selects, held digits and phases saved. In the faulty pass set B's hold latch for the high comparator (a kit dlxtp_1, gate low, input still) changed state within one time step as ph1 began to fall, with point-to-point alternating ringing on its storage node afterwards, so set B's DAC select went from up to zero while set B still closed the loop and set A's next pass carried 137 mV of charge. The same deck under `method=gear` converted the input to 383 (line: 383.0). The conversion deck and the settle bench now integrate with gear; the design is unchanged. Gear in the trim, search and comparator decks made a comparator fail to resolve in some mismatch samples (CI at 1dcd6a5), so those stay on the trapezoidal rule, and a setting that neither flips a holding latch nor stalls a deciding one is still open. See the design notes (Converter).
-     - converter bench at every corner; `make tolerance` (the conversion deck again with reltol ten times tighter and a 2 ns maximum step, one code allowed)
+     - converter bench at every corner; `make tolerance` (the conversion deck again with reltol ten times tighter and a 2 ns maximum step, one code allowed): run at tt (0 codes apart) and ss_cold (1 code) with 2b69619's circuits, not at ss_hot and ff_hot
    * - L5
      - The settle bench compares r2 with 2 r1 - d2 Vr at the middle trim code, so the untrimmed gain error alone could exceed the 0.2 mV check.
      - costs margin
@@ -281,8 +281,8 @@ The serial trim register, the role-swap test mode, the real-number model and the
    * - B2
      - A one-unit bridge with whole-unit trim bits puts the step at 1/(64 + Cp) unit, over 0.04 % of C1 for a small Cp, and its own mismatch moves the step and the range together.
      - costs margin
-     - Open: the step reads 0.0413 % to 0.0440 % on the extraction and is pending (trim_step), because set A's span is larger than set B's there. A drawn capacitor from the bridge node to ground is the reviewer's fix and has not been tried.
-     - trim bench (step_pct, range_pct); pending: trim_step
+     - Open: the step reads 0.0393 % to 0.0396 % on the extraction (met) and the range 1.1955 % at ss (pending: trim_range). A drawn capacitor from the bridge node to ground would lower both sets' spans and does not serve while set B's already sits at the window's lower edge. Centring the window with a bridge unit of 1.505 um by 1.51 um is worked out from the measured spans and not run.
+     - trim bench (step_pct, range_pct); pending: trim_range
    * - B3
      - At a first-decision threshold r1 swings from +Vr/2 to -Vr/2, so d2 flips too and each mode's jump is about 2048 (1 - W of the pixel set) - 1024 (1 - W of the next set). Solving each set from its own jump leaves it off by half the other set's error (about 13 codes for 0.5 %).
      - misses a limit

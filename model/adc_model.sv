@@ -83,34 +83,33 @@ module adc_model (
 
   // the sets take turns: set A samples while clk is high and set B while it is low, each
   // holding what the other set's pass (or the pixel, in H0) left at the end of the half period
-  always @(negedge clk or negedge rst_n) begin : sample_a
+  function automatic real sample(real previous, integer digit, real ratio, real step,
+                                 real held_code, logic [5:0] code, real plus, real zero,
+                                 real minus);
     real sampled;
+    if (pixel_half) sampled = vin;
+    else sampled = pass(previous, digit, ratio_at(ratio, step, held_code, code), plus, zero, minus);
+    return sampled + noise_pass * gaussian();
+  endfunction
+
+  always @(negedge clk or negedge rst_n) begin : sample_a
     if (!rst_n) begin
       held_a = 0.0;
       digit_a = 0;
     end else begin
-      if (pixel_half)
-        sampled = vin;
-      else
-        sampled = pass(held_b, digit_b, ratio_at(ratio_b, ratio_step_b, code_held_b, trim_b),
-                       residual_b_plus, residual_b_zero, residual_b_minus);
-      held_a = sampled + noise_pass * gaussian();
+      held_a = sample(held_b, digit_b, ratio_b, ratio_step_b, code_held_b, trim_b,
+                      residual_b_plus, residual_b_zero, residual_b_minus);
       digit_a = decide(held_a);
     end
   end
 
   always @(posedge clk or negedge rst_n) begin : sample_b
-    real sampled;
     if (!rst_n) begin
       held_b = 0.0;
       digit_b = 0;
     end else begin
-      if (pixel_half)
-        sampled = vin;
-      else
-        sampled = pass(held_a, digit_a, ratio_at(ratio_a, ratio_step_a, code_held_a, trim_a),
-                       residual_a_plus, residual_a_zero, residual_a_minus);
-      held_b = sampled + noise_pass * gaussian();
+      held_b = sample(held_a, digit_a, ratio_a, ratio_step_a, code_held_a, trim_a,
+                      residual_a_plus, residual_a_zero, residual_a_minus);
       digit_b = decide(held_b);
     end
   end

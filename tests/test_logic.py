@@ -10,6 +10,7 @@ RTL = [ROOT / "rtl" / "adc_ctrl.sv", ROOT / "rtl" / "adc_cosim.sv"]
 COLUMN_RTL = [ROOT / "rtl" / name for name in ("column_logic.sv", "adc_ctrl.sv", "trim_chain.sv")]
 BENCH = ROOT / "tests" / "cases" / "tb_adc_ctrl.sv"
 COLUMN_BENCH = ROOT / "tests" / "cases" / "tb_column_logic.sv"
+INCLUDE = f"-I{BENCH.parent}"
 CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.ref" / "sky130_fd_sc_hd"
 
 
@@ -29,7 +30,7 @@ def run(command, cwd):
 def bench(tmp_path_factory):
     folder = tmp_path_factory.mktemp("tb_adc_ctrl")
     image = folder / "tb.vvp"
-    result = run([tool("iverilog"), "-g2012", "-o", image, BENCH, RTL[0]], folder)
+    result = run([tool("iverilog"), "-g2012", INCLUDE, "-o", image, BENCH, RTL[0]], folder)
     assert result.returncode == 0, result.stdout + result.stderr
     return image
 
@@ -90,7 +91,8 @@ COLUMN_CASES = [
 def column_bench(tmp_path_factory):
     folder = tmp_path_factory.mktemp("tb_column_logic")
     image = folder / "tb.vvp"
-    result = run([tool("iverilog"), "-g2012", "-o", image, COLUMN_BENCH, *COLUMN_RTL], folder)
+    result = run([tool("iverilog"), "-g2012", INCLUDE, "-o", image, COLUMN_BENCH,
+                  *COLUMN_RTL], folder)
     assert result.returncode == 0, result.stdout + result.stderr
     return image
 
@@ -141,8 +143,8 @@ def test_gate_level(synthesised, case, seed):
     image = synthesised / "gates.vvp"
     if not image.exists():
         models = CELLS / "verilog"
-        result = run([tool("iverilog"), "-g2012", "-DFUNCTIONAL", "-DUNIT_DELAY=#1", "-o", image,
-                      BENCH, synthesised / "adc_ctrl.v", models / "primitives.v",
+        result = run([tool("iverilog"), "-g2012", "-DFUNCTIONAL", "-DUNIT_DELAY=#1", INCLUDE,
+                      "-o", image, BENCH, synthesised / "adc_ctrl.v", models / "primitives.v",
                       models / "sky130_fd_sc_hd.v"], synthesised)
         assert result.returncode == 0, result.stdout + result.stderr
     result = run([tool("vvp"), "-n", image, f"+case={case}", f"+seed={seed}"], synthesised)
@@ -169,8 +171,8 @@ def column_gates(tmp_path_factory):
     assert result.returncode == 0, result.stdout + result.stderr
     models = CELLS / "verilog"
     image = folder / "gates.vvp"
-    result = run([tool("iverilog"), "-g2012", "-DFUNCTIONAL", "-DUNIT_DELAY=#1", "-o", image,
-                  COLUMN_BENCH, folder / "column_logic.v", models / "primitives.v",
+    result = run([tool("iverilog"), "-g2012", "-DFUNCTIONAL", "-DUNIT_DELAY=#1", INCLUDE,
+                  "-o", image, COLUMN_BENCH, folder / "column_logic.v", models / "primitives.v",
                   models / "sky130_fd_sc_hd.v"], folder)
     assert result.returncode == 0, result.stdout + result.stderr
     return image

@@ -39,7 +39,7 @@ def test_reset_case_runs_clean(tmp_path):
 
 
 def copy_sources(root, folder):
-    for path in [reset_test.BENCH, *reset_test.SOURCES]:
+    for path in [reset_test.BENCH, reset_test.HEADER, *reset_test.SOURCES]:
         (folder / path).parent.mkdir(parents=True, exist_ok=True)
         (folder / path).write_text((root / path).read_text())
 

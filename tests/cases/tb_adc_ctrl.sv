@@ -2,112 +2,22 @@
 
 module tb_adc_ctrl;
 
-  localparam real HALF = 333.333;
-  localparam real HOLD = 20.0;
-  localparam real CHECK = 60.0;
+  localparam int DIRECTED = 5;
 
-  logic        clk = 1'b0;
-  logic        rst_n;
-  logic        start = 1'b0;
-  logic        swap = 1'b0;
-  logic        ha = 1'b0, la = 1'b0, hb = 1'b0, lb = 1'b0;
-  logic        first;
-  logic [9:0]  dout;
-  logic        dvalid;
-  logic [12:0] dext;
+  `include "frame_checks.svh"
+
+  logic swap = 1'b0;
 
   adc_ctrl dut (.*);
 
-  always #(HALF) clk = !clk;
-
-  // reference model of the frame timing
-  integer half_index = -1;
-  logic   tail_half = 1'b0;
-  logic   pending = 1'b0;
-  integer frame_digits[1:12];
-  integer tail_digits[1:12];
-  integer frames_started = 0;
-
-  logic        exp_first = 1'b0;
-  logic        exp_dvalid = 1'b0;
-  logic [9:0]  exp_dout = '0;
-  logic [12:0] exp_dext = '0;
-  integer      valid_halves = 0;
-  integer      loads = 0;
-  realtime     decision_time = 0;
-  realtime     load_time = 0;
-
-  integer checks = 0;
-  integer failures = 0;
-  integer unknowns = 0;
-  integer dvalid_rises = 0;
-  integer dvalid_falls = 0;
-
-  logic [127:0] test_case;
-  integer digit_seed = 1;
-  integer noise_seed = 7;
-
-  // directed frames with their known results
-  localparam int DIRECTED = 5;
-  integer directed_digits[0:DIRECTED-1][1:12];
-  integer directed_dout[0:DIRECTED-1];
-  integer directed_dext[0:DIRECTED-1];
-
-  function automatic integer random_digit;
-    integer draw;
-    draw = $random(digit_seed);
-    if (draw < 0) draw = -draw;
-    return draw % 3 - 1;
-  endfunction
-
-  task automatic next_frame_digits;
-    integer k;
-    for (k = 1; k <= 12; k++) begin
-      if (test_case == "directed" && frames_started < DIRECTED)
-        frame_digits[k] = directed_digits[frames_started][k];
-      else
-        frame_digits[k] = random_digit();
-    end
-  endtask
-
-  task automatic expected_result(output logic [9:0] code, output logic [12:0] extended);
-    integer raw, ext, k;
-    raw = 0;
-    ext = 0;
-    for (k = 1; k <= 11; k++) raw += tail_digits[k] * (2 ** (11 - k));
-    for (k = 1; k <= 12; k++) ext += tail_digits[k] * (2 ** (12 - k));
-    code = 10'((raw + 2048) / 4);
-    extended = 13'(ext);
-  endtask
-
-  // reset clears the model as well
-  always @(negedge rst_n) begin
-    half_index   = -1;
-    tail_half    = 1'b0;
-    pending      = 1'b0;
-    exp_first    = 1'b0;
-    exp_dvalid   = 1'b0;
-    exp_dout     = '0;
-    exp_dext     = '0;
-    valid_halves = 0;
-  end
-
+  // frame timing, H0 begins at a rising edge
   always @(posedge clk) begin
     if (rst_n) begin
       tail_half = half_index == 11;
       if (tail_half)
         for (int k = 1; k <= 12; k++) tail_digits[k] = frame_digits[k];
 
-      if (pending) begin
-        half_index = 0;
-        pending    = 1'b0;
-        next_frame_digits();
-        frames_started++;
-      end else if (half_index >= 0 && half_index < 11) begin
-        half_index++;
-      end else begin
-        half_index = -1;
-      end
+      next_half(test_case == "directed");
 
       if (valid_halves > 0) valid_halves--;
       exp_dvalid = valid_halves > 0;
@@ -119,12 +29,7 @@ module tb_adc_ctrl;
       if (half_index == 0) exp_first = 1'b0;
 
       if (valid_halves > 0) valid_halves--;
-      if (tail_half) begin
-        expected_result(exp_dout, exp_dext);
-        valid_halves = 12;
-        loads++;
-        load_time = $realtime;
-      end
+      if (tail_half) load_result();
       tail_half  = 1'b0;
       exp_dvalid = valid_halves > 0;
 
@@ -138,11 +43,7 @@ module tb_adc_ctrl;
     end
   end
 
-  // held digits as the capacitor sets present them, random while a set samples
-  function automatic logic [1:0] encode(integer digit);
-    return digit > 0 ? 2'b11 : digit == 0 ? 2'b01 : 2'b00;
-  endfunction
-
+  // held digits, random while a set samples
   always @(clk) begin
     #(HOLD);
     if (half_index >= 1 && half_index % 2 == 1)
@@ -158,21 +59,12 @@ module tb_adc_ctrl;
       {hb, lb} = 2'($random(noise_seed));
   end
 
-  // output checks
   task automatic check_outputs;
     checks++;
-    if ((^{first, dout, dvalid, dext}) === 1'bx) begin
-      unknowns++;
-      failures++;
-      $display("FAIL %0t unknown output first=%b dvalid=%b dout=%b dext=%b",
-               $realtime, first, dvalid, dout, dext);
-    end else if (first !== exp_first || dvalid !== exp_dvalid
-                 || dout !== exp_dout || dext !== exp_dext) begin
-      failures++;
-      $display("FAIL %0t first %b/%b dvalid %b/%b dout %0d/%0d dext %0d/%0d", $realtime,
-               first, exp_first, dvalid, exp_dvalid, dout, exp_dout,
-               $signed(dext), $signed(exp_dext));
-    end
+    if ((^{first, dout, dvalid, dext}) === 1'bx)
+      unknown_output($sformatf("first=%b dvalid=%b dout=%b dext=%b", first, dvalid, dout, dext));
+    else if (!frame_matches())
+      frame_mismatch();
   endtask
 
   always @(clk) begin
@@ -180,36 +72,17 @@ module tb_adc_ctrl;
     check_outputs();
   end
 
-  always @(posedge dvalid) dvalid_rises++;
-  always @(negedge dvalid) dvalid_falls++;
-
-  // stimulus helpers, start moves in the middle of the high half
-  task automatic periods(integer count);
-    repeat (count) @(posedge clk);
-    #(HALF / 2);
-  endtask
-
   task automatic pulse_start;
     start = 1'b1;
     periods(1);
     start = 1'b0;
   endtask
 
-  task automatic expect_equal(input logic [255:0] what, integer got, integer want);
-    checks++;
-    if (got != want) begin
-      failures++;
-      $display("FAIL %0s %0d, expected %0d", what, got, want);
-    end
-  endtask
-
-  integer frame, expected_loads;
+  integer frame;
 
   initial begin
     rst_n = 1'b0;
-    if (!$value$plusargs("case=%s", test_case)) test_case = "directed";
-    void'($value$plusargs("seed=%d", digit_seed));
-    noise_seed = digit_seed + 7;
+    read_arguments();
 
     for (int f = 0; f < DIRECTED; f++)
       for (int k = 1; k <= 12; k++) directed_digits[f][k] = 0;
@@ -232,10 +105,7 @@ module tb_adc_ctrl;
     directed_dout[4] = 384;
     directed_dext[4] = -1022;
 
-    #(HALF * 1.5) rst_n = 1'b1;
-    dvalid_rises = 0;
-    dvalid_falls = 0;
-    periods(2);
+    release_reset();
 
     case (test_case)
       "directed": begin
@@ -254,10 +124,8 @@ module tb_adc_ctrl;
         expected_loads = 1;
         pulse_start();
         periods(40);
-        expect_equal("dvalid rises", dvalid_rises, 1);
-        expect_equal("dvalid falls", dvalid_falls, 1);
-        expect_equal("half periods from decision to load",
-                     $rtoi((load_time - decision_time) / HALF + 0.5), 14);
+        expect_one_burst();
+        expect_decision_to_load();
       end
 
       "back_to_back": begin
@@ -266,8 +134,7 @@ module tb_adc_ctrl;
         periods(8 * 6 - 1);
         start = 1'b0;
         periods(20);
-        expect_equal("dvalid rises", dvalid_rises, 1);
-        expect_equal("dvalid falls", dvalid_falls, 1);
+        expect_one_burst();
       end
 
       "reset": begin
@@ -296,21 +163,13 @@ module tb_adc_ctrl;
         periods(20);
       end
 
-      default: begin
-        expected_loads = 0;
-        failures++;
-        $display("FAIL unknown case %0s", test_case);
-      end
+      default: unknown_case();
     endcase
 
     if (expected_loads >= 0) expect_equal("loads", loads, expected_loads);
     else if (loads < 10) expect_equal("loads at least", loads, 10);
 
-    $display("case %0s checks %0d failures %0d unknown outputs %0d loads %0d",
-             test_case, checks, failures, unknowns, loads);
-    if (failures == 0) $display("PASS");
-    else $display("FAIL");
-    $finish;
+    report();
   end
 
 endmodule

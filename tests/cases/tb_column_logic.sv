@@ -2,110 +2,33 @@
 
 module tb_column_logic;
 
-  localparam real HALF = 333.333;
-  localparam real HOLD = 20.0;
-  localparam real CHECK = 60.0;
+  localparam int DIRECTED = 10;
   localparam real SHIFT_HALF = 10.0;
   localparam logic [12:0] DEFAULT_SETTING = {1'b0, 6'd32, 6'd32};
 
-  logic        clk = 1'b0;
-  logic        rst_n;
-  logic        start = 1'b0;
-  logic        ha = 1'b0, la = 1'b0, hb = 1'b0, lb = 1'b0;
+  `include "frame_checks.svh"
+
   logic        sclk = 1'b0, sdi = 1'b0, scap = 1'b0, supd = 1'b0;
-  logic        first;
-  logic [9:0]  dout;
-  logic        dvalid;
-  logic [12:0] dext;
   logic        sdo;
   logic [5:0]  trim_a, trim_b;
   logic        swap;
 
   column_logic dut (.*);
 
-  always #(HALF) clk = !clk;
-
-  // reference model of the frame timing in both modes
-  integer half_index = -1;
+  // frame model state of test mode
   logic   frame_swap = 1'b0;
-  logic   pending = 1'b0;
   logic   pending_swap = 1'b0;
-  logic   tail_half = 1'b0;
   logic   tail_swap = 1'b0;
-  integer frame_digits[1:12];
-  integer tail_digits[1:12];
-  integer frames_started = 0;
-
-  logic        exp_first = 1'b0;
-  logic        exp_dvalid = 1'b0;
-  logic [9:0]  exp_dout = '0;
-  logic [12:0] exp_dext = '0;
-  integer      valid_halves = 0;
-  integer      loads = 0;
-  integer      swapped_loads = 0;
-  realtime     decision_time = 0;
-  realtime     load_time = 0;
+  logic   directed_swap[0:DIRECTED-1];
+  integer swapped_loads = 0;
 
   // reference model of the trim chain, {swap, trim_b, trim_a}
   logic [12:0] exp_chain = DEFAULT_SETTING;
   logic [12:0] exp_setting = DEFAULT_SETTING;
 
-  integer checks = 0;
-  integer failures = 0;
-  integer unknowns = 0;
-  integer dvalid_rises = 0;
-  integer dvalid_falls = 0;
-
-  logic [255:0] test_case;
-  integer digit_seed = 1;
-  integer noise_seed = 7;
-
-  // directed frames with their known results
-  localparam int DIRECTED = 10;
-  integer directed_digits[0:DIRECTED-1][1:12];
-  logic   directed_swap[0:DIRECTED-1];
-  integer directed_dout[0:DIRECTED-1];
-  integer directed_dext[0:DIRECTED-1];
-
-  function automatic integer random_digit;
-    integer draw;
-    draw = $random(digit_seed);
-    if (draw < 0) draw = -draw;
-    return draw % 3 - 1;
-  endfunction
-
-  task automatic next_frame_digits;
-    integer k;
-    for (k = 1; k <= 12; k++) begin
-      if ((test_case == "directed" || test_case == "trim_capture") && frames_started < DIRECTED)
-        frame_digits[k] = directed_digits[frames_started][k];
-      else
-        frame_digits[k] = random_digit();
-    end
-  endtask
-
-  task automatic expected_result(output logic [9:0] code, output logic [12:0] extended);
-    integer raw, ext, k;
-    raw = 0;
-    ext = 0;
-    for (k = 1; k <= 11; k++) raw += tail_digits[k] * (2 ** (11 - k));
-    for (k = 1; k <= 12; k++) ext += tail_digits[k] * (2 ** (12 - k));
-    code = 10'((raw + 2048) / 4);
-    extended = 13'(ext);
-  endtask
-
-  // reset clears the model as well
   always @(negedge rst_n) begin
-    half_index   = -1;
-    pending      = 1'b0;
-    tail_half    = 1'b0;
-    exp_first    = 1'b0;
-    exp_dvalid   = 1'b0;
-    exp_dout     = '0;
-    exp_dext     = '0;
-    valid_halves = 0;
-    exp_chain    = DEFAULT_SETTING;
-    exp_setting  = DEFAULT_SETTING;
+    exp_chain   = DEFAULT_SETTING;
+    exp_setting = DEFAULT_SETTING;
   end
 
   // every edge ends one half period and begins the next; a frame is decided at a falling edge
@@ -115,11 +38,8 @@ module tb_column_logic;
     if (rst_n && clk !== 1'bx) begin
       if (valid_halves > 0) valid_halves--;
       if (tail_half) begin
-        expected_result(exp_dout, exp_dext);
-        valid_halves = 12;
-        loads++;
+        load_result();
         if (tail_swap) swapped_loads++;
-        load_time = $realtime;
       end
       exp_dvalid = valid_halves > 0;
 
@@ -129,17 +49,8 @@ module tb_column_logic;
         tail_swap = frame_swap;
       end
 
-      if (pending) begin
-        half_index = 0;
-        frame_swap = pending_swap;
-        pending    = 1'b0;
-        next_frame_digits();
-        frames_started++;
-      end else if (half_index >= 0 && half_index < 11) begin
-        half_index++;
-      end else begin
-        half_index = -1;
-      end
+      if (pending) frame_swap = pending_swap;
+      next_half(test_case == "directed" || test_case == "trim_capture");
 
       if (half_index == 1) exp_first = 1'b0;
 
@@ -151,11 +62,6 @@ module tb_column_logic;
       end
     end
   end
-
-  // held digits as the capacitor sets present them, random while a set samples
-  function automatic logic [1:0] encode(integer digit);
-    return digit > 0 ? 2'b11 : digit == 0 ? 2'b01 : 2'b00;
-  endfunction
 
   // set A amplifies in the odd half periods of a normal frame and in the even ones of a swapped
   // frame, the tail half period included
@@ -189,20 +95,14 @@ module tb_column_logic;
     {hb, lb} = b_held ? encode(b_digit) : 2'($random(noise_seed));
   end
 
-  // output checks
+  // output checks, the trim chain after the frame outputs
   task automatic check_outputs;
     checks++;
     if ((^{first, dout, dvalid, dext, sdo, trim_a, trim_b, swap}) === 1'bx) begin
-      unknowns++;
-      failures++;
-      $display("FAIL %0t unknown output first=%b dvalid=%b dout=%b dext=%b sdo=%b trim_a=%b trim_b=%b swap=%b",
-               $realtime, first, dvalid, dout, dext, sdo, trim_a, trim_b, swap);
-    end else if (first !== exp_first || dvalid !== exp_dvalid
-                 || dout !== exp_dout || dext !== exp_dext) begin
-      failures++;
-      $display("FAIL %0t first %b/%b dvalid %b/%b dout %0d/%0d dext %0d/%0d", $realtime,
-               first, exp_first, dvalid, exp_dvalid, dout, exp_dout,
-               $signed(dext), $signed(exp_dext));
+      unknown_output($sformatf("first=%b dvalid=%b dout=%b dext=%b sdo=%b trim_a=%b trim_b=%b swap=%b",
+                               first, dvalid, dout, dext, sdo, trim_a, trim_b, swap));
+    end else if (!frame_matches()) begin
+      frame_mismatch();
     end else if (sdo !== exp_chain[0] || {swap, trim_b, trim_a} !== exp_setting) begin
       failures++;
       $display("FAIL %0t sdo %b/%b swap %b/%b trim_b %0d/%0d trim_a %0d/%0d", $realtime,
@@ -215,9 +115,6 @@ module tb_column_logic;
     #(CHECK);
     check_outputs();
   end
-
-  always @(posedge dvalid) dvalid_rises++;
-  always @(negedge dvalid) dvalid_falls++;
 
   // serial port: data moves at the falling sclk edge, the model follows the rising one
   always @(posedge sclk) begin
@@ -260,25 +157,11 @@ module tb_column_logic;
     write_setting({value, exp_setting[11:0]});
   endtask
 
-  // stimulus helpers, start moves in the middle of the high half
-  task automatic periods(integer count);
-    repeat (count) @(posedge clk);
-    #(HALF / 2);
-  endtask
-
   task automatic pulse_start;
     periods(1);
     start = 1'b1;
     periods(1);
     start = 1'b0;
-  endtask
-
-  task automatic expect_equal(input logic [255:0] what, integer got, integer want);
-    checks++;
-    if (got != want) begin
-      failures++;
-      $display("FAIL %0s %0d, expected %0d", what, got, want);
-    end
   endtask
 
   task automatic expect_at_least(input logic [255:0] what, integer got, integer least);
@@ -310,14 +193,12 @@ module tb_column_logic;
     directed_dext[index] = extended;
   endtask
 
-  integer frame, expected_loads, steps;
+  integer frame, steps;
   logic [63:0] pattern, seen;
 
   initial begin
     rst_n = 1'b0;
-    if (!$value$plusargs("case=%s", test_case)) test_case = "directed";
-    void'($value$plusargs("seed=%d", digit_seed));
-    noise_seed = digit_seed + 7;
+    read_arguments();
 
     directed_frame(0, 1'b0, "0000000000-0", 511, -2);
     directed_frame(1, 1'b1, "+-0000000000", 640, 1024);
@@ -330,10 +211,7 @@ module tb_column_logic;
     directed_frame(8, 1'b1, "+0000000000-", 768, 2047);
     directed_frame(9, 1'b0, "0+-000000-0+", 575, 509);
 
-    #(HALF * 1.5) rst_n = 1'b1;
-    dvalid_rises = 0;
-    dvalid_falls = 0;
-    periods(2);
+    release_reset();
 
     case (test_case)
       "directed": begin
@@ -345,8 +223,7 @@ module tb_column_logic;
           #(CHECK + 1.0);
           expect_equal("known dout", dout, directed_dout[frame]);
           expect_equal("known dext", $signed(dext), directed_dext[frame]);
-          expect_equal("half periods from decision to load",
-                       $rtoi((load_time - decision_time) / HALF + 0.5), 14);
+          expect_decision_to_load();
           periods(3);
         end
         expect_equal("swapped loads", swapped_loads, 6);
@@ -357,10 +234,8 @@ module tb_column_logic;
         if (test_case == "swap_single") write_swap(1'b1);
         pulse_start();
         periods(40);
-        expect_equal("dvalid rises", dvalid_rises, 1);
-        expect_equal("dvalid falls", dvalid_falls, 1);
-        expect_equal("half periods from decision to load",
-                     $rtoi((load_time - decision_time) / HALF + 0.5), 14);
+        expect_one_burst();
+        expect_decision_to_load();
         expect_equal("swapped loads", swapped_loads, test_case == "swap_single");
       end
 
@@ -372,8 +247,7 @@ module tb_column_logic;
         periods(8 * 6 - 1);
         start = 1'b0;
         periods(20);
-        expect_equal("dvalid rises", dvalid_rises, 1);
-        expect_equal("dvalid falls", dvalid_falls, 1);
+        expect_one_burst();
         expect_equal("swapped loads", swapped_loads, test_case == "swap_back_to_back" ? 8 : 0);
       end
 
@@ -517,21 +391,13 @@ module tb_column_logic;
         expect_at_least("swapped loads", swapped_loads, 2);
       end
 
-      default: begin
-        expected_loads = 0;
-        failures++;
-        $display("FAIL unknown case %0s", test_case);
-      end
+      default: unknown_case();
     endcase
 
     if (expected_loads >= 0) expect_equal("loads", loads, expected_loads);
     else expect_at_least("loads", loads, 10);
 
-    $display("case %0s checks %0d failures %0d unknown outputs %0d loads %0d",
-             test_case, checks, failures, unknowns, loads);
-    if (failures == 0) $display("PASS");
-    else $display("FAIL");
-    $finish;
+    report();
   end
 
 endmodule

@@ -24,17 +24,17 @@ The design, its ports and its timing are described in [doc/datasheet.md](doc/dat
 
 ## Results
 
-Every bench that instantiates the MDAC core simulates the extraction of the drawn core (OTA, both capacitor sets and their trim arrays); the bias, the comparators and the clock generator are schematics with estimated wire loads. The real-number model takes every parameter from transistor runs of the same corner, and the trim codes that its rows use are chosen on it by the production trim procedure. `signoff` labels every row of this configuration "on the schematic", because not all of its cells are drawn. The figures below come from the fresh-clone `.ci/run` at commit df11dd1 (8 cores, empty HOME), whose rows ended with the trim step as the only failed one (pending). That run still failed, because the planted bias fault left the model bench at ff_hot without a value and so was not counted as caught; the model bench now falls back to the search's codes where the procedure refuses a column (datasheet, Planted faults). The run time is in the datasheet.
+Every bench that instantiates the MDAC core simulates the extraction of the drawn core (OTA, both capacitor sets and their trim arrays); the bias, the comparators and the clock generator are schematics with estimated wire loads. The real-number model takes every parameter from transistor runs of the same corner, and the trim codes that its rows use are chosen on it by the production trim procedure. `signoff` labels every row of this configuration "on the schematic", because not all of its cells are drawn. The figures below come from the fresh-clone `.ci/run` at commit df11dd1 (8 cores, empty HOME), whose rows ended with the trim step as the only failed one (pending), except the trim and trimmed gain error rows. Those come from `signoff sim` of the trim bench at the four corners at this commit, after the trim frames were changed so that neither the order of the codes nor the column's start-up bias a set's gain (design notes, Benches); the converter and model rows were not rerun with the new frames at every corner (at tt the model read 59.73 dB and a DNL of 0.157 LSB). That run still failed, because the planted bias fault left the model bench at ff_hot without a value and so was not counted as caught; the model bench now falls back to the search's codes where the procedure refuses a column (datasheet, Planted faults). The run time is in the datasheet.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
 | Whole converter after trim, eight DC inputs, deviation from the best-fit line, typical | at most 2 LSB | 1.138 LSB | tt | met |
 | Whole converter after trim, eight DC inputs, deviation from the best-fit line | at most 4 LSB | 1.138 LSB | tt | met (0.759 LSB at ss_cold, 1.017 LSB at ff_hot) |
 | Model codes against transistor codes on the eight-input test | at most 2 LSB | 2 LSB | ss_cold | met (1 LSB at tt) |
-| Interstage gain error of each capacitor set after trim, codes chosen at 27 C and 1.8 V | at most 0.08 % | 0.0578 % | tt | met |
+| Interstage gain error of each capacitor set after trim, codes chosen at 27 C and 1.8 V | at most 0.08 % | 0.0345 % | ff_hot | met (same run as the trim rows; 0.0578 % at df11dd1) |
 | Interstage gain error of each capacitor set after trim, every mismatch sample | at most 0.08 % | 0.0716 % | tt sample 1 | met (32 samples) |
-| Trim step, the span over 63 codes, as a share of C1 | at most 0.04 % | 0.0440 % | ff_hot | missed (pending); set A's span is 7 % to 15 % larger than set B's |
-| Trim range, half the span, as a share of C1 either way | at least 1.2 % | 1.206 % | ss_cold | met |
+| Trim step, the span over 63 codes, as a share of C1 | at most 0.04 % | 0.0396 % | ss_cold, ss_hot | met (signoff sim of the trim bench at this commit, nominal samples; 0.0440 % in the CI run at df11dd1, before the trim frames changed) |
+| Trim range, half the span, as a share of C1 either way | at least 1.2 % | 1.1955 % | ss_cold, ss_hot | missed (pending), same run; set A's span reads 1.5 % to 4.3 % above set B's |
 | OTA DC gain in the MDAC feedback loop | at least 68 dB | 82.6 dB | ff_hot | met |
 | Phase margin of the differential MDAC feedback loop | at least 60 deg | 74.7 deg | ff_hot | met |
 | Phase margin of the switched-capacitor common-mode feedback loop | at least 60 deg | 77.3 deg | ss_cold | met |
@@ -50,7 +50,7 @@ Every bench that instantiates the MDAC core simulates the extraction of the draw
 | Routing, DRC and antenna violations of the logic, stock OpenROAD flow | 0 | 0 | | met |
 | Setup slack at the slow corner, hold slack at the fast corner, 5 % derate | at least 0 ns | 49.50 ns, 0.121 ns | | met |
 
-With the transistor trim search's codes instead of the procedure's, the model reads a DNL of 0.85 to 1.15 LSB and an SNDR of 54.89 dB at ss_cold, because set A's DAC step is about 0.8 % of Vr smaller than its gain implies, which the procedure trims out and a small-signal gain of two does not (datasheet, Real-number model). The test mode is built in the logic and the model only, so the procedure has not been run on the transistor column. On the extraction a frame's first residue also moves by about 1.2 % of the previous frame's input, which the schematic does not show (design notes, Layout). The crossings and the tolerance run were made on the schematic core, before the extraction was adopted.
+With the transistor trim search's codes instead of the procedure's, the model reads a DNL of 0.85 to 1.15 LSB and an SNDR of 54.89 dB at ss_cold, because set A's DAC step is about 0.8 % of Vr smaller than its gain implies, which the procedure trims out and a small-signal gain of two does not (datasheet, Real-number model). The test mode is built in the logic and the model only, so the procedure has not been run on the transistor column. On the extraction a frame's first residue also moves by about 1.2 % of the previous frame's input, which the schematic does not show (design notes, Layout). The crossings and the tolerance run are in the datasheet (Crossings, Conversion tolerance).
 
 ## Use
 

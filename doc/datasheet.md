@@ -240,7 +240,16 @@ The converter also gives the model its corner's parameters (the same runs as the
 
 ### Results by corner
 
-The table is written by `make corner-table` (adc/corner_table.py) from the values of the fresh-clone `.ci/run` at df11dd1, 8 cores, empty HOME. A figure is the worst of its corner, mismatch samples folded in. `signoff` labels these rows "on the schematic", because not all cells are drawn; the last column says where each figure comes from. In that run every row was met but the trim step (pending), and the stretch row for 500 kS/s settling was missed.
+The table is written by `make corner-table` (adc/corner_table.py) from the values of the fresh-clone `.ci/run` at df11dd1, 8 cores, empty HOME. A figure is the worst of its corner, mismatch samples folded in. `signoff` labels these rows "on the schematic", because not all cells are drawn; the last column says where each figure comes from. In that run every row was met but the trim step (pending), and the stretch row for 500 kS/s settling was missed. The trim frames changed after that run (design notes, Benches). `signoff sim` of the trim bench at this commit, nominal samples, reads:
+
+| Row | Limit | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|---|
+| Trim step, % of C1 | at most 0.04 % | 0.0393 | 0.03959 | 0.03959 | 0.03926 |
+| Trim range, % of C1 | at least 1.2 % | 1.2194 | 1.1955 (missed) | 1.1955 (missed) | 1.2081 |
+| Gain error after trim, % | at most 0.08 % | 0.01281 | 0.0225 | 0.01769 | 0.0345 |
+| Codes A/B | | 49/34 | 42/25 | 42/25 | 60/44 |
+
+Set A's span over set B's is 1.015 at tt, 1.024 at ff_hot (cap low) and 1.043 at ss (cap high). The table of the CI run at df11dd1 follows.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | From |
 |---|---|---|---|---|---|---|
@@ -284,7 +293,7 @@ Each fault is a patch that `signoff run` applies to a copy of the project, and t
 
 ### Run time
 
-No bench reuses another run's results. The fresh-clone `.ci/run` at df11dd1, which adds the model bench at four corners, the model's parameters in the converter bench, the logic and flow benches and two faults, ran pytest (348 tests in about 75 s), the models configuration's benches in 2744 s and its faults in 934 s (most of it the bias fault's model runs at four corners), 73 minutes in all, and stopped there because that fault was not counted as caught (Planted faults), so the core's configuration did not run. The one at 7de64f1 took 50 minutes. The fresh-clone `.ci/run` at 79ca092, the first with the extracted core in every column bench, took 66 minutes on 8 cores (the models configuration's benches 3817 s); the one at ec769ea, with the schematic core, took 48 minutes (pytest, the models configuration's benches in 1922 s, then the core's configuration in about 13 minutes, all of it the settle bench). Simulating the extracted core costs 2.2 to 2.5 times the schematic's CPU in every column deck (design notes, CI time), and the trim bench now takes 12 frames where it took 8, so the models configuration's CPU roughly doubles. Against that, the converter bench starts first, and the core's configuration runs no bench (its settling row is judged on the same extraction in the models configuration). CPU time of single runs, from the file times of `signoff sim` runs with seven to nine runs sharing the 8 cores:
+No bench reuses another run's results. The fresh-clone `.ci/run` at df11dd1, which adds the model bench at four corners, the model's parameters in the converter bench, the logic and flow benches and two faults, ran pytest (348 tests in about 75 s), the models configuration's benches in 2744 s and its faults in 934 s (most of it the bias fault's model runs at four corners), 73 minutes in all, and stopped there because that fault was not counted as caught (Planted faults), so the core's configuration did not run. The one at 7de64f1 took 50 minutes. The fresh-clone `.ci/run` at 79ca092, the first with the extracted core in every column bench, took 66 minutes on 8 cores (the models configuration's benches 3817 s); the one at ec769ea, with the schematic core, took 48 minutes (pytest, the models configuration's benches in 1922 s, then the core's configuration in about 13 minutes, all of it the settle bench). Simulating the extracted core costs 2.2 to 2.5 times the schematic's CPU in every column deck (design notes, CI time), and the trim bench took 12 frames where it took 8, so the models configuration's CPU roughly doubled. The trim bench now takes 15 frames (10 in the search, 5 at the held codes); `signoff sim` of it at four corners on four of the 8 cores, with four other runs sharing the machine, took 42 CPU-minutes, about 10.5 a corner. Against that, the converter bench starts first, and the core's configuration runs no bench (its settling row is judged on the same extraction in the models configuration). CPU time of single runs, from the file times of `signoff sim` runs with seven to nine runs sharing the 8 cores:
 
 | Bench | Corner | Schematic core (CI at ec769ea) | Extracted core (signoff sim at 79ca092's circuits) |
 |---|---|---|---|
@@ -297,34 +306,41 @@ No bench reuses another run's results. The fresh-clone `.ci/run` at df11dd1, whi
 
 ### Crossings
 
-`make crossings` runs each block's shortest bench at the crossings of the specification's ranges. The figures below come from one `signoff sim` of benches/sweeps.toml with the circuits of 91a7cb5 (gear integration, the comparator's digit-line buffer), on the schematic, with 4 cores while the CI run of the same commit shared the machine. Figures that break a limit are marked. The first-decision threshold through the pixel path at 0.85 V and 0.95 V common mode at ss_cold was not run.
+`make crossings` runs each block's shortest bench at the crossings of the specification's ranges, outside CI. The figures below come from `signoff sim` of benches/sweeps.toml with this commit's circuits and benches, the MDAC core extracted, nominal samples (loop, comparator, clock generator and settle benches with 2b69619's, which this commit does not change; the trim bench with this commit's frames). Figures that break a limit are marked.
 
 | Crossing | Process, supply, temperature, passives | OTA DC gain, dB | Wide-swing gain, dB | Differential margin, deg | Common-mode margin, deg |
 |---|---|---|---|---|---|
-| sf_cold | sf, 1.71 V, -20 C | 88.2 | 87.3 | 81.0 | 79.3 |
-| sf_hot | sf, 1.71 V, 85 C | 83.8 | 81.5 | 80.9 | 81.5 |
-| fs_cold | fs, 1.71 V, -20 C | 89.9 | 89.0 | 81.4 | 76.7 |
-| fs_hot | fs, 1.71 V, 85 C | 84.2 | 82.4 | 80.8 | 81.5 |
-| ss_passives_low | ss, 1.71 V, -20 C, res and cap low | 83.0 | 82.3 | 79.8 | 74.0 |
-| ff_passives_high | ff, 1.89 V, 85 C, res and cap high | 93.5 | 85.0 | 81.9 | 80.9 |
+| sf_cold | sf, 1.71 V, -20 C | 87.8 | 86.5 | 77.2 | 79.1 |
+| sf_hot | sf, 1.71 V, 85 C | 83.1 | 80.7 | 76.5 | 83.2 |
+| fs_cold | fs, 1.71 V, -20 C | 93.9 | 88.0 | 77.7 | 76.2 |
+| fs_hot | fs, 1.71 V, 85 C | 86.0 | 81.2 | 76.6 | 82.9 |
+| ss_passives_low | ss, 1.71 V, -20 C, res and cap low | 82.0 | 81.3 | 85.3 | 72.1 |
+| ff_passives_high | ff, 1.89 V, 85 C, res and cap high | no value (missed) | 85.0 | 77.8 | 83.6 |
 
-| Crossing | Trimmed gain error, % (at most 0.08) | Trim step, % | Trim range, % (at least 1.2) | Settling, ns (at most 150) | Comparator trips, mV | Decision, ns |
-|---|---|---|---|---|---|---|
-| sf_cold | 0.029 | 0.0388 | 1.192 (missed) | 74.5 | +124.0 / -124.0 | 2.36 |
-| sf_hot | 0.073 | 0.0388 | 1.192 (missed) | 117.2 | +124.0 / -124.0 | 2.06 |
-| fs_cold | 0.086 (missed, set B) | 0.0390 | 1.220 | 62.2 | no trip found (missed) | none |
-| fs_hot | 0.087 (missed, set B) | 0.0390 | 1.220 | 73.2 | +126.0 / -124.0 | 2.57 |
-| ss_passives_low | 0.043 | 0.0388 | 1.184 (missed) | 69.9 | +126.0 / -124.0 | 2.87 |
-| ff_passives_high | 0.033 | 0.0390 | 1.195 (missed) | 212.8 (missed) | +124.0 / -124.0 | 2.27 |
+| Crossing | Trimmed gain error, % (at most 0.08) | Trim step, % (at most 0.04) | Trim range, % (at least 1.2) | Codes A/B | Settling, ns (at most 150) | Comparator trips, mV | Decision, ns |
+|---|---|---|---|---|---|---|---|
+| sf_cold | 0.124 (missed, set A) | 0.0400 | 1.208 | 47/32 | 117.9 | +124.0 / -124.0 | 2.01 |
+| sf_hot | 0.108 (missed, set A) | 0.0400 | 1.208 | 47/32 | 109.5 | +126.0 / -126.0 | 2.55 |
+| fs_cold | 0.064 | 0.0394 | 1.221 | 51/34 | 95.7 | +126.0 / -124.0 | 2.59 |
+| fs_hot | 0.051 | 0.0394 | 1.221 | 51/34 | 110.2 | +126.0 / -124.0 | 2.62 |
+| ss_passives_low | 0.060 | 0.0394 | 1.150 (missed) | 63/38 | 108.6 | +126.0 / -124.0 | 2.80 |
+| ff_passives_high | 0.035 | 0.0401 (missed) | 1.220 | 39/29 | 108.9 | +124.0 / -124.0 | 1.79 |
 
-Three crossings break a block, and none is mended yet (design notes, Crossings):
+The clock generator bench finished at every crossing: non-overlap 2.0 ns to 3.0 ns, early phases 15.5 ns to 23.5 ns ahead of the main ones, strobe recovery 11.1 ns to 17.7 ns. The comparator pixel bench at input common modes of 0.85 V and 0.95 V at ss_cold was not run.
 
-- ff_passives_high: set A's residue settles with a slow tail of about 40 ns time constant (2.4 mV at 80 ns, 0.14 mV at 200 ns), so the last exit from 0.1 mV comes at 212.8 ns.
-- fs_cold and fs_hot: set B's gain after trim is 0.086 % and 0.087 % high at 1.71 V, with code 40 chosen at 27 C and 1.8 V where the nominal corners choose 34 to 36; set A's is within 0.009 %.
-- fs_cold: in the comparator bench neither comparator's output rose during its ramp, so no trip point was found, while the settle and trim benches at fs_cold took the expected digits from the same comparators. The sweep ran the comparator bench under gear, which stalled a deciding comparator in some mismatch samples at tt as well (design notes, Converter); the bench is back on the trapezoidal rule and fs_cold was not rerun.
+Four crossings break a row, and none is mended:
 
-The clock generator bench finished at sf_cold and sf_hot. At fs_cold, fs_hot, ss_passives_low and ff_passives_high it had run 3 to 6 CPU-minutes without finishing and was stopped to leave the machine to CI, so those four are not recorded; why it runs so long there is not found.
+- ff_passives_high: the loop bench's small-signal OTA gain has no value. The input that holds the output at +5 mV came out at -0.16 uV and the one for -5 mV at +0.16 uV, so the transfer near balance turns over within 0.3 uV of input and the decibel of a negative ratio stops the run; the gains over +-0.25 V and +-0.26 V a side read 86.6 dB and 85.0 dB. The trim step reads 0.0401 % with the cap high.
+- sf_cold and sf_hot: set A's gain after trim reads 0.124 % and 0.108 % low at 1.71 V with codes chosen at 27 C and 1.8 V, while set B's is within 0.01 %.
+- ss_passives_low: the trim search chose set A's last code (63) and the range reads 1.150 % with the cap low, so set A sits at the trim's reach.
 
 ### Conversion tolerance
 
-`make tolerance` converts the eight inputs again with reltol ten times tighter and a 2 ns maximum step and prints the largest code difference. It was started at ss_cold only, with the circuits of 91a7cb5: the sign-off conversion gave 563, 51, 205, 383, 460, 640, 819 and 972 for +50, -450, -300, -126, -50, +126, +300 and +450 mV (INL 0.549 LSB), and the tight conversion was stopped unfinished to leave the machine to CI, so no difference is recorded. The case this check was made for, -126 mV converting to 400 at ss_cold, was a kit latch flipped by the trapezoidal rule; under gear integration the same deck converts it to 383 (design notes, Converter).
+`make tolerance` converts the eight inputs again with reltol ten times tighter and a 2 ns maximum step and prints the largest code difference (one code allowed). It ran at tt and ss_cold on the extracted core, with the circuits and benches of 2b69619 (`signoff sim benches/sweeps.toml converter_compare --corner tt,ss_cold`, 86 minutes on two cores; ss_hot and ff_hot were not run, to leave the machine to other runs):
+
+| Corner | Trim codes A/B | Sign-off settings: codes for +50, -450, -300, -126, -50, +126, +300, +450 mV | Tight settings | Largest difference |
+|---|---|---|---|---|
+| tt | 51/35 | 562, 53, 206, 384, 460, 638, 816, 969 | 562, 53, 206, 384, 460, 638, 816, 969 | 0 codes |
+| ss_cold | 43/25 | 562, 53, 206, 382, 460, 640, 816, 969 | 562, 52, 206, 382, 460, 640, 816, 969 | 1 code (-450 mV) |
+
+The case this check was made for, -126 mV converting to 400 at ss_cold, was a kit latch flipped by the trapezoidal rule; under gear integration the same deck converts it to 382 to 384 (design notes, Converter).

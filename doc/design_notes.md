@@ -1,6 +1,6 @@
 # Design notes
 
-Each entry is a failure met while designing, with its cause and the fix. Every figure here comes from a single ngspice run, either `signoff sim` of the named bench at the named corner or a short operating-point or transient deck of the block alone, on the schematic with estimated wire loads unless the entry names the extraction of the drawn core. None comes from the model, which is not built yet.
+Each entry is a failure met while designing, with its cause and the fix. Every figure here comes from a single ngspice run, either `signoff sim` of the named bench at the named corner or a short operating-point or transient deck of the block alone (or a hand-edited copy of a bench's deck, where the entry says so), on the schematic with estimated wire loads unless the entry names the extraction of the drawn core. Figures from the real-number model say so.
 
 ## Capacitor set
 
@@ -11,6 +11,8 @@ Each entry is a failure met while designing, with its cause and the fix. Every f
 **Trim search too slow at reltol 1e-6.** The first trim deck (five frames, 6.8 us, both sets, comparators and clock generator) took 4 min 43 s of CPU at reltol 1e-6. At reltol 1e-5 the residues of the same deck moved by at most 1.1 uV out of 80 mV (under 0.002 % of gain), so the trim and converter decks ran at reltol 1e-5 (relaxed later, see CI time). The whole column still costs about 25 s of CPU for each microsecond simulated, most of it in the small time steps around the many logic edges of each half period, so a trim run takes about 6 min against the one minute of the plan.
 
 **Set B's gain read 10 % low in the trim span.** The first trim search measured a span of 2.37 % for set A and only 2.12 % for set B, which missed trim_range, while a check of both sets around an ideal amplifier gave 2.44 % for both. The first frames after the clocks start carry a common-mode recovery of the switched-capacitor CMFB (about 60 mV that decays over 1 us to 2 us), and the offset drifting between the plus and minus frames of one pair does not cancel. The trim runs start with a warm-up frame, as does the settle bench. The slow recovery itself came mostly from the weak OTA reset described under the OTA.
+
+**Set A's trim step read 7 % to 15 % above set B's, and the order of the codes made it.** The trim row took the larger of the two sets' steps, and on the extraction set A's read 0.0413 % to 0.0440 % against set B's 0.0383 % to 0.0389 %. Hand-edited copies of the trim bench's search deck at tt (extracted core, 2b69619's circuits) ruled out what the pending row suspected: with the pixel source ideal instead of 2 kOhm set A's span read 2.62 % against 2.65 %; with the bridge reset switches of set A or set B held off, 2.62 % and 2.60 %; with the comparators replaced by fixed zero decisions, 2.62 %; with every extracted capacitor on the pixel lines removed, 2.64 %. A charge step injected into the summing nodes (comparators replaced) moved the output by the same amount in set A's pass and set B's (a feedback capacitance of 229.8 fF and 230.0 fF at code 63), and the bridge node swung by the same 0.930 of the input in both passes. The order of the codes decided it: with code 63 measured before code 0, set A's span read 2.28 % (step 0.0361 %) and set B's 2.44 %. The +40 mV frame right after start-up read r1 0.14 mV lower than a +40 mV frame that followed a -40 mV frame two frames back, and the frame after a change of codes 0.02 mV lower, while the -40 mV frames agreed within 1 uV, so set A's gain at the first code was read 0.1 % low and its step 8 % high; set B's r2/r1 hardly moves. Cause: the search deck put a single frame with no input before each measured frame, so the code measured first took its +40 mV frame as the second frame after start-up, and the other code as the second after a change of codes; on the extraction both read low (0.14 mV and 0.02 mV), while the column's memory of the input one frame back (1.2 %) falls on the frames with no input. Fix: two frames with no input before each plus frame and one before each minus frame, in the search, held and model decks (10 frames in the search instead of 8, 5 in a held deck instead of 4). With two before every measured frame (hand runs, 12 frames), code 0 read the same gains after start-up as after the code 63 frames (set A 1.98064 and 1.98076) and both sets' steps read 0.0389 % to 0.0394 % at tt; the figures of the bench as committed are in the datasheet. On the schematic core the old deck read set A's span 2.32 % and set B's 2.23 % (2.28 % and 2.23 % with the comparators replaced); whether the order of the codes makes that 2 % to 4 % difference too was not run.
 
 **Kit flip-flops lose their state under trapezoidal integration.** The synthesised logic on kit transistors gave 666 or 410 instead of 682 with a maximum step of 1 ns or 5 ns, because trapezoidal ringing flips internal flop nodes. The power bench runs with `method=gear`, which gave the right code.
 
@@ -119,6 +121,8 @@ The same deck with `method=gear` converted -126 mV to 383 (the line through the 
 **The planted bias fault left one corner without a value, and so went uncaught.** Under the bias reference drawn with four fingers the model read an SNDR of 54.24 dB at tt, 53.04 at ss_cold and 45.73 at ss_hot, but at ff_hot the production procedure refused the model's records (a code 29 codes off its line, against 24 allowed), the model bench exited with an error, and signoff did not count the row as failed (fault run of the fresh-clone `.ci/run` at df11dd1). A tester would reject such a column. The bench now prints procedure_refused = 1 and takes the search's codes when the procedure refuses, which at ff_hot give 50.46 dB (the procedure and the records run again on that run's parameters).
 
 ## Crossings
+
+**On the extracted core four crossings break a row, not mended (signoff sim of benches/sweeps.toml at this commit).** The slow settling tail at ff with res and cap high is gone (108.9 ns) and the comparator now trips at fs_cold. At sf and 1.71 V set A's trimmed gain reads 0.11 % to 0.12 % low with codes chosen at 27 C and 1.8 V; at ss with res and cap low the search takes set A's last code and the range reads 1.150 %; at ff with res and cap high the step reads 0.0401 %, and the loop bench's small-signal gain has no value because the transfer near balance turns over within 0.3 uV of input (datasheet, Crossings). The cause of set A's low gain at sf is not found.
 
 **Three crossings break a block (signoff sim of benches/sweeps.toml at 91a7cb5's circuits, schematic), not mended.** At ff with res and cap high, 1.89 V and 85 C, set A's residue settles with a slow tail of about 40 ns time constant, 2.4 mV from its final value at 80 ns and 0.14 mV at 200 ns, so the settle bench reads 212.8 ns against 150 ns; sf_hot shows a smaller tail (117.2 ns). A tail of that shape is what a gain booster whose loop is slower than the main loop leaves (a pole-zero doublet); the boosters have no capacitor of their own, their output pole being the gates of the 120 um cascodes, while the main loop's load grows with the cap corner. That is the first suspect, and it is not measured yet. At fs and 1.71 V, set B's gain after trim is 0.086 % (cold) and 0.087 % (hot) high, the same at both temperatures, so it comes with the supply step from the trim point at 1.8 V, not with temperature; the search chose code 40 for set B where the other corners choose 34 to 36. At fs_cold the comparator bench found no trip point, neither output rising during its ramp, while the settle and trim benches at fs_cold took the expected digits from the same comparators; the bench's waveforms were not saved. The sweep ran that bench under gear, which stalled a deciding comparator in some mismatch samples at tt as well (Converter), so this may be the integration rather than the circuit; it was not rerun under the trapezoidal rule.
 
