@@ -75,8 +75,8 @@ def run_bench(name, header, netlist, folder, expect, root=ROOT):
 def dac_frames(code_a, code_b):
     """Opposite small inputs for the gains, then opposite large ones whose first two digits move.
 
-    The large frames follow two frames with no input each, like the small ones (trim.pair_frames),
-    so that their residuals do not carry the frames before them.
+    The large frames take the small ones' pattern of frames with no input (trim.pair_frames), so
+    that their residuals do not carry the frames before them.
     """
     frames, (plus, minus) = trim.pair_frames(code_a, code_b)
     large, (large_plus, large_minus) = trim.pair_frames(code_a, code_b)

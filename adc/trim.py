@@ -50,9 +50,9 @@ def pair_frames(code_a, code_b):
     within 1 uV, and a frame's r1 carries about 1.2 % of the input one frame back (hand runs of
     the search deck at tt). With a single frame of no input before each measured frame, the
     search read set A's step 0.0420 % with code 0 measured first and 0.0361 % with code 63 first
-    (set B's 0.0389 % and 0.0388 %). With two before the plus frame, code 0 read the same gains
-    after start-up as after the code 63 frames (set A within 0.006 %) and both sets' steps
-    0.0389 % to 0.0394 % (design notes, Benches). The first frames also take the CMFB's recovery
+    (set B's 0.0389 % and 0.0388 %). With two before every measured frame, code 0 read the same
+    gains after start-up as after the code 63 frames (set A within 0.006 %), and the minus frames
+    need only one (design notes, Benches). The first frames also take the CMFB's recovery
     from the first clock edges.
     Returns the frames and the indices of the plus and minus frames.
     """
