@@ -169,10 +169,13 @@ cwlogic4 lb 0 5f
 .options {tolerance} klu itl1=1000 itl6=1000
 .control
 set num_threads=1
-save v(xcolumn.outp) v(xcolumn.outn) v(vinp) v(vinn) v(ha) v(la) v(hb) v(lb)
+save v(xcolumn.outp) v(xcolumn.outn) v(pixp_source) v(pixn_source) v(ha) v(la) v(hb) v(lb)
 tran 5n {stop:.6e}
 let vres = v(xcolumn.outp) - v(xcolumn.outn)
-let vid = v(vinp) - v(vinn)
+* the input is the pixel source's: at the end of H0 the pins behind 2 kOhm still carry the
+* sampling switches' kick, and reading them there moved set A's gain by 0.02 % with the time steps
+* (design notes, Benches)
+let vid = v(pixp_source) - v(pixn_source)
 {chr(10).join(measures)}
 {unit_probes("xcolumn")}
 .endc

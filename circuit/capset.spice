@@ -88,7 +88,9 @@ cw12 ampkeep vssd 2f
 * capacitors, top plate on the summing side
 xc1 top bottom1 capset_units39
 xc2 top bottom2 capset_units39
-xbridge bridge top sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
+* 1.505 um: 0.67 % above a unit, which centres the trim span in the window of the step and
+* range rows at every corner (design notes, Capacitor set)
+xbridge bridge top sky130_fd_pr__cap_mim_m3_1 w=1.505 l=1.505
 xtrim0 bridge bit0 sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
 xtrim1 bridge bit1 capset_units2
 xtrim2 bridge bit2 capset_units4

@@ -181,8 +181,8 @@ The lean clock generator holds the late phases 9 ns (ff_hot) to 21 ns (ss_hot) a
    * - A7-4
      - The recovery interval follows digital speed, not the OTA's time constant, so at ff_hot it is only 1.5 to 2 time constants and 12 % to 22 % of the kick remains.
      - costs margin
-     - Open. The proposed strobe in the middle of the half period was tried: it brought the two sets' trim spans within 1 % of each other (from 4 %) and the trim range at tt to 1.212 %, but the kick then lands after the residue has settled, so the settle bench read 150.9 ns at tt, and it was not kept. An isolation switch that opened the comparator's residue inputs at the early phase's fall moved set B's gain by -0.75 % in a hand run, for a reason not found.
-     - pending: trim_range
+     - Open. The proposed strobe in the middle of the half period was tried: it brought the two sets' trim spans within 1 % of each other (from 4 %) and the trim range at tt to 1.212 %, but the kick then lands after the residue has settled, so the settle bench read 150.9 ns at tt, and it was not kept. An isolation switch that opened the comparator's residue inputs at the early phase's fall moved set B's gain by -0.75 % in a hand run, for a reason not found. Part of the two sets' difference was the bench's: it read set A's input behind the pixel source's 2 kOhm during the sampling switches' kick (design notes, Benches); read at the source, set A's half span is 1.6 % above set B's at tt. The trim range is met at every corner with a bridge unit 0.67 % larger (review B2).
+     - trim bench at every corner (range_pct, step_pct)
    * - A7-5
      - The pixel strobe kicks only the pixel lines, so the first pass carries no kick and passes 2 to 11 do, and a bench that reads only the first residue never shows it.
      - costs margin
@@ -231,7 +231,7 @@ The landed column was read from its netlists, benches and one CI run, with conve
    * - L3
      - The step must lie between 0.0381 % and 0.0400 % of C1 at every corner, while the unit moves by +-22 % with the cap corner and the bridge node's wiring does not. A one-unit bridge was thought to add about 1.9 % of step mismatch.
      - misses a limit
-     - The kit's model gives a unit a mismatch of 0.47 % um over the square root of its area, 0.29 % for the 1.65 um unit, not 1.9 %, so a one-unit bridge moves the step by 0.29 % (one sigma) against the window's half-width of 2.5 %, and the bridge stays one unit. The drawn core's bridge node carries 45.4 fF, of which 24.3 fF couples to its own trim plates and scales with the units, and 20.9 fF is fixed (extraction of the core, the commit after ec769ea). The fixed part is a twentieth of the node, so the step moves by about 1 % across the cap corners. On the extraction the step read 0.0409 % to 0.0440 % with set A's span 7 % to 15 % above set B's, until hand runs of the search deck showed that the order of the codes and the column's start-up made most of that (design notes, Benches). With two frames of no input before each plus frame the step reads 0.0393 % to 0.0396 % (met) and the range 1.1955 % to 1.2194 %, missed at ss_cold and ss_hot (pending: trim_range), because set A's span still reads 1.5 % (tt) to 4.3 % (ss, cap high) above set B's (signoff sim of the trim bench at the four corners, this commit).
+     - The kit's model gives a unit a mismatch of 0.47 % um over the square root of its area, 0.29 % for the 1.65 um unit, not 1.9 %, so a one-unit bridge moves the step by 0.29 % (one sigma) against the window's half-width of 2.5 %, and the bridge stays one unit. The drawn core's bridge node carries 45.4 fF, of which 24.3 fF couples to its own trim plates and scales with the units, and 20.9 fF is fixed (extraction of the core, the commit after ec769ea). The fixed part is a twentieth of the node, so the step moves by about 1 % across the cap corners. On the extraction the step read 0.0409 % to 0.0440 % with set A's span 7 % to 15 % above set B's, until hand runs of the search deck showed that the order of the codes and the column's start-up made most of that (design notes, Benches). With two frames of no input before each plus frame the step reads 0.0393 % to 0.0396 % (met) and the range 1.1955 % to 1.2194 %, missed at ss_cold and ss_hot, because set A's span read 1.5 % (tt) to 4.3 % (ss, cap high) above set B's (signoff sim of the trim bench at the four corners, 209ea90). With set A's input read at the pixel source and the bridge unit drawn 1.505 um square, the step reads 0.03954 % to 0.03964 % and the range 1.2026 % to 1.2264 % at the four corners, both met (signoff sim of the trim bench, nominal samples, the commit after 87ad70d; review B2).
      - trim bench at every corner and for every mismatch sample it runs (step_pct, range_pct)
    * - L4
      - The -50 mV input converts to 477 instead of 460 at ss_cold in one CI run, one pass ending 128 mV high, and the same deck with other ngspice settings converts it correctly.
@@ -281,8 +281,8 @@ The serial trim register, the role-swap test mode, the real-number model and the
    * - B2
      - A one-unit bridge with whole-unit trim bits puts the step at 1/(64 + Cp) unit, over 0.04 % of C1 for a small Cp, and its own mismatch moves the step and the range together.
      - costs margin
-     - Open: the step reads 0.0393 % to 0.0396 % on the extraction (met) and the range 1.1955 % at ss (pending: trim_range). A drawn capacitor from the bridge node to ground would lower both sets' spans and does not serve while set B's already sits at the window's lower edge. Centring the window with a bridge unit of 1.505 um by 1.51 um is worked out from the measured spans and not run.
-     - trim bench (step_pct, range_pct); pending: trim_range
+     - Fixed on the fourth attempt. With a one-unit bridge the step read 0.0393 % to 0.0396 % on the extraction (met) and the range 1.1955 % at ss (missed). A drawn capacitor from the bridge node to ground would lower both sets' spans and does not serve while set B's sits at the window's lower edge. With set A's input read at the pixel source, both spans had to grow by 0.4 % to 1.0 %, and the bridge unit drawn 1.505 um square (0.67 % more area, the one size on Magic's 5 nm grid inside that band) gives a range of 1.2026 % (ss_cold, ss_hot) to 1.2264 % (tt) and a step of 0.03954 % to 0.03964 % (signoff sim of the trim bench at the four corners, nominal samples, the commit after 87ad70d; design notes, Capacitor set). The window stays 5 % wide; the crossings with the passives against the transistors were not run again with this bridge.
+     - trim bench (step_pct, range_pct)
    * - B3
      - At a first-decision threshold r1 swings from +Vr/2 to -Vr/2, so d2 flips too and each mode's jump is about 2048 (1 - W of the pixel set) - 1024 (1 - W of the next set). Solving each set from its own jump leaves it off by half the other set's error (about 13 codes for 0.5 %).
      - misses a limit

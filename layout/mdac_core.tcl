@@ -11,6 +11,9 @@ set trim_bits 6
 
 # pitches in um
 set unit 1.5
+# the bridge unit 0.005 um wider each way (0.67 % more capacitance) centres both sets' trim spans
+# in the window that the trim step and range rows leave (design notes, Capacitor set)
+set bridge_size 1.505
 set pitch_x 3.0
 set pitch_y 3.3
 set bus_pitch 0.8
@@ -129,12 +132,13 @@ proc params {fields} {
 # One MIM unit with its lower left corner at x y. The bottom plate is its own m3 island, which
 # reaches 0.405 below the capm to hold the via to its m2 track and, for a dummy, the via3 that
 # shorts it to the top plate.
-proc mim_unit {x y} {
+proc mim_unit {x y {size ""}} {
     global unit
-    rect mimcap $x $y [expr {$x + $unit}] [expr {$y + $unit}]
-    rect mimcc [expr {$x + 0.2}] [expr {$y + 0.2}] [expr {$x + $unit - 0.2}] [expr {$y + $unit - 0.2}]
-    rect m3 [expr {$x - 0.14}] [expr {$y - 0.405}] [expr {$x + $unit + 0.14}] [expr {$y + $unit + 0.14}]
-    rect m4 [expr {$x + 0.135}] [expr {$y + 0.135}] [expr {$x + $unit - 0.135}] [expr {$y + $unit - 0.135}]
+    if {$size eq ""} { set size $unit }
+    rect mimcap $x $y [expr {$x + $size}] [expr {$y + $size}]
+    rect mimcc [expr {$x + 0.2}] [expr {$y + 0.2}] [expr {$x + $size - 0.2}] [expr {$y + $size - 0.2}]
+    rect m3 [expr {$x - 0.14}] [expr {$y - 0.405}] [expr {$x + $size + 0.14}] [expr {$y + $size + 0.14}]
+    rect m4 [expr {$x + 0.135}] [expr {$y + 0.135}] [expr {$x + $size - 0.135}] [expr {$y + $size - 0.135}]
 }
 
 proc dummy_short {x y} {
@@ -154,7 +158,7 @@ proc track_x {x index count} {
 # its column's track of that net, links top plates of one net on m4, and returns
 # the tracks {net x} and the m4 drops {net x} that the channel below must take.
 proc draw_array {cells x0 y0 drops} {
-    global unit pitch_x pitch_y
+    global unit pitch_x pitch_y bridge_size
     set tracks {}
     set index {}
     set count {}
@@ -177,7 +181,7 @@ proc draw_array {cells x0 y0 drops} {
         lassign $nets bottom top
         set x [expr {$x0 + $column * $pitch_x}]
         set y [expr {$y0 + $row * $pitch_y}]
-        mim_unit $x $y
+        mim_unit $x $y [expr {$nets eq {top bridge} ? $bridge_size : ""}]
         if {$top eq $bottom} {
             dummy_short $x $y
             if {$row != 0} continue

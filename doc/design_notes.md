@@ -4,6 +4,8 @@ Each entry is a failure met while designing, with its cause and the fix. Every f
 
 ## Capacitor set
 
+**The trim range missed 1.2 % at ss with a one-unit bridge (fourth attempt: a bridge unit 0.67 % larger).** With set A's input read from the pixel source (Benches), a copy of the search deck at tt on the extracted core at 87ad70d read set A's half span 1.2396 % and set B's 1.2195 %; at ss, `signoff sim` of the trim bench at 209ea90 read set B's 1.1955 % and set A's 1.247 % (from its step of 0.03959 %). Both rows hold only if each set's half span lies between 1.2 % (range) and 1.26 % (step 0.04 % over 63 codes), so both spans had to grow by between 0.4 % and 1.0 %. The span follows the bridge capacitor, and the kit's MIM model scales with area, so on Magic's 5 nm grid the bridge unit drawn 1.505 um by 1.505 um (0.67 % more area) is the one size inside that band (1.505 um by 1.5 um gives 0.33 %, 1.505 um by 1.51 um 1.0 %). In the schematic and the layout (`bridge_size`), DRC, LVS and extraction pass (`signoff run signoff/mdac_core.toml --only drc,lvs,pex`), and `signoff sim` of the trim bench at the four corners, nominal samples, reads range 1.2264 % (tt), 1.2026 % (ss_cold and ss_hot) and 1.2147 % (ff_hot), step 0.03954 % to 0.03964 %, trimmed gain error 0.0048 % to 0.0425 % (ff_hot): every row met. The earlier attempts (a one-unit bridge whose node's wiring is mostly its own trim plates, the trim bits shielded from the summing side, the trim frames) are under Layout and Benches. The window is still 5 % wide, and the crossings with the passives against the transistors (ss with cap low, ff with cap high) move the span by about as much; they were not run again with this bridge.
+
 **Switches passing vcm were far too resistive.** A transmission gate of nfet_01v8 (4 um) and pfet_01v8 (8 um) measured 12 kOhm at 0.9 V at tt and 31 kOhm at ss and -20 C (operating point, 5 mV across it). At 0.9 V neither device has much overdrive once body effect is counted. The capacitor set's switches use nfet_01v8_lvt and pfet_01v8_lvt (L = 0.35 um) instead, 0.94 kOhm at tt and 1.7 kOhm at ss_cold for the same widths.
 
 ## Benches
@@ -13,6 +15,8 @@ Each entry is a failure met while designing, with its cause and the fix. Every f
 **Set B's gain read 10 % low in the trim span.** The first trim search measured a span of 2.37 % for set A and only 2.12 % for set B, which missed trim_range, while a check of both sets around an ideal amplifier gave 2.44 % for both. The first frames after the clocks start carry a common-mode recovery of the switched-capacitor CMFB (about 60 mV that decays over 1 us to 2 us), and the offset drifting between the plus and minus frames of one pair does not cancel. The trim runs start with a warm-up frame, as does the settle bench. The slow recovery itself came mostly from the weak OTA reset described under the OTA.
 
 **Set A's trim step read 7 % to 15 % above set B's, and the order of the codes made it.** The trim row took the larger of the two sets' steps, and on the extraction set A's read 0.0413 % to 0.0440 % against set B's 0.0383 % to 0.0389 %. Hand-edited copies of the trim bench's search deck at tt (extracted core, 2b69619's circuits) ruled out what the pending row suspected: with the pixel source ideal instead of 2 kOhm set A's span read 2.62 % against 2.65 %; with the bridge reset switches of set A or set B held off, 2.62 % and 2.60 %; with the comparators replaced by fixed zero decisions, 2.62 %; with every extracted capacitor on the pixel lines removed, 2.64 %. A charge step injected into the summing nodes (comparators replaced) moved the output by the same amount in set A's pass and set B's (a feedback capacitance of 229.8 fF and 230.0 fF at code 63), and the bridge node swung by the same 0.930 of the input in both passes. The order of the codes decided it: with code 63 measured before code 0, set A's span read 2.28 % (step 0.0361 %) and set B's 2.44 %. The +40 mV frame right after start-up read r1 0.14 mV lower than a +40 mV frame that followed a -40 mV frame two frames back, and the frame after a change of codes 0.02 mV lower, while the -40 mV frames agreed within 1 uV, so set A's gain at the first code was read 0.1 % low and its step 8 % high; set B's r2/r1 hardly moves. Cause: the search deck put a single frame with no input before each measured frame, so the code measured first took its +40 mV frame as the second frame after start-up, and the other code as the second after a change of codes; on the extraction both read low (0.14 mV and 0.02 mV), while the column's memory of the input one frame back (1.2 %) falls on the frames with no input. Fix: two frames with no input before each plus frame and one before each minus frame, in the search, held and model decks (10 frames in the search instead of 8, 5 in a held deck instead of 4). With two before every measured frame (hand runs, 12 frames), code 0 read the same gains after start-up as after the code 63 frames (set A 1.98064 and 1.98076) and both sets' steps read 0.0389 % to 0.0394 % at tt; the figures of the bench as committed are in the datasheet. On the schematic core the old deck read set A's span 2.32 % and set B's 2.23 % (2.28 % and 2.23 % with the comparators replaced); whether the order of the codes makes that 2 % to 4 % difference too was not run.
+
+**Set A's gain moved by 0.02 % with the time steps, because the bench read its input behind 2 kOhm.** Copies of the search deck at tt (extracted core) with other time-step settings (a maximum step of 1 ns, 5 ns or 50 ns, a 20 ns print step, gear) read set A's gain at code 0 between 1.98019 and 1.98075, while set B's held within 0.002 %. The residues r1 agreed within 1 uV in all of them; the input, read as v(vinp) - v(vinn) 1 ns before H0 ends, moved by up to 14 uV out of 40 mV, because the pins behind the pixel source's 2 kOhm still carry the kick of the sampling switches there, and a reading in the middle of that kick depends on where the time points fall. Taken from the source's own nodes, set A's gains agree within 0.0007 % across the same settings and with reltol 1e-5 (1.98034 and 2.00495 at codes 0 and 63), and set A's half span reads 1.2396 % against set B's 1.2195 % at tt, a difference of 1.6 %. The trim, held and model decks (bench.mdac_deck) and the converter's conversion deck read the input at the pixel source now. The same runs showed what the settings cost: reltol 2e-4 moved set B's gain by 0.01 % and reltol 1e-3 by 0.13 %, a maximum step of 50 ns saved nothing (the steps around the logic edges set the count, about 1400 a microsecond), gear took 1.5 times as long, and device bypass saved a third but moved set B's gain by 0.028 %. The decks keep reltol 1e-4.
 
 **Kit flip-flops lose their state under trapezoidal integration.** The synthesised logic on kit transistors gave 666 or 410 instead of 682 with a maximum step of 1 ns or 5 ns, because trapezoidal ringing flips internal flop nodes. The power bench runs with `method=gear`, which gave the right code.
 
