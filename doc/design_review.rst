@@ -231,7 +231,7 @@ The landed column was read from its netlists, benches and one CI run, with conve
    * - L3
      - The step must lie between 0.0381 % and 0.0400 % of C1 at every corner, while the unit moves by +-22 % with the cap corner and the bridge node's wiring does not. A one-unit bridge was thought to add about 1.9 % of step mismatch.
      - misses a limit
-     - The kit's model gives a unit a mismatch of 0.47 % um over the square root of its area, 0.29 % for the 1.65 um unit, not 1.9 %, so a one-unit bridge moves the step by 0.29 % (one sigma) against the window's half-width of 2.5 %, and the bridge stays one unit. The drawn core's bridge node carries 45.4 fF, of which 24.3 fF couples to its own trim plates and scales with the units, and 20.9 fF is fixed (extraction of the core, the commit after ec769ea). The fixed part is a twentieth of the node, so the step moves by about 1 % across the cap corners. On the extraction the step read 0.0409 % to 0.0440 % with set A's span 7 % to 15 % above set B's, until hand runs of the search deck showed that the order of the codes and the column's start-up made most of that (design notes, Benches). With two frames of no input before each plus frame the step reads 0.0393 % to 0.0396 % (met) and the range 1.1955 % to 1.2194 %, missed at ss_cold and ss_hot, because set A's span read 1.5 % (tt) to 4.3 % (ss, cap high) above set B's (signoff sim of the trim bench at the four corners, 209ea90). With set A's input read at the pixel source and the bridge unit drawn 1.505 um square, the step reads 0.03954 % to 0.03964 % and the range 1.2026 % to 1.2264 % at the four corners, both met (signoff sim of the trim bench, nominal samples, the commit after 87ad70d; review B2).
+     - The kit's model gives a unit a mismatch of 0.47 % um over the square root of its area, 0.29 % for the 1.65 um unit, not 1.9 %, so a one-unit bridge moves the step by 0.29 % (one sigma) against the window's half-width of 2.5 %, and the bridge stays one unit. The drawn core's bridge node carries 45.4 fF, of which 24.3 fF couples to its own trim plates and scales with the units, and 20.9 fF is fixed (extraction of the core, the commit after ec769ea). The fixed part is a twentieth of the node, so the step moves by about 1 % across the cap corners. On the extraction the step read 0.0409 % to 0.0440 % with set A's span 7 % to 15 % above set B's, until hand runs of the search deck showed that the order of the codes and the column's start-up made most of that (design notes, Benches). With two frames of no input before each plus frame the step reads 0.0393 % to 0.0396 % (met) and the range 1.1955 % to 1.2194 %, missed at ss_cold and ss_hot, because set A's span read 1.5 % (tt) to 4.3 % (ss, cap high) above set B's (signoff sim of the trim bench at the four corners, 209ea90). With set A's input read at the pixel source and the bridge unit drawn 1.505 um square, the step reads 0.03954 % to 0.03964 % and the range 1.2026 % to 1.2264 % at the four corners, both met (signoff sim of the trim bench, nominal samples, 28df28b; review B2).
      - trim bench at every corner and for every mismatch sample it runs (step_pct, range_pct)
    * - L4
      - The -50 mV input converts to 477 instead of 460 at ss_cold in one CI run, one pass ending 128 mV high, and the same deck with other ngspice settings converts it correctly.
@@ -281,7 +281,7 @@ The serial trim register, the role-swap test mode, the real-number model and the
    * - B2
      - A one-unit bridge with whole-unit trim bits puts the step at 1/(64 + Cp) unit, over 0.04 % of C1 for a small Cp, and its own mismatch moves the step and the range together.
      - costs margin
-     - Fixed on the fourth attempt. With a one-unit bridge the step read 0.0393 % to 0.0396 % on the extraction (met) and the range 1.1955 % at ss (missed). A drawn capacitor from the bridge node to ground would lower both sets' spans and does not serve while set B's sits at the window's lower edge. With set A's input read at the pixel source, both spans had to grow by 0.4 % to 1.0 %, and the bridge unit drawn 1.505 um square (0.67 % more area, the one size on Magic's 5 nm grid inside that band) gives a range of 1.2026 % (ss_cold, ss_hot) to 1.2264 % (tt) and a step of 0.03954 % to 0.03964 % (signoff sim of the trim bench at the four corners, nominal samples, the commit after 87ad70d; design notes, Capacitor set). The window stays 5 % wide; the crossings with the passives against the transistors were not run again with this bridge.
+     - Fixed on the fourth attempt. With a one-unit bridge the step read 0.0393 % to 0.0396 % on the extraction (met) and the range 1.1955 % at ss (missed). A drawn capacitor from the bridge node to ground would lower both sets' spans and does not serve while set B's sits at the window's lower edge. With set A's input read at the pixel source, both spans had to grow by 0.4 % to 1.0 %, and the bridge unit drawn 1.505 um square (0.67 % more area, the one size on Magic's 5 nm grid inside that band) gives a range of 1.2026 % (ss_cold, ss_hot) to 1.2264 % (tt) and a step of 0.03954 % to 0.03964 % (signoff sim of the trim bench at the four corners, nominal samples, 28df28b; design notes, Capacitor set). The window stays 5 % wide; the crossings with the passives against the transistors were not run again with this bridge.
      - trim bench (step_pct, range_pct)
    * - B3
      - At a first-decision threshold r1 swings from +Vr/2 to -Vr/2, so d2 flips too and each mode's jump is about 2048 (1 - W of the pixel set) - 1024 (1 - W of the next set). Solving each set from its own jump leaves it off by half the other set's error (about 13 codes for 0.5 %).

@@ -24,33 +24,33 @@ The design, its ports and its timing are described in [doc/datasheet.md](doc/dat
 
 ## Results
 
-Every bench that instantiates the MDAC core simulates the extraction of the drawn core (OTA, both capacitor sets and their trim arrays); the bias, the comparators and the clock generator are schematics with estimated wire loads. The real-number model takes every parameter from transistor runs of the same corner, and the trim codes that its rows use are chosen on it by the production trim procedure. `signoff` labels every row of this configuration "on the schematic", because not all of its cells are drawn. The figures below come from the fresh-clone `.ci/run` at commit df11dd1 (8 cores, empty HOME), whose rows ended with the trim step as the only failed one (pending), except the trim and trimmed gain error rows. Those come from `signoff sim` of the trim bench at the four corners at this commit, after the trim frames were changed so that neither the order of the codes nor the column's start-up bias a set's gain (design notes, Benches); the converter and model rows were not rerun with the new frames at every corner (at tt the model read 59.73 dB and a DNL of 0.157 LSB). That run still failed, because the planted bias fault left the model bench at ff_hot without a value and so was not counted as caught; the model bench now falls back to the search's codes where the procedure refuses a column (datasheet, Planted faults). The run time is in the datasheet.
+Every bench that instantiates the MDAC core simulates the extraction of the drawn core (OTA, both capacitor sets and their trim arrays); the bias, the comparators and the clock generator are schematics with estimated wire loads. The real-number model takes every parameter from transistor runs of the same corner, and the trim codes that its rows use are chosen on it by the production trim procedure. `signoff` labels every row of this configuration "on the schematic", because not all of its cells are drawn. The figures below come from the fresh-clone `.ci/run` at commit 28df28b (8 cores, empty HOME), in which every row of the specification was met; its sign-off ended in SIGNOFF OPEN, with the role-swap test mode's analog part and the core configuration's own settling row on the pending list (`signoff/pending`). The run took 118 minutes on 8 cores (datasheet, Run time), close to the two-hour limit of a CI run and far over the 30 minutes that CI aims at; the landing run of the commit before this one passed that limit.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
 | Whole converter after trim, eight DC inputs, deviation from the best-fit line, typical | at most 2 LSB | 1.138 LSB | tt | met |
-| Whole converter after trim, eight DC inputs, deviation from the best-fit line | at most 4 LSB | 1.138 LSB | tt | met (0.759 LSB at ss_cold, 1.017 LSB at ff_hot) |
-| Model codes against transistor codes on the eight-input test | at most 2 LSB | 2 LSB | ss_cold | met (1 LSB at tt) |
-| Interstage gain error of each capacitor set after trim, codes chosen at 27 C and 1.8 V | at most 0.08 % | 0.0345 % | ff_hot | met (same run as the trim rows; 0.0578 % at df11dd1) |
-| Interstage gain error of each capacitor set after trim, every mismatch sample | at most 0.08 % | 0.0716 % | tt sample 1 | met (32 samples) |
-| Trim step, the span over 63 codes, as a share of C1 | at most 0.04 % | 0.0396 % | ss_cold, ss_hot | met (signoff sim of the trim bench at this commit, nominal samples; 0.0440 % in the CI run at df11dd1, before the trim frames changed) |
-| Trim range, half the span, as a share of C1 either way | at least 1.2 % | 1.1955 % | ss_cold, ss_hot | missed (pending), same run; set A's span reads 1.5 % to 4.3 % above set B's |
+| Whole converter after trim, eight DC inputs, deviation from the best-fit line | at most 4 LSB | 1.193 LSB | ff_hot | met (1.138 LSB at tt, 1.156 LSB at ss_cold, 0.793 LSB at ss_hot) |
+| Model codes against transistor codes on the eight-input test | at most 2 LSB | 2 LSB | ss_cold, ss_hot | met (1 LSB at tt and ff_hot) |
+| Interstage gain error of each capacitor set after trim, codes chosen at 27 C and 1.8 V | at most 0.08 % | 0.0425 % | ff_hot | met |
+| Interstage gain error of each capacitor set after trim, every mismatch sample | at most 0.08 % | 0.0516 % | ff_hot sample 3 | met (32 samples) |
+| Trim step, the span over 63 codes, as a share of C1 | at most 0.04 % | 0.0396 % | ss_cold, ss_hot | met (0.03954 % to 0.03964 % at the four corners) |
+| Trim range, half the span, as a share of C1 either way | at least 1.2 % | 1.2026 % | ss_cold, ss_hot | met (1.226 % at tt), with the bridge unit drawn 1.505 um square |
 | OTA DC gain in the MDAC feedback loop | at least 68 dB | 82.6 dB | ff_hot | met |
 | Phase margin of the differential MDAC feedback loop | at least 60 deg | 74.7 deg | ff_hot | met |
 | Phase margin of the switched-capacitor common-mode feedback loop | at least 60 deg | 77.3 deg | ss_cold | met |
-| Residue within 0.1 mV of final after a 0.5 V differential step | at most 150 ns | 131.6 ns | ss_cold | met (95.6 ns at tt); the 75 ns stretch row is missed |
+| Residue within 0.1 mV of final after a 0.5 V differential step | at most 150 ns | 131.7 ns | ss_cold | met (95.6 ns at tt); the 75 ns stretch row is missed |
 | Offset sigma of the +Vref/4 and -Vref/4 comparators, 30 samples (no core in the deck) | at most 15 mV | 7.22 mV, 7.80 mV | tt | met |
 | Power at 250 kS/s, logic included | at most 0.5 mW | 0.257 mW | tt | met |
 | Input-referred noise, rms, an estimate from .noise (OTA schematic in a MIM network) | at most 300 uV | 264 uV | ff_hot | met |
-| Model SNDR, after trim | at least 55 dB | 58.91 dB | ff_hot | met (59.76 dB at tt) |
-| Model DNL, after trim | at most 0.9 LSB | 0.176 LSB | ff_hot | met |
+| Model SNDR, after trim | at least 55 dB | 58.91 dB | ff_hot | met (59.73 dB at tt) |
+| Model DNL, after trim | at most 0.9 LSB | 0.166 LSB | ff_hot | met (0.166 LSB at tt) |
 | Model missing codes, after trim | none | 0 | every corner | met |
 | Logic bench around the model, failed checks | 0 | 0 | | met (25,074 checks) |
 | Outputs unknown after reset in Icarus | 0 | 0 | | met |
 | Routing, DRC and antenna violations of the logic, stock OpenROAD flow | 0 | 0 | | met |
 | Setup slack at the slow corner, hold slack at the fast corner, 5 % derate | at least 0 ns | 49.50 ns, 0.121 ns | | met |
 
-With the transistor trim search's codes instead of the procedure's, the model reads a DNL of 0.85 to 1.15 LSB and an SNDR of 54.89 dB at ss_cold, because set A's DAC step is about 0.8 % of Vr smaller than its gain implies, which the procedure trims out and a small-signal gain of two does not (datasheet, Real-number model). The test mode is built in the logic and the model only, so the procedure has not been run on the transistor column. On the extraction a frame's first residue also moves by about 1.2 % of the previous frame's input, which the schematic does not show (design notes, Layout). The crossings and the tolerance run are in the datasheet (Crossings, Conversion tolerance).
+With the transistor trim search's codes instead of the procedure's, the model reads a DNL of 0.90 to 1.04 LSB at the four corners (same run; the SNDR with those codes is not printed), because set A's DAC step is about 0.8 % of Vr smaller than its gain implies, which the procedure trims out and a small-signal gain of two does not (datasheet, Real-number model). The test mode is built in the logic and the model only, so the procedure has not been run on the transistor column. On the extraction a frame's first residue also moves by about 1.2 % of the previous frame's input, which the schematic does not show (design notes, Layout). The crossings and the tolerance run are in the datasheet (Crossings, Conversion tolerance).
 
 ## Use
 

@@ -240,38 +240,29 @@ The converter also gives the model its corner's parameters (the same runs as the
 
 ### Results by corner
 
-The table is written by `make corner-table` (adc/corner_table.py) from the values of the fresh-clone `.ci/run` at df11dd1, 8 cores, empty HOME. A figure is the worst of its corner, mismatch samples folded in. `signoff` labels these rows "on the schematic", because not all cells are drawn; the last column says where each figure comes from. In that run every row was met but the trim step (pending), and the stretch row for 500 kS/s settling was missed. The trim frames changed after that run (design notes, Benches). `signoff sim` of the trim bench at this commit, nominal samples, reads:
-
-| Row | Limit | tt | ss_cold | ss_hot | ff_hot |
-|---|---|---|---|---|---|
-| Trim step, % of C1 | at most 0.04 % | 0.0393 | 0.03959 | 0.03959 | 0.03926 |
-| Trim range, % of C1 | at least 1.2 % | 1.2194 | 1.1955 (missed) | 1.1955 (missed) | 1.2081 |
-| Gain error after trim, % | at most 0.08 % | 0.01281 | 0.0225 | 0.01769 | 0.0345 |
-| Codes A/B | | 49/34 | 42/25 | 42/25 | 60/44 |
-
-Set A's span over set B's is 1.015 at tt, 1.024 at ff_hot (cap low) and 1.043 at ss (cap high). The table of the CI run at df11dd1 follows.
+The table is written by `make corner-table` (adc/corner_table.py) from the values of the fresh-clone `.ci/run` at 28df28b, 8 cores, empty HOME. A figure is the worst of its corner, mismatch samples folded in. `signoff` labels these rows "on the schematic", because not all cells are drawn; the last column says where each figure comes from. In that run every row was met; the stretch row for 500 kS/s settling was missed. The worst mismatch sample of the trimmed gain error is ff_hot sample 3 (0.0516 %). The codes that the trim search chose at 27 C and 1.8 V were 50/34 (tt), 42/25 (ss) and 60/44 (ff_hot); the production procedure chose 40/43, 28/36, 31/36 and 48/51 on each corner's model, and with the search's codes the model reads a DNL of 0.94, 1.00, 0.90 and 1.04 LSB (tt, ss_cold, ss_hot, ff_hot; Real-number model).
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | From |
 |---|---|---|---|---|---|---|
 | Whole converter after trim, eight DC inputs, deviation from the best-fit line, typical | at most 2 LSB | 1.138 |  |  |  | transistors, extracted core |
-| Whole converter after trim, eight DC inputs, deviation from the best-fit line | at most 4 LSB | 1.138 | 0.759 | 0.769 | 1.017 | transistors, extracted core |
-| Model codes against transistor codes on the eight-input test | at most 2 LSB | 1 | 2 | 2 | 2 | transistors, extracted core |
-| Interstage gain error of each capacitor set after trim, codes chosen at 27 C and 1.8 V | at most 0.08 % | 0.05776 | 0.01569 | 0.01475 | 0.03476 | transistors, extracted core |
-| Interstage gain error of each capacitor set after trim, every mismatch sample | at most 0.08 % | 0.07157 | 0.04281 | 0.03119 | 0.05818 | transistors, extracted core |
-| Interstage gain error of each capacitor set before trim (middle code), reported | reported (stretch) | 0.4527 | 0.2339 | 0.223 | 0.6164 | transistors, extracted core |
-| Trim step, the span over 63 codes, as a share of C1 | at most 0.04 % | 0.04191 | 0.04129 | 0.04129 | 0.04398 | transistors, extracted core |
-| Trim range, half the span, as a share of C1 either way | at least 1.2 % | 1.226 | 1.206 | 1.206 | 1.21 | transistors, extracted core |
+| Whole converter after trim, eight DC inputs, deviation from the best-fit line | at most 4 LSB | 1.138 | 1.156 | 0.793 | 1.193 | transistors, extracted core |
+| Model codes against transistor codes on the eight-input test | at most 2 LSB | 1 | 2 | 2 | 1 | transistors, extracted core |
+| Interstage gain error of each capacitor set after trim, codes chosen at 27 C and 1.8 V | at most 0.08 % | 0.00481 | 0.02544 | 0.01169 | 0.0425 | transistors, extracted core |
+| Interstage gain error of each capacitor set after trim, every mismatch sample | at most 0.08 % | 0.01269 | 0.02906 | 0.03507 | 0.05156 | transistors, extracted core |
+| Interstage gain error of each capacitor set before trim (middle code), reported | reported (stretch) | 0.3584 | 0.2051 | 0.207 | 0.5049 | transistors, extracted core |
+| Trim step, the span over 63 codes, as a share of C1 | at most 0.04 % | 0.03958 | 0.03964 | 0.03964 | 0.03954 | transistors, extracted core |
+| Trim range, half the span, as a share of C1 either way | at least 1.2 % | 1.226 | 1.203 | 1.203 | 1.215 | transistors, extracted core |
 | OTA DC gain in the MDAC feedback loop | at least 68 dB | 88.19 | 90.37 | 85.88 | 82.61 | transistors, extracted core |
 | Phase margin of the differential MDAC feedback loop | at least 60 deg | 76.72 | 87.02 | 78.89 | 74.74 | transistors, extracted core |
 | Phase margin of the switched-capacitor common-mode feedback loop | at least 60 deg | 81.24 | 77.29 | 81.11 | 83.63 | transistors, extracted core |
-| Residue within 0.1 mV of final after a 0.5 V differential step | at most 150 ns | 95.64 | 131.6 | 121.4 | 97.46 | transistors, extracted core |
-| Residue within 0.1 mV of final after a 0.5 V differential step, for 500 kS/s | at most 75 ns (stretch) | 95.64 | 131.6 | 121.4 | 97.46 | transistors, extracted core |
+| Residue within 0.1 mV of final after a 0.5 V differential step | at most 150 ns | 95.64 | 131.7 | 121.4 | 97.46 | transistors, extracted core |
+| Residue within 0.1 mV of final after a 0.5 V differential step, for 500 kS/s | at most 75 ns (stretch) | 95.64 | 131.7 | 121.4 | 97.46 | transistors, extracted core |
 | Offset sigma of the +Vref/4 comparator, untrimmed, schematic mismatch | at most 15 mV | 7.216 |  |  |  | transistors, schematic |
 | Offset sigma of the -Vref/4 comparator, untrimmed, schematic mismatch | at most 15 mV | 7.804 |  |  |  | transistors, schematic |
-| Power at 250 kS/s, logic included, bench references excluded, on transistors | at most 0.5 mW | 0.2567 |  |  |  | transistors, extracted core |
+| Power at 250 kS/s, logic included, bench references excluded, on transistors | at most 0.5 mW | 0.2568 |  |  |  | transistors, extracted core |
 | Input-referred noise, rms, an estimate from .noise | at most 300 uV (stretch) | 208.7 | 168.5 | 202.6 | 264 | transistors, schematic |
-| Model SNDR with the corner's block parameters, after trim | at least 55 dB | 59.76 | 60.37 | 59.98 | 58.91 | model, parameters from the extracted core |
-| Model DNL magnitude with the corner's block parameters, after trim | at most 0.9 LSB | 0.1561 | 0.1392 | 0.1743 | 0.176 | model, parameters from the extracted core |
+| Model SNDR with the corner's block parameters, after trim | at least 55 dB | 59.73 | 60.29 | 59.95 | 58.91 | model, parameters from the extracted core |
+| Model DNL magnitude with the corner's block parameters, after trim | at most 0.9 LSB | 0.1661 | 0.1645 | 0.1407 | 0.1664 | model, parameters from the extracted core |
 | Model missing codes with the corner's block parameters, after trim | at most 0 | 0 | 0 | 0 | 0 | model, parameters from the extracted core |
 | Self-checking bench of the control logic around the model, failed checks | at most 0 | 0 |  |  |  | logic in Icarus |
 | Outputs still unknown after reset in Icarus | at most 0 | 0 |  |  |  | logic in Icarus |
@@ -279,21 +270,20 @@ Set A's span over set B's is 1.015 at tt, 1.024 at ff_hot (cap low) and 1.043 at
 | Worst setup slack of the routed logic at the slow corner, 5% derate | at least 0 ns | 49.5 |  |  |  | routed logic |
 | Worst hold slack of the routed logic at the fast corner, 5% derate | at least 0 ns | 0.1208 |  |  |  | routed logic |
 
-
 ### Planted faults
 
 Each fault is a patch that `signoff run` applies to a copy of the project, and the row or check it names must fail there.
 
 | Patch | Slip | Caught by |
 |---|---|---|
-| tests/faults/bias_cascode_resistor.patch | the PMOS cascode bias resistor a tenth as long | ota_gain (cyclic_adc) |
-| tests/faults/bias_reference_fingers.patch | the bias reference diode drawn with four fingers where one tail unit was meant, so the OTA tail runs at a quarter of its current | sndr (cyclic_adc): in the fault run of the fresh-clone `.ci/run` at df11dd1 the model read 54.24 dB at tt (A beta 519, 451 uV per sampled value, set B beyond the trim's reach), 53.04 dB at ss_cold and 45.73 dB at ss_hot, and at ff_hot the procedure refused the records (a code 29 codes off its line), which left that run without a value and the fault counted as not caught; the bench now falls back to the search's codes there, which give 50.46 dB (adc/model.py's procedure and records run again on that run's parameters) |
+| tests/faults/bias_cascode_resistor.patch | the PMOS cascode bias resistor a tenth as long | ota_gain (cyclic_adc): 56.1 dB to 58.5 dB at the four corners (fresh-clone `.ci/run` at 28df28b) |
+| tests/faults/bias_reference_fingers.patch | the bias reference diode drawn with four fingers where one tail unit was meant, so the OTA tail runs at a quarter of its current | sndr (cyclic_adc): caught in the fresh-clone `.ci/run` at 28df28b, where the model read 54.31 dB (tt), 53.56 dB (ss_cold), 45.69 dB (ss_hot) and 50.31 dB (ff_hot, where the procedure refused the records and the search's codes stood); in the fault run of the fresh-clone `.ci/run` at df11dd1 the model read 54.24 dB at tt (A beta 519, 451 uV per sampled value, set B beyond the trim's reach), 53.04 dB at ss_cold and 45.73 dB at ss_hot, and at ff_hot the procedure refused the records (a code 29 codes off its line), which left that run without a value and the fault counted as not caught; the bench now falls back to the search's codes there, which give 50.46 dB (adc/model.py's procedure and records run again on that run's parameters) |
 | tests/faults/rsd_digit_sign.patch | d6 summed with the wrong sign in the logic | logic_bench (cyclic_adc): 4145 failed checks over two seeds |
 | tests/faults/c1_unit_top_open.patch | one C1 unit's top plate left unconnected in the drawing | lvs (mdac_core) |
 
 ### Run time
 
-No bench reuses another run's results. The fresh-clone `.ci/run` at df11dd1, which adds the model bench at four corners, the model's parameters in the converter bench, the logic and flow benches and two faults, ran pytest (348 tests in about 75 s), the models configuration's benches in 2744 s and its faults in 934 s (most of it the bias fault's model runs at four corners), 73 minutes in all, and stopped there because that fault was not counted as caught (Planted faults), so the core's configuration did not run. The one at 7de64f1 took 50 minutes. The fresh-clone `.ci/run` at 79ca092, the first with the extracted core in every column bench, took 66 minutes on 8 cores (the models configuration's benches 3817 s); the one at ec769ea, with the schematic core, took 48 minutes (pytest, the models configuration's benches in 1922 s, then the core's configuration in about 13 minutes, all of it the settle bench). Simulating the extracted core costs 2.2 to 2.5 times the schematic's CPU in every column deck (design notes, CI time), and the trim bench took 12 frames where it took 8, so the models configuration's CPU roughly doubled. The trim bench now takes 15 frames (10 in the search, 5 at the held codes); `signoff sim` of it at four corners on four of the 8 cores, with four other runs sharing the machine, took 42 CPU-minutes, about 10.5 a corner. Against that, the converter bench starts first, and the core's configuration runs no bench (its settling row is judged on the same extraction in the models configuration). CPU time of single runs, from the file times of `signoff sim` runs with seven to nine runs sharing the 8 cores:
+No bench reuses another run's results. The fresh-clone `.ci/run` at 28df28b (8 cores, empty HOME, nothing else on the machine) took 118 minutes: pytest 101 s, the models configuration's benches 4993 s, its faults 1970 s (the bias fault's model bench at four corners, two at a time on the two cores that `signoff` gives a fault, about 16 minutes a pair), and the core's configuration about a minute; the landing run of 87ad70d, whose benches cost the same, passed the two-hour limit (design notes, CI time). Single runs with `signoff sim` on the same machine, with three to five other runs sharing it: trim 7.9 minutes at tt (search 5.0, held codes 2.9), converter 23.9, model 12, settle 6.8, power 8.4, clock generator 2.1, loop 0.9, one comparator sample 0.25. The fresh-clone `.ci/run` at df11dd1, which adds the model bench at four corners, the model's parameters in the converter bench, the logic and flow benches and two faults, ran pytest (348 tests in about 75 s), the models configuration's benches in 2744 s and its faults in 934 s (most of it the bias fault's model runs at four corners), 73 minutes in all, and stopped there because that fault was not counted as caught (Planted faults), so the core's configuration did not run. The one at 7de64f1 took 50 minutes. The fresh-clone `.ci/run` at 79ca092, the first with the extracted core in every column bench, took 66 minutes on 8 cores (the models configuration's benches 3817 s); the one at ec769ea, with the schematic core, took 48 minutes (pytest, the models configuration's benches in 1922 s, then the core's configuration in about 13 minutes, all of it the settle bench). Simulating the extracted core costs 2.2 to 2.5 times the schematic's CPU in every column deck (design notes, CI time), and the trim bench took 12 frames where it took 8, so the models configuration's CPU roughly doubled. The trim bench now takes 15 frames (10 in the search, 5 at the held codes); `signoff sim` of it at four corners on four of the 8 cores, with four other runs sharing the machine, took 42 CPU-minutes, about 10.5 a corner. Against that, the converter bench starts first, and the core's configuration runs no bench (its settling row is judged on the same extraction in the models configuration). CPU time of single runs, from the file times of `signoff sim` runs with seven to nine runs sharing the 8 cores:
 
 | Bench | Corner | Schematic core (CI at ec769ea) | Extracted core (signoff sim at 79ca092's circuits) |
 |---|---|---|---|
@@ -306,7 +296,7 @@ No bench reuses another run's results. The fresh-clone `.ci/run` at df11dd1, whi
 
 ### Crossings
 
-`make crossings` runs each block's shortest bench at the crossings of the specification's ranges, outside CI. The figures below come from `signoff sim` of benches/sweeps.toml with this commit's circuits and benches, the MDAC core extracted, nominal samples (loop, comparator, clock generator and settle benches with 2b69619's, which this commit does not change; the trim bench with this commit's frames). Figures that break a limit are marked.
+`make crossings` runs each block's shortest bench at the crossings of the specification's ranges, outside CI. The figures below come from `signoff sim` of benches/sweeps.toml with 209ea90's circuits and benches (a one-unit bridge, the input read behind the pixel source's 2 kOhm), the MDAC core extracted, nominal samples (loop, comparator, clock generator and settle benches with 2b69619's, which 209ea90 did not change; the trim bench with 209ea90's frames). The crossings were not run again with the 1.505 um bridge unit or the input read at the source. Figures that break a limit are marked.
 
 | Crossing | Process, supply, temperature, passives | OTA DC gain, dB | Wide-swing gain, dB | Differential margin, deg | Common-mode margin, deg |
 |---|---|---|---|---|---|

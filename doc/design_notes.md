@@ -126,7 +126,7 @@ The same deck with `method=gear` converted -126 mV to 383 (the line through the 
 
 ## Crossings
 
-**On the extracted core four crossings break a row, not mended (signoff sim of benches/sweeps.toml at this commit).** The slow settling tail at ff with res and cap high is gone (108.9 ns) and the comparator now trips at fs_cold. At sf and 1.71 V set A's trimmed gain reads 0.11 % to 0.12 % low with codes chosen at 27 C and 1.8 V; at ss with res and cap low the search takes set A's last code and the range reads 1.150 %; at ff with res and cap high the step reads 0.0401 %, and the loop bench's small-signal gain has no value because the transfer near balance turns over within 0.3 uV of input (datasheet, Crossings). The cause of set A's low gain at sf is not found.
+**On the extracted core four crossings break a row, not mended (signoff sim of benches/sweeps.toml at 209ea90, with a one-unit bridge).** The slow settling tail at ff with res and cap high is gone (108.9 ns) and the comparator now trips at fs_cold. At sf and 1.71 V set A's trimmed gain reads 0.11 % to 0.12 % low with codes chosen at 27 C and 1.8 V; at ss with res and cap low the search takes set A's last code and the range reads 1.150 %; at ff with res and cap high the step reads 0.0401 %, and the loop bench's small-signal gain has no value because the transfer near balance turns over within 0.3 uV of input (datasheet, Crossings). The cause of set A's low gain at sf is not found.
 
 **Three crossings break a block (signoff sim of benches/sweeps.toml at 91a7cb5's circuits, schematic), not mended.** At ff with res and cap high, 1.89 V and 85 C, set A's residue settles with a slow tail of about 40 ns time constant, 2.4 mV from its final value at 80 ns and 0.14 mV at 200 ns, so the settle bench reads 212.8 ns against 150 ns; sf_hot shows a smaller tail (117.2 ns). A tail of that shape is what a gain booster whose loop is slower than the main loop leaves (a pole-zero doublet); the boosters have no capacitor of their own, their output pole being the gates of the 120 um cascodes, while the main loop's load grows with the cap corner. That is the first suspect, and it is not measured yet. At fs and 1.71 V, set B's gain after trim is 0.086 % (cold) and 0.087 % (hot) high, the same at both temperatures, so it comes with the supply step from the trim point at 1.8 V, not with temperature; the search chose code 40 for set B where the other corners choose 34 to 36. At fs_cold the comparator bench found no trip point, neither output rising during its ramp, while the settle and trim benches at fs_cold took the expected digits from the same comparators; the bench's waveforms were not saved. The sweep ran that bench under gear, which stalled a deciding comparator in some mismatch samples at tt as well (Converter), so this may be the integration rather than the circuit; it was not rerun under the trapezoidal rule.
 
@@ -137,3 +137,5 @@ The same deck with `method=gear` converted -126 mV to 383 (the line through the 
 **Running both configurations side by side hit the time-out.** To fill the cores that the column's last long runs leave idle, `make check` was changed to start both sign-off runs at once. In a fresh-clone `.ci/run` at 1dcd6a5 (with a crossings sweep and a tolerance run sharing the machine) that put 12 to 17 runs on 8 cores, and all four of the core's settle runs passed signoff's 30-minute limit for a run, so the core's configuration ended in an error. The configurations run one after the other again.
 
 **The extracted core costs 2.2 to 2.5 times the schematic's CPU in every column deck.** One trim run (search and held codes) at tt took 2.9 minutes on the schematic in the CI run at ec769ea and 10.7 minutes on the extraction with the trim bench's 12 frames instead of 8, with seven to nine runs sharing 8 cores in both; the settle bench took 6 and 13 minutes. So the models configuration's CPU roughly doubles once every bench that instantiates the core simulates its extraction. Three changes keep the wall time down without dropping a run: the converter bench, whose runs are the longest (a trim search and a 39.4 us conversion deck), is listed first so that it starts first; the core's configuration no longer runs the settle bench, whose row it cannot judge while the blocks around the core are undrawn and which the models configuration now runs on the same extraction for its settling row; and the benches' time limits were raised (converter 90 minutes, trim and settle 45) so that a loaded machine does not turn a long run into an error.
+
+**The whole run passed two hours, and the planted bias fault's model runs are its longest tail.** The landing CI of 87ad70d passed its two-hour limit in the models configuration's benches. The fresh-clone `.ci/run` at 28df28b (8 cores, empty HOME, nothing else running) took 118 minutes: pytest 101 s, the models configuration's benches 4993 s with every row met, its faults 1970 s, then the core's configuration about 1 minute. `signoff` ran each fault on two cores: the logic and OTA-gain faults were done within 2 minutes, and the bias fault's model bench ran its four corners two at a time, about 16 minutes a pair under the fault, with six cores idle for most of 30 minutes. In that run signoff started the four converter runs and the 36 trim runs first, then the loop, settle and comparator runs, and the model bench last (at about 72 minutes). Single runs with `signoff sim` on this machine, with three to five other runs sharing it: trim 7.9 minutes at tt (the search deck 5.0, the held deck 2.9), converter 23.9, model 12, settle 6.8, power 8.4, clock generator 2.1, loop 0.9, comparator 0.25. What the column costs: a search deck (13.4 us) takes about 19,000 time points and 80,000 iterations; the device evaluation is 71 % of its time and the factorisation 16 % (ngspice rusage); three quarters of the time points of a steady half period fall within 8 ns after the clock edge and between 16 ns and 28 ns after it, where the clock generator's stages, the phases and the capsets' flip and select gates switch, with no single node leading (a two-frame copy of the deck at tt saving every node). The ngspice settings tried (Benches) saved nothing that kept the gains. The frames with no input in every trim, held and model deck are there because of the column's memory: a frame with no input after a +40 mV frame reads r1 0.64 mV higher than after a frame with no input (1.6 % of the input one frame back), and the first two frames after start-up drift by 2.6 mV; without that memory the trim bench could take 11 frames instead of 15 (not tried). Not done here: finding the memory, and the kit logic cells of the capsets and comparators replaced by fewer hand-drawn gates, which issue 6 names.
