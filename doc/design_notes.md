@@ -16,7 +16,7 @@ Each entry is a failure met while designing, with its cause and the fix. Every f
 
 **Set A's trim step read 7 % to 15 % above set B's, and the order of the codes made it.** The trim row took the larger of the two sets' steps, and on the extraction set A's read 0.0413 % to 0.0440 % against set B's 0.0383 % to 0.0389 %. Hand-edited copies of the trim bench's search deck at tt (extracted core, 2b69619's circuits) ruled out what the pending row suspected: with the pixel source ideal instead of 2 kOhm set A's span read 2.62 % against 2.65 %; with the bridge reset switches of set A or set B held off, 2.62 % and 2.60 %; with the comparators replaced by fixed zero decisions, 2.62 %; with every extracted capacitor on the pixel lines removed, 2.64 %. A charge step injected into the summing nodes (comparators replaced) moved the output by the same amount in set A's pass and set B's (a feedback capacitance of 229.8 fF and 230.0 fF at code 63), and the bridge node swung by the same 0.930 of the input in both passes. The order of the codes decided it: with code 63 measured before code 0, set A's span read 2.28 % (step 0.0361 %) and set B's 2.44 %. The +40 mV frame right after start-up read r1 0.14 mV lower than a +40 mV frame that followed a -40 mV frame two frames back, and the frame after a change of codes 0.02 mV lower, while the -40 mV frames agreed within 1 uV, so set A's gain at the first code was read 0.1 % low and its step 8 % high; set B's r2/r1 hardly moves. Cause: the search deck put a single frame with no input before each measured frame, so the code measured first took its +40 mV frame as the second frame after start-up, and the other code as the second after a change of codes; on the extraction both read low (0.14 mV and 0.02 mV), while the column's memory of the input one frame back (1.2 %) falls on the frames with no input. Fix: two frames with no input before each plus frame and one before each minus frame, in the search, held and model decks (10 frames in the search instead of 8, 5 in a held deck instead of 4). With two before every measured frame (hand runs, 12 frames), code 0 read the same gains after start-up as after the code 63 frames (set A 1.98064 and 1.98076) and both sets' steps read 0.0389 % to 0.0394 % at tt; the figures of the bench as committed are in the datasheet. On the schematic core the old deck read set A's span 2.32 % and set B's 2.23 % (2.28 % and 2.23 % with the comparators replaced); whether the order of the codes makes that 2 % to 4 % difference too was not run.
 
-**Set A's gain moved by 0.02 % with the time steps, because the bench read its input behind 2 kOhm.** Copies of the search deck at tt (extracted core) with other time-step settings (a maximum step of 1 ns, 5 ns or 50 ns, a 20 ns print step, gear) read set A's gain at code 0 between 1.98019 and 1.98075, while set B's held within 0.002 %. The residues r1 agreed within 1 uV in all of them; the input, read as v(vinp) - v(vinn) 1 ns before H0 ends, moved by up to 14 uV out of 40 mV, because the pins behind the pixel source's 2 kOhm still carry the kick of the sampling switches there, and a reading in the middle of that kick depends on where the time points fall. Taken from the source's own nodes, set A's gains agree within 0.0007 % across the same settings and with reltol 1e-5 (1.98034 and 2.00495 at codes 0 and 63), and set A's half span reads 1.2396 % against set B's 1.2195 % at tt, a difference of 1.6 %. The trim, held and model decks (bench.mdac_deck) and the converter's conversion deck read the input at the pixel source now. The same runs showed what the settings cost: reltol 2e-4 moved set B's gain by 0.01 % and reltol 1e-3 by 0.13 %, a maximum step of 50 ns saved nothing (the steps around the logic edges set the count, about 1400 a microsecond), gear took 1.5 times as long, and device bypass saved a third but moved set B's gain by 0.028 %. The decks keep reltol 1e-4.
+**Set A's gain moved by 0.02 % with the time steps, because the bench read its input behind 2 kOhm.** Copies of the search deck at tt (extracted core) with other time-step settings (a maximum step of 1 ns, 5 ns or 50 ns, a 20 ns print step, gear) read set A's gain at code 0 between 1.98019 and 1.98101, while set B's held within 0.003 %. The residues r1 agreed within 1 uV in all of them; the input, read as v(vinp) - v(vinn) 1 ns before H0 ends, moved by up to 16 uV out of 40 mV, because the pins behind the pixel source's 2 kOhm still carry the kick of the sampling switches there, and a reading in the middle of that kick depends on where the time points fall. Taken from the source's own nodes, set A's gains agree within 0.0008 % across the same settings and with reltol 1e-5 (0.002 % with gear) (1.98034 and 2.00495 at codes 0 and 63), and set A's half span reads 1.2396 % against set B's 1.2195 % at tt, a difference of 1.6 %. The trim, held and model decks (bench.mdac_deck) and the converter's conversion deck read the input at the pixel source now. The same runs showed what the settings cost: reltol 2e-4 moved set B's gain by 0.01 % and reltol 1e-3 by 0.13 %, a maximum step of 50 ns saved nothing (the steps around the logic edges set the count, about 1400 a microsecond), gear took 1.5 times as long, and device bypass saved a third but moved set B's gain by 0.028 %. The decks keep reltol 1e-4.
 
 **Kit flip-flops lose their state under trapezoidal integration.** The synthesised logic on kit transistors gave 666 or 410 instead of 682 with a maximum step of 1 ns or 5 ns, because trapezoidal ringing flips internal flop nodes. The power bench runs with `method=gear`, which gave the right code.
 
