@@ -138,4 +138,4 @@ The same deck with `method=gear` converted -126 mV to 383 (the line through the 
 
 **The extracted core costs 2.2 to 2.5 times the schematic's CPU in every column deck.** One trim run (search and held codes) at tt took 2.9 minutes on the schematic in the CI run at ec769ea and 10.7 minutes on the extraction with the trim bench's 12 frames instead of 8, with seven to nine runs sharing 8 cores in both; the settle bench took 6 and 13 minutes. So the models configuration's CPU roughly doubles once every bench that instantiates the core simulates its extraction. Three changes keep the wall time down without dropping a run: the converter bench, whose runs are the longest (a trim search and a 39.4 us conversion deck), is listed first so that it starts first; the core's configuration no longer runs the settle bench, whose row it cannot judge while the blocks around the core are undrawn and which the models configuration now runs on the same extraction for its settling row; and the benches' time limits were raised (converter 90 minutes, trim and settle 45) so that a loaded machine does not turn a long run into an error.
 
-**The whole run passed two hours, and the planted bias fault's model runs are its longest tail.** The landing CI of 87ad70d passed its two-hour limit in the models configuration's benches. The fresh-clone `.ci/run` at 28df28b (8 cores, empty HOME, nothing else running) took 118 minutes: pytest 101 s, the models configuration's benches 4993 s with every row met, its faults 1970 s, then the core's configuration about 1 minute. `signoff` ran each fault on two cores: the logic and OTA-gain faults were done within 2 minutes, and the bias fault's model bench ran its four corners two at a time, about 16 minutes a pair under the fault, with six cores idle for most of 30 minutes. In that run signoff started the four converter runs and the 36 trim runs first, then the loop, settle and comparator runs, and the model bench last (at about 72 minutes). Single runs with `signoff sim` on this machine, with three to five other runs sharing it: trim 7.9 minutes at tt (the search deck 5.0, the held deck 2.9), converter 23.9, model 12, settle 6.8, power 8.4, clock generator 2.1, loop 0.9, comparator 0.25. What the column costs: a search deck (13.4 us) takes about 19,000 time points and 80,000 iterations; the device evaluation is 71 % of its time and the factorisation 16 % (ngspice rusage); three quarters of the time points of a steady half period fall within 8 ns after the clock edge and between 16 ns and 28 ns after it, where the clock generator's stages, the phases and the capsets' flip and select gates switch, with no single node leading (a two-frame copy of the deck at tt saving every node). The ngspice settings tried (Benches) saved nothing that kept the gains. The frames with no input in every trim, held and model deck are there because of the column's memory: a frame with no input after a +40 mV frame reads r1 0.64 mV higher than after a frame with no input (1.6 % of the input one frame back), and the first two frames after start-up drift by 2.6 mV; without that memory the trim bench could take 11 frames instead of 15 (not tried). Not done here: finding the memory, and the kit logic cells of the capsets and comparators replaced by fewer hand-drawn gates, which issue 6 names.
+**The whole run passed two hours, and the planted bias fault's model runs are its longest tail.** The landing CI of 87ad70d passed its two-hour limit in the models configuration's benches. The fresh-clone `.ci/run` at 28df28b (8 cores, empty HOME, nothing else running) took 118 minutes: pytest 101 s, the models configuration's benches 4993 s with every row met, its faults 1970 s, then the core's configuration about 1 minute. `signoff` ran each fault on two cores: the logic and OTA-gain faults were done within 2 minutes, and the bias fault's model bench ran its four corners two at a time, about 16 minutes a pair under the fault, with six cores idle for most of 30 minutes. In that run signoff started the four converter runs and the 36 trim runs first, then the loop, settle and comparator runs, and the model bench last (at about 72 minutes). Single runs with `signoff sim` on this machine, with three to five other runs sharing it: trim 7.9 minutes at tt (the search deck 5.0, the held deck 2.9), converter 23.9, model 12, settle 6.8, power 8.4, clock generator 2.1, loop 0.9, comparator 0.25. What the column costs: a search deck (13.4 us) takes about 19,000 time points and 80,000 iterations; the device evaluation is 71 % of its time and the factorisation 16 % (ngspice rusage); three quarters of the time points of a steady half period fall within 8 ns after the clock edge and between 16 ns and 28 ns after it, where the clock generator's stages, the phases and the capsets' flip and select gates switch, with no single node leading (a two-frame copy of the deck at tt saving every node). The ngspice settings tried (Benches) saved nothing that kept the gains. The frames with no input in every trim, held and model deck are there because of the column's memory: a frame with no input after a +40 mV frame reads r1 0.64 mV higher than after a frame with no input (1.6 % of the input one frame back), and the first two frames after start-up drift by 2.6 mV; without that memory the trim bench could take 11 frames instead of 15 (not tried). Where the memory sits (a hand run of five frames, 0, 0, +40 mV, 0, 0, at tt on the extracted core at 28df28b, every node saved, the fourth frame compared with the fifth): at the end of H0 set A's top plates, bridge nodes and summing nodes carry the same differential charge within 0.1 uV, but the common mode differs, by 0.81 mV on the switched-capacitor CMFB's sense node, 0.56 mV at the OTA outputs and 76 uV at the summing nodes; by the end of H1 r1 differs by 0.50 mV with 2.2 mV of common mode at the outputs. So the previous frame's last residue and decision reach the next frame through the CMFB's held common mode, which H1 turns into a differential error; what converts it (about a fifth of the output common mode) is not found. Not done here: mending the memory, and the kit logic cells of the capsets and comparators replaced by fewer hand-drawn gates, which issue 6 names.
