@@ -24,7 +24,7 @@ The design, its ports and its timing are described in [doc/datasheet.md](doc/dat
 
 ## Results
 
-Every bench that instantiates the MDAC core simulates the extraction of the drawn core (OTA, both capacitor sets and their trim arrays); the bias, the comparators and the clock generator are schematics with estimated wire loads. The real-number model takes every parameter from transistor runs of the same corner, and the trim codes that its rows use are chosen on it by the production trim procedure. `signoff` labels every row of this configuration "on the schematic", because not all of its cells are drawn. The figures below come from the fresh-clone `.ci/run` at commit 28df28b (8 cores, empty HOME), in which every row of the specification was met; its sign-off ended in SIGNOFF OPEN, with the role-swap test mode's analog part and the core configuration's own settling row on the pending list (`signoff/pending`). The run took 118 minutes on 8 cores (datasheet, Run time), close to the two-hour limit of a CI run and far over the 30 minutes that CI aims at; the landing run of the commit before this one passed that limit.
+Every bench that instantiates the MDAC core simulates the extraction of the drawn core (OTA, both capacitor sets and their trim arrays); the bias, the comparators and the clock generator are schematics with estimated wire loads. The real-number model takes every parameter from transistor runs of the same corner, and the trim codes that its rows use are chosen on it by the production trim procedure. `signoff` labels every row of this configuration "on the schematic", because not all of its cells are drawn. The figures below come from the fresh-clone `.ci/run` at commit 28df28b (8 cores, empty HOME), in which every row of the specification was met: `signoff run` of the models configuration ended in SIGNOFF PASS and that of the core's configuration in SIGNOFF OPEN, whose settling row is judged in the models configuration; the role-swap test mode's analog part is not built and stays on the pending list (`signoff/pending`). The run took 118 minutes on 8 cores (datasheet, Run time), close to the two-hour limit of a CI run and far over the 30 minutes that CI aims at; the landing run of the commit before this one passed that limit.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
