@@ -57,6 +57,13 @@ rclk clk_source clk 50
 """
 
 
+# The input of every column deck is read at the pixel source's own nodes: at the end of H0 the
+# pins behind 2 kOhm still carry the sampling switches' kick, and reading them there moved set A's
+# gain by up to 0.04 % with the time steps (design notes, Benches).
+INPUT_SAVE = "v(pixp_source) v(pixn_source)"
+INPUT_LET = "let vid = v(pixp_source) - v(pixn_source)"
+
+
 def pixel_source(frames, frame_start, common_mode=VCM):
     """Differential pixel through 2 kOhm, changed in the half period after H1 of the frame before."""
     positive = [(0.0, common_mode + frames[0].vin / 2)]
@@ -169,13 +176,10 @@ cwlogic4 lb 0 5f
 .options {tolerance} klu itl1=1000 itl6=1000
 .control
 set num_threads=1
-save v(xcolumn.outp) v(xcolumn.outn) v(pixp_source) v(pixn_source) v(ha) v(la) v(hb) v(lb)
+save v(xcolumn.outp) v(xcolumn.outn) {INPUT_SAVE} v(ha) v(la) v(hb) v(lb)
 tran 5n {stop:.6e}
 let vres = v(xcolumn.outp) - v(xcolumn.outn)
-* the input is the pixel source's: at the end of H0 the pins behind 2 kOhm still carry the
-* sampling switches' kick, and reading them there moved set A's gain by 0.02 % with the time steps
-* (design notes, Benches)
-let vid = v(pixp_source) - v(pixn_source)
+{INPUT_LET}
 {chr(10).join(measures)}
 {unit_probes("xcolumn")}
 .endc

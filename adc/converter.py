@@ -82,10 +82,9 @@ xadc vinp vinn vrefp vrefn vcm iref clk rst_n start
 .options {options} method=gear klu
 .control
 set num_threads=1
-save v(pixp_source) v(pixn_source) v(dvalid) {" ".join(f"v(dout{bit})" for bit in range(10))}
+save {bench.INPUT_SAVE} v(dvalid) {" ".join(f"v(dout{bit})" for bit in range(10))}
 tran {step:.3g} {stop:.6e}
-* the input is the pixel source's, as in the trim decks (bench.mdac_deck)
-let vid = v(pixp_source) - v(pixn_source)
+{bench.INPUT_LET}
 {chr(10).join(measures)}
 {bench.unit_probes("xadc.xcolumn")}
 .endc

@@ -78,7 +78,7 @@ cw11 keep vssd 2f
 cw12 ampkeep vssd 2f
 .ends capset
 
-* one half: C1 = 39u, C2 = 39u, bridge of 1u onto the trim node
+* one half: C1 = 39u, C2 = 39u, a bridge of one unit drawn 1.505 um square onto the trim node
 * C2 once carried u/2 more (two units in series) to centre the trim at code 32; the drawn core
 * puts about as much between each summing node and the outputs (mdac_core), so C2 is 39u here
 .subckt capset_half in out sum refup refdown vcm sampe sampeb amp ampb selpix selpixb

@@ -1,6 +1,6 @@
 # crag-column
 
-crag-column is a column-parallel 10-bit cyclic ADC on SKY130 for a global-shutter image sensor. Each column converts a 1 V peak-to-peak differential pixel sample at 250 kS/s from a 1.5 MHz clock, within 0.5 mW, and ships as a hard macro with a production gain trim. One 1.5-bit RSD stage with a flip-around MDAC is reused for every bit. Two capacitor sets of equal MIM units take turns around one telescopic-cascode OTA with gain-boosted cascodes, and each set has a 6-bit trim array that adds to its C1 through a one-unit bridge capacitor, so that the trim chosen on the tester cancels both the capacitor mismatch and the OTA's finite gain.
+crag-column is a column-parallel 10-bit cyclic ADC on SKY130 for a global-shutter image sensor. Each column converts a 1 V peak-to-peak differential pixel sample at 250 kS/s from a 1.5 MHz clock, within 0.5 mW, and ships as a hard macro with a production gain trim. One 1.5-bit RSD stage with a flip-around MDAC is reused for every bit. Two capacitor sets of equal MIM units take turns around one telescopic-cascode OTA with gain-boosted cascodes, and each set has a 6-bit trim array that adds to its C1 through a bridge capacitor of one unit drawn 1.505 um square (0.67 % more than a unit), so that the trim chosen on the tester cancels both the capacitor mismatch and the OTA's finite gain.
 
 ```
  vinp, vinn ───┬──────────────────────────────────────┐

@@ -1,6 +1,6 @@
 # crag-column datasheet
 
-crag-column is one column of a global-shutter image sensor readout: a 10-bit cyclic ADC on SKY130 that converts a 1 V peak-to-peak differential pixel sample at 250 kS/s from a 1.5 MHz clock. One 1.5-bit RSD stage is reused for every bit. Its flip-around MDAC has one telescopic-cascode OTA and two capacitor sets that take turns, so that while set A amplifies the residue, set B samples it, and in the next half period the roles swap. Each set carries a 6-bit binary trim array that adds to its C1 through a one-unit bridge capacitor. The trim codes are chosen once on the tester at 27 C and 1.8 V and cancel both the C1/C2 mismatch and the OTA's finite gain, so that every pass has a gain of two. Column-to-column mismatch shows as fixed-pattern noise, so every capacitor is built of one unit of cap_mim_m3_1, 1.5 um by 1.5 um.
+crag-column is one column of a global-shutter image sensor readout: a 10-bit cyclic ADC on SKY130 that converts a 1 V peak-to-peak differential pixel sample at 250 kS/s from a 1.5 MHz clock. One 1.5-bit RSD stage is reused for every bit. Its flip-around MDAC has one telescopic-cascode OTA and two capacitor sets that take turns, so that while set A amplifies the residue, set B samples it, and in the next half period the roles swap. Each set carries a 6-bit binary trim array that adds to its C1 through a bridge capacitor of one unit drawn 1.505 um square (0.67 % more than a unit). The trim codes are chosen once on the tester at 27 C and 1.8 V and cancel both the C1/C2 mismatch and the OTA's finite gain, so that every pass has a gain of two. Column-to-column mismatch shows as fixed-pattern noise, so every capacitor is built of one unit of cap_mim_m3_1, 1.5 um by 1.5 um.
 
 ## Ports
 
@@ -77,7 +77,7 @@ Each set latches the comparators' outputs while it samples and holds them while 
 
 ### Capacitor set
 
-Each half of a set has C1 = 39u and C2 = 39u. The bridge capacitor Cb = 1u joins the summing side to the bridge node T, and the trim array of 1u, 2u, 4u, 8u, 16u and 32u hangs from T. A unit whose bit is set follows C1's bottom plate in both phases, and an unset one sits at vcm. The trim adds Cb n u / (Cb + 63u + Cp) to C1, with Cp the parasitic on T (45.4 fF in the drawn core, of which 24 fF couples to its own trim plates). C2 carried a half unit more (two units in series) until the core was drawn, to put a gain of two at the middle of the trim span; the drawn core puts 14.8 fF of top-plate wiring onto C2 against 15.2 fF onto C1, and 2.4 fF (p) and 4.5 fF (n) from each summing node to its own output against 1.0 fF to the other, which does that part instead (design notes, Layout). The schematic carries these as wire estimates.
+Each half of a set has C1 = 39u and C2 = 39u. The bridge capacitor Cb = 1u (one unit drawn 1.505 um square, 0.67 % above the others; design notes, Capacitor set) joins the summing side to the bridge node T, and the trim array of 1u, 2u, 4u, 8u, 16u and 32u hangs from T. A unit whose bit is set follows C1's bottom plate in both phases, and an unset one sits at vcm. The trim adds Cb n u / (Cb + 63u + Cp) to C1, with Cp the parasitic on T (45.4 fF in the drawn core, of which 24 fF couples to its own trim plates). C2 carried a half unit more (two units in series) until the core was drawn, to put a gain of two at the middle of the trim span; the drawn core puts 14.8 fF of top-plate wiring onto C2 against 15.2 fF onto C1, and 2.4 fF (p) and 4.5 fF (n) from each summing node to its own output against 1.0 fF to the other, which does that part instead (design notes, Layout). The schematic carries these as wire estimates.
 
 | Item | Value |
 |---|---|
@@ -192,7 +192,7 @@ The two plots above and the settling plot below are written by `make plots` (adc
 
 ## Layout
 
-The MDAC core, `mdac_core`, is drawn by `layout/mdac_core.tcl`, a Magic script that places the kit's device generators and logic cells and wires them with straight runs (`make layout` writes build/layout/mdac_core.gds). One capset cell is placed twice beside each other and the OTA below them, with a wiring channel between. In each half of a capset, C1 and C2 are interleaved in an 8 by 10 checkerboard inside a ring of dummy units tied to vssa; of the two cells that the checkerboard leaves in its lowest row beside the centre, one holds the bridge unit and one a dummy, and the trim array sits beside the checkerboard. The bridge unit sits among C1 and C2 rather than with the trim units, so that the top plates' net reaches the wiring channel outside the trim bits' tracks; the top plates' bus lies below the trim bits' buses between vssa shields, and a vssa stub runs beside the summing node's stub in the switch row (design notes, Layout). The two halves are mirrored about the differential axis, with the set's kit logic cells between them on their own substrate tie. In the OTA the input pair and the loads are interleaved in ABBA order, the tail is 19 separate units, and both device rows have guard rings. The summing, output and input buses run between vssa shield tracks. Every port is labelled on metal in the top cell. doc/mdac_core_layout.png is written by `make layout-png` (layout/picture.py). The areas, DRC and LVS below come from `signoff run signoff/mdac_core.toml` in the fresh-clone `.ci/run` at 79ca092.
+The MDAC core, `mdac_core`, is drawn by `layout/mdac_core.tcl`, a Magic script that places the kit's device generators and logic cells and wires them with straight runs (`make layout` writes build/layout/mdac_core.gds). One capset cell is placed twice beside each other and the OTA below them, with a wiring channel between. In each half of a capset, C1 and C2 are interleaved in an 8 by 10 checkerboard inside a ring of dummy units tied to vssa; of the two cells that the checkerboard leaves in its lowest row beside the centre, one holds the bridge unit (drawn 1.505 um square where the others are 1.5 um) and one a dummy, and the trim array sits beside the checkerboard. The bridge unit sits among C1 and C2 rather than with the trim units, so that the top plates' net reaches the wiring channel outside the trim bits' tracks; the top plates' bus lies below the trim bits' buses between vssa shields, and a vssa stub runs beside the summing node's stub in the switch row (design notes, Layout). The two halves are mirrored about the differential axis, with the set's kit logic cells between them on their own substrate tie. In the OTA the input pair and the loads are interleaved in ABBA order, the tail is 19 separate units, and both device rows have guard rings. The summing, output and input buses run between vssa shield tracks. Every port is labelled on metal in the top cell. doc/mdac_core_layout.png is written by `make layout-png` (layout/picture.py). The areas, DRC and LVS below come from `signoff run signoff/mdac_core.toml` in the fresh-clone `.ci/run` at 79ca092.
 
 | Cell | Area | DRC | LVS |
 |---|---|---|---|
