@@ -90,7 +90,7 @@ $(BUILD)/loopbreak/ota_boost_break.spice: circuit/ota.spice
 
 CROSSINGS := sf_cold,sf_hot,fs_cold,fs_hot,ss_passives_low,ff_passives_high
 
-.PHONY: crossings tolerance
+.PHONY: crossings tolerance swap-run
 
 crossings: all
 	signoff sim benches/sweeps.toml loop comparator clockgen settle trim --corner $(CROSSINGS) \
@@ -101,6 +101,9 @@ crossings: all
 tolerance: all
 	signoff sim benches/sweeps.toml converter_compare --corner tt,ss_cold,ss_hot,ff_hot \
 	  --samples 0 -j 4 --out $(BUILD)/tolerance
+
+swap-run: all
+	signoff sim benches/sweeps.toml swap --corner tt --samples 0 --out $(BUILD)/swap
 
 # drawn mdac core
 

@@ -159,7 +159,7 @@ def mdac_deck(header, netlist, root, frames, level, tolerance="reltol=1e-4 absto
 {netlist}
 .include {root}/circuit/mdac.spice
 .include {root}/circuit/column.spice
-xcolumn vinp vinn vrefp vrefn vcm iref clk first ha la hb lb
+xcolumn vinp vinn vrefp vrefn vcm iref clk first 0 ha la hb lb
 + trima0 trima1 trima2 trima3 trima4 trima5 trimb0 trimb1 trimb2 trimb3 trimb4 trimb5
 + vdda vssa vddd vssd column
 {supplies()}

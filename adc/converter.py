@@ -21,10 +21,19 @@ def frame_start(index):
     return FIRST_FRAME + FRAME_PERIODS * index
 
 
-def column_deck(header, netlist, root, inputs, codes, level, common_mode=bench.VCM, settings="sign-off"):
-    """The column converting one input a frame, back to back, with the logic in d_cosim."""
+def column_deck(header, netlist, root, inputs, codes, level, common_mode=bench.VCM, settings="sign-off",
+                swap=False, lead=OVER_RANGE, extended=False):
+    """The column converting one input a frame, back to back, with the logic in d_cosim.
+
+    A swapped frame is decided at the rising edge after a normal one's falling edge, so its H0
+    is the ph2 half period after a normal one's and its result loads half a period later, at a
+    rising edge; it is read one period later than a normal one's, while it is held. With extended,
+    the extended code and the first decision, held by the set that sampled the pixel, are read too.
+    """
     options, step = SETTINGS[settings]
-    frames = [bench.Frame(value, codes[0], codes[1]) for value in [OVER_RANGE] + list(inputs)]
+    shift = 1 if swap else 0
+    pixel_set = "b" if swap else "a"
+    frames = [bench.Frame(value, codes[0], codes[1]) for value in [lead] + list(inputs)]
     count = len(frames)
     positive = [(0.0, 0.0), (RAMP, common_mode + frames[0].vin / 2)]
     negative = [(0.0, 0.0), (RAMP, common_mode - frames[0].vin / 2)]
@@ -41,22 +50,35 @@ def column_deck(header, netlist, root, inputs, codes, level, common_mode=bench.V
     measures = []
     names = []
     for index in range(count):
-        sampled = bench.rising_edge(frame_start(index)) + bench.PERIOD / 2 - 1e-9
-        loaded = bench.rising_edge(frame_start(index + 1) + 1) - 2e-9
+        sampled = bench.rising_edge(frame_start(index)) + (1 + shift) * bench.PERIOD / 2 - 1e-9
+        loaded = bench.rising_edge(frame_start(index + 1) + 1 + shift) - 2e-9
         measures.append(f"meas tran vin{index} find vid at={sampled:.6e}")
         names.append(f"vin{index}")
+        if extended:
+            held = bench.rising_edge(frame_start(index)) + (2 + shift) * bench.PERIOD / 2 - 1e-9
+            for name, vector in ((f"high{index}", f"v(xadc.h{pixel_set})"),
+                                 (f"low{index}", f"v(xadc.l{pixel_set})")):
+                measures.append(f"meas tran {name} find {vector} at={held:.6e}")
+                names.append(name)
+            for bit in range(13):
+                name = f"ext{index}_{bit}"
+                measures.append(f"meas tran {name} find v(dext{bit}) at={loaded:.6e}")
+                names.append(name)
         for bit in range(10):
             name = f"bit{index}_{bit}"
             measures.append(f"meas tran {name} find v(dout{bit}) at={loaded:.6e}")
             names.append(name)
         measures.append(f"meas tran valid{index} find v(dvalid) at={loaded:.6e}")
         names.append(f"valid{index}")
-    stop = bench.rising_edge(frame_start(count) + 1) + 5e-9
+    stop = bench.rising_edge(frame_start(count) + 1 + shift) + 5e-9
     measures.append(f"meas tran first_valid when v(dvalid)={level / 2:g} rise=1")
     names.append("first_valid")
     for name in names:
         measures.append(f'echo "value {name} = $&{name}"')
 
+    saved = ""
+    if extended:
+        saved = f" v(xadc.h{pixel_set}) v(xadc.l{pixel_set}) " + " ".join(f"v(dext{bit})" for bit in range(13))
     column = (root / "circuit" / "adc.spice").read_text().replace("$ROOT", str(root))
     start = bench.pwl_logic([(0.0, 0), (START_HIGH, 1)], level)
     reset = bench.pwl_logic([(0.0, 0), (RESET_RELEASE, 1)], level)
@@ -72,17 +94,19 @@ rpixp pixp_source vinp 2k
 vpixn pixn_source 0 {bench.pwl(negative)}
 rpixn pixn_source vinn 2k
 vstart start 0 {start}
+vswap swap 0 {level if swap else 0:g}
 vreset rst_n 0 {reset}
 {chr(10).join(trims)}
-xadc vinp vinn vrefp vrefn vcm iref clk rst_n start
+xadc vinp vinn vrefp vrefn vcm iref clk rst_n start swap
 + trima0 trima1 trima2 trima3 trima4 trima5 trimb0 trimb1 trimb2 trimb3 trimb4 trimb5
 + dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 dvalid
++ dext0 dext1 dext2 dext3 dext4 dext5 dext6 dext7 dext8 dext9 dext10 dext11 dext12
 + vdda vssa vddd vssd adc
 * gear integration: under the trapezoidal rule a kit latch holding its state has flipped
 .options {options} method=gear klu
 .control
 set num_threads=1
-save {bench.INPUT_SAVE} v(dvalid) {" ".join(f"v(dout{bit})" for bit in range(10))}
+save {bench.INPUT_SAVE} v(dvalid) {" ".join(f"v(dout{bit})" for bit in range(10))}{saved}
 tran {step:.3g} {stop:.6e}
 {bench.INPUT_LET}
 {chr(10).join(measures)}

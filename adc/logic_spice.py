@@ -6,7 +6,7 @@ import re
 import sys
 from pathlib import Path
 
-PORTS = (["clk", "rst_n", "start", "ha", "la", "hb", "lb", "first"]
+PORTS = (["clk", "rst_n", "start", "ha", "la", "hb", "lb", "first", "first_swap"]
          + [f"dout{bit}" for bit in range(10)] + ["dvalid"])
 SUPPLY = {"VPWR": "vddd", "VPB": "vddd", "VGND": "vssd", "VNB": "vssd"}
 # the transistor benches run normal frames only

@@ -227,7 +227,7 @@ cwire out 0 20f
 rcm vcm0 vcm 100
 iref vdda iref 5u
 xbias iref vbn vbcn vbcp vbp vdda 0 bias
-xota sumn sump outp outn vcmfb vcmfb vcm vbn vbcn vbcp vbp ph1 ph1b ph2 ph2b first vdda 0 vddd 0 ota_boost_break
+xota sumn sump outp outn vcmfb vcmfb vcm vbn vbcn vbcp vbp ph1 ph1b ph2 ph2b first 0 vdda 0 vddd 0 ota_boost_break
 xhp outp sump vcm mdac_half
 xhn outn sumn vcm mdac_half
 xlp outp vcm trimp sampling_load

@@ -28,8 +28,8 @@ vcm vcm 0 0.9
 vrefp vrefp 0 1.15
 vrefn vrefn 0 0.65
 vcmp vcmp 0 {vddd}
-xhigh vcm vcm vcm vcm vrefp vrefn vcm 0 ph1 ph1e ph2 strobe qh qhb vcmp 0 vcmp 0 comparator
-xlow vcm vcm vcm vcm vrefn vrefp vcm 0 ph1 ph1e ph2 strobe ql qlb vcmp 0 vcmp 0 comparator
+xhigh vcm vcm vcm vcm vrefp vrefn vcm 0 0 ph1 ph2 strobe qh qhb vcmp 0 vcmp 0 comparator
+xlow vcm vcm vcm vcm vrefn vrefp vcm 0 0 ph1 ph2 strobe ql qlb vcmp 0 vcmp 0 comparator
 
 .control
 save clk ph1 ph2 ph1b ph2b ph1e ph2e strobe mid vddd vddd#branch

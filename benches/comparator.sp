@@ -50,8 +50,8 @@ rln rlnsrc resnl 1k
 clp respl 0 500f
 cln resnl 0 500f
 
-xhigh vinp vinn resph resnh vrefp vrefn vcm first ph1 ph1e ph2 strobe qh qhb vdda 0 vddd 0 comparator
-xlow vinp vinn respl resnl vrefn vrefp vcm first ph1 ph1e ph2 strobe ql qlb vdda 0 vddd 0 comparator
+xhigh vinp vinn resph resnh vrefp vrefn vcm first 0 ph1 ph2 strobe qh qhb vdda 0 vddd 0 comparator
+xlow vinp vinn respl resnl vrefn vrefp vcm first 0 ph1 ph2 strobe ql qlb vdda 0 vddd 0 comparator
 
 * two capacitor-set decision latches on each output
 vload vload 0 {vddd}

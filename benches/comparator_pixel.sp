@@ -52,8 +52,8 @@ rrn vcmsrc resn 1k
 crp resp 0 500f
 crn resn 0 500f
 
-xhigh pixph pixnh resp resn vrefp vrefn vcm first ph1 ph1e ph2 strobe qh qhb vdda 0 vddd 0 comparator
-xlow pixpl pixnl resp resn vrefn vrefp vcm first ph1 ph1e ph2 strobe ql qlb vdda 0 vddd 0 comparator
+xhigh pixph pixnh resp resn vrefp vrefn vcm first 0 ph1 ph2 strobe qh qhb vdda 0 vddd 0 comparator
+xlow pixpl pixnl resp resn vrefn vrefp vcm first 0 ph1 ph2 strobe ql qlb vdda 0 vddd 0 comparator
 
 vload vload 0 {vddd}
 xlh1 qh ph1 0 0 vload vload dh1 sky130_fd_sc_hd__dlxtp_1

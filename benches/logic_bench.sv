@@ -19,7 +19,7 @@ module tb_logic;
   logic        start = 1'b0;
   real         vin = 0.0;
   logic        sclk = 1'b0, sdi = 1'b0, scap = 1'b0, supd = 1'b0;
-  logic        first, dvalid, sdo, swap;
+  logic        first, first_swap, dvalid, sdo, swap;
   logic [9:0]  dout;
   logic [12:0] dext;
   logic [5:0]  trim_a, trim_b;
@@ -120,13 +120,16 @@ module tb_logic;
 
   always @(posedge dvalid) dvalid_rises++;
 
-  // a frame is decided where first rises, at a rising clock edge in test mode
-  always @(posedge first) begin : decision
+  // a frame is decided where its H0 level rises: first at a falling clock edge, first_swap at
+  // a rising one in test mode
+  always @(posedge first or posedge first_swap) begin : decision
     real    pixel;
     logic   swapped;
     integer k;
     swapped = clk;
     expect_equal("frame mode", swapped, setting[12]);
+    expect_equal("H0 levels {first_swap, first}", {first_swap, first},
+                 swapped ? 2'b10 : 2'b01);
     if (plan.size() == 0) begin
       fail("a frame started with no input planned");
       pixel = 0.0;
@@ -204,9 +207,9 @@ module tb_logic;
     end
 
     checks++;
-    if ((^{first, dvalid, dout, dext, trim_a, trim_b, swap}) === 1'bx)
-      fail($sformatf("unknown output first=%b dvalid=%b dout=%b dext=%b setting=%b", first,
-                     dvalid, dout, dext, {swap, trim_b, trim_a}));
+    if ((^{first, first_swap, dvalid, dout, dext, trim_a, trim_b, swap}) === 1'bx)
+      fail($sformatf("unknown output first=%b first_swap=%b dvalid=%b dout=%b dext=%b setting=%b",
+                     first, first_swap, dvalid, dout, dext, {swap, trim_b, trim_a}));
     else if (dvalid !== (valid_halves > 0) || dout !== exp_dout || dext !== exp_dext)
       fail($sformatf("dvalid %b/%b dout %0d/%0d dext %0d/%0d", dvalid, valid_halves > 0, dout,
                      exp_dout, $signed(dext), $signed(exp_dext)));

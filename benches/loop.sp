@@ -44,11 +44,11 @@ vtriml triml 0 0
 
 xbias iref vbn vbcn vbcp vbp vdda vssa bias
 xcore vinp vinn outp outn otap otan cmr vcmfb vrefp vrefn vcm vbn vbcn vbcp vbp
-+ ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb first qh ql ha la hb lb
++ ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb first 0 qh ql ha la hb lb
 + triml triml triml triml triml trima5 triml triml triml triml triml trimb5
 + vdda vssa vddd vssd mdac_core
-xhigh vinp vinn outp outn vrefp vrefn vcm first ph1 ph1e ph2 strobe qh qhb vdda vssa vddd vssd comparator
-xlow vinp vinn outp outn vrefn vrefp vcm first ph1 ph1e ph2 strobe ql qlb vdda vssa vddd vssd comparator
+xhigh vinp vinn outp outn vrefp vrefn vcm first 0 ph1 ph2 strobe qh qhb vdda vssa vddd vssd comparator
+xlow vinp vinn outp outn vrefn vrefp vcm first 0 ph1 ph2 strobe ql qlb vdda vssa vddd vssd comparator
 
 * loop breaks
 vbrp otap outp dc 0 ac 0

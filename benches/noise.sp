@@ -21,7 +21,7 @@ vph2b ph2b 0 0
 vfirst first 0 0
 
 xbias iref vbn vbcn vbcp vbp vdda 0 bias
-xota sumn sump oap oan vcmfb vcmfb vcm vbn vbcn vbcp vbp ph1 ph1b ph2 ph2b first vdda 0 vddd 0 ota
+xota sumn sump oap oan vcmfb vcmfb vcm vbn vbcn vbcp vbp ph1 ph1b ph2 ph2b first 0 vdda 0 vddd 0 ota
 
 * ota outputs straight into the network
 vbrp oap outp 0

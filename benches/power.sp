@@ -33,12 +33,13 @@ vta5 trima5 0 {vddd}
 vtb5 trimb5 0 {vddd}
 vtrimlow triml 0 0
 
-xcolumn vinp vinn vrefp vrefn vcm iref clk first ha la hb lb
+xcolumn vinp vinn vrefp vrefn vcm iref clk first firsts ha la hb lb
 + triml triml triml triml triml trima5 triml triml triml triml triml trimb5
 + vdda vssa vddd vssd column
-xlogic clk rst_n start ha la hb lb firstraw dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7
-+ dout8 dout9 dvalid vddd vssd adc_ctrl
+xlogic clk rst_n start ha la hb lb firstraw firstsraw dout0 dout1 dout2 dout3 dout4 dout5 dout6
++ dout7 dout8 dout9 dvalid vddd vssd adc_ctrl
 xbfirst firstraw vssd vssd vddd vddd first sky130_fd_sc_hd__buf_2
+xbfirsts firstsraw vssd vssd vddd vddd firsts sky130_fd_sc_hd__buf_2
 
 * output loads
 cd0 dout0 0 10f

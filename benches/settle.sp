@@ -38,10 +38,10 @@ vtrimlow triml 0 0
 
 xclock clk ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb strobe vddd vssd clockgen
 xmdac vinp vinn outp outn vrefp vrefn vcm iref ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb
-+ first qh ql ha la hb lb triml triml triml triml triml trima5
++ first 0 qh ql ha la hb lb triml triml triml triml triml trima5
 + triml triml triml triml triml trimb5 vdda vssa vddd vssd mdac
-xhigh vinp vinn outp outn vrefp vrefn vcm first ph1 ph1e ph2 strobe qh qhb vdda vssa vddd vssd comparator
-xlow vinp vinn outp outn vrefn vrefp vcm first ph1 ph1e ph2 strobe ql qlb vdda vssa vddd vssd comparator
+xhigh vinp vinn outp outn vrefp vrefn vcm first 0 ph1 ph2 strobe qh qhb vdda vssa vddd vssd comparator
+xlow vinp vinn outp outn vrefn vrefp vcm first 0 ph1 ph2 strobe ql qlb vdda vssa vddd vssd comparator
 
 * gear integration: under the trapezoidal rule a kit latch holding its state has flipped
 .options reltol=1e-5 abstol=1e-14 vntol=1e-7 method=gear klu

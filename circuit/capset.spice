@@ -1,21 +1,23 @@
 * flip-around capacitor set with bridged trim array, one of two in the mdac
 
 .subckt capset vinp vinn outp outn sump sumn vrefp vrefn vcm
-+ samp sampb sampe sampeb amp ampb first ph1e ph2 pixsel qh ql heldh heldl
++ samp sampb sampe sampeb amp ampb ampe firstpix firstspare qh ql heldh heldl
 + trim0 trim1 trim2 trim3 trim4 trim5 vdda vssa vddd vssd
 
-* first re-timed in ph2, acts in ph1 only
-xfirst first ph2 vssd vssd vddd vddd firstq sky130_fd_sc_hd__dlxtp_1
-xpix firstq pixsel vssd vssd vddd vddd pix sky130_fd_sc_hd__and2_1
+* H0 levels re-timed while they cannot act: the pixel frame's in amp, the spare frame's in samp
+xpixlat firstpix amp vssd vssd vddd vddd pix sky130_fd_sc_hd__dlxtp_1
+xsparelat firstspare samp vssd vssd vddd vddd spare sky130_fd_sc_hd__dlxtp_1
 xselpix samp pix vssd vssd vddd vddd selpix sky130_fd_sc_hd__and2_1
 xselres sampb pix vssd vssd vddd vddd selres sky130_fd_sc_hd__nor2_1
-xreset firstq ph1e vssd vssd vddd vddd reset sky130_fd_sc_hd__and2_1
 
 * decision latch, open while sampling
 xholdh qh samp vssd vssd vddd vddd heldh sky130_fd_sc_hd__dlxtp_1
 xholdl ql samp vssd vssd vddd vddd heldl sky130_fd_sc_hd__dlxtp_1
 xdown heldh heldl vssd vssd vddd vddd down sky130_fd_sc_hd__nor2_1
 xmid heldh down vssd vssd vddd vddd zero sky130_fd_sc_hd__nor2_1
+
+* bridge node reset in H0, early phase, whichever pass the set makes there
+xreset pix sampe spare ampe vssd vssd vddd vddd reset sky130_fd_sc_hd__a22o_1
 
 * dac selects, gated by amp
 xampkeep amp keep vssd vssd vddd vddd ampkeep sky130_fd_sc_hd__and2_1
@@ -24,10 +26,8 @@ xdacdown ampkeep down vssd vssd vddd vddd dacdown sky130_fd_sc_hd__and2_1
 xdaczero amp zerospare vssd vssd vddd vddd daczero sky130_fd_sc_hd__and2_1
 
 * spare pass in h0 with a zero decision
-* set b's dac switches, opening at vrefp and vrefn as the ota reset lets go, leave the decision
-* held from the frame before on the ota inputs; firstq moves only in ph2, so no select glitches
-xpixselb pixsel vssd vssd vddd vddd pixselb sky130_fd_sc_hd__inv_1
-xspare firstq pixselb vssd vssd vddd vddd spare sky130_fd_sc_hd__and2_1
+* the other set's dac switches, opening at vrefp and vrefn as the ota reset lets go, leave the
+* decision held from the frame before on the ota inputs; spare moves only in samp, so no select glitches
 xkeep spare vssd vssd vddd vddd keep sky130_fd_sc_hd__inv_1
 xzerospare zero spare vssd vssd vddd vddd zerospare sky130_fd_sc_hd__or2_1
 xflip amp selres vssd vssd vddd vddd flip sky130_fd_sc_hd__or2_1

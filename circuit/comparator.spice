@@ -1,14 +1,22 @@
-.subckt comparator vinp vinn resp resn refp refn vcm first ph1 ph1e ph2 strobe q qb vdda vssa vddd vssd
+.subckt comparator vinp vinn resp resn refp refn vcm first firsts ph1 ph2 strobe q qb vdda vssa vddd vssd
 
-* first re-timed in ph2
+* H0 levels re-timed in the other phase: a normal frame's in ph2, a swapped frame's in ph1
 xret first ph2 vssd vssd vddd vddd frame sky130_fd_sc_hd__dlxtp_1
+xrets firsts ph1 vssd vssd vddd vddd frames sky130_fd_sc_hd__dlxtp_1
 cw_frame frame vssd 2f
+cw_frames frames vssd 2f
+
+* pixel select in H0, ph1 of a normal frame or ph2 of a swapped one, residue otherwise
+xsel1 frame ph1 frames ph2 vssd vssd vddd vddd seln sky130_fd_sc_hd__a22oi_2 $ gates of the wide switches and the reset timer
+xsel2 seln vssd vssd vddd vddd sel sky130_fd_sc_hd__inv_2 $ gates of the wide switches and the reset timer
+cw_seln seln vssd 2f
+cw_sel sel vssd 3f
 
 * reset of the latch inputs in the first few ns of H0, so that the pixel reaches the signal
 * plates long before set a samples it and the kick on the pixel line has settled
-xslown1 slow ph1 slowmid vssa sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ starved pull-down on six units sets the reset pulse, 30 ns to 40 ns; two of l=8 because l=20 fails the model check at ss
-xslown2 slowmid ph1 vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ second half of the starved pull-down
-xslowp slow ph1 vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ quick recharge when ph1 falls
+xslown1 slow sel slowmid vssa sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ starved pull-down on six units sets the reset pulse, 30 ns to 40 ns; two of l=8 because l=20 fails the model check at ss
+xslown2 slowmid sel vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ second half of the starved pull-down
+xslowp slow sel vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ quick recharge when H0 ends
 xslowc1 slow vssa sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
 xslowc2 slow vssa sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
 xslowc3 slow vssa sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
@@ -17,7 +25,7 @@ xslowc5 slow vssa sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
 xslowc6 slow vssa sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
 xslow1 slow vssd vssd vddd vddd late sky130_fd_sc_hd__inv_1
 xslow2 late vssd vssd vddd vddd early sky130_fd_sc_hd__inv_1
-xrst1 frame ph1 early vssd vssd vddd vddd rstn sky130_fd_sc_hd__nand3_1
+xrst1 sel early vssd vssd vddd vddd rstn sky130_fd_sc_hd__nand2_1
 xrst2 rstn vssd vssd vddd vddd rst sky130_fd_sc_hd__inv_1
 cw_slow slow vssa 2f
 cw_slowmid slowmid vssa 1f
@@ -30,13 +38,9 @@ xdlyn rstd vssd vssd vddd vddd rstdn sky130_fd_sc_hd__inv_1
 cw_rstd rstd vssd 2f
 cw_rstdn rstdn vssd 2f
 
-* pixel select in ph1 of the first half period, residue otherwise
-xsel1 frame ph1 vssd vssd vddd vddd seln sky130_fd_sc_hd__nand2_2 $ gates of the wide switches
-xsel2 seln vssd vssd vddd vddd sel sky130_fd_sc_hd__inv_2 $ gates of the wide switches
+* pixel plates after the reset
 xpix1 sel rstdn vssd vssd vddd vddd pixn sky130_fd_sc_hd__nand2_2 $ gates of the wide switches
 xpix2 pixn vssd vssd vddd vddd pix sky130_fd_sc_hd__inv_2 $ gates of the wide switches
-cw_seln seln vssd 2f
-cw_sel sel vssd 2f
 cw_pixn pixn vssd 2f
 cw_pix pix vssd 2f
 

@@ -4,18 +4,19 @@
 * extracted core. cmr and vcmfb are the two ends of the common-mode loop, joined likewise.
 
 .subckt mdac_core vinp vinn outp outn otap otan cmr vcmfb vrefp vrefn vcm vbn vbcn vbcp vbp
-+ ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb first qh ql ha la hb lb
++ ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb first firsts qh ql ha la hb lb
 + trima0 trima1 trima2 trima3 trima4 trima5 trimb0 trimb1 trimb2 trimb3 trimb4 trimb5
 + vdda vssa vddd vssd
 
 * the p half drives the inverting input
-xota sumn sump otap otan cmr vcmfb vcm vbn vbcn vbcp vbp ph1 ph1b ph2 ph2b first vdda vssa vddd vssd ota
+xota sumn sump otap otan cmr vcmfb vcm vbn vbcn vbcp vbp ph1 ph1b ph2 ph2b first firsts vdda vssa vddd vssd ota
 
+* set a takes the pixel in a normal frame (first), set b in a swapped one (firsts)
 xseta vinp vinn outp outn sump sumn vrefp vrefn vcm ph1 ph1b ph1e ph1eb ph2 ph2b
-+ first ph1e ph2 vddd qh ql ha la trima0 trima1 trima2 trima3 trima4 trima5
++ ph2e first firsts qh ql ha la trima0 trima1 trima2 trima3 trima4 trima5
 + vdda vssa vddd vssd capset
 xsetb vinp vinn outp outn sump sumn vrefp vrefn vcm ph2 ph2b ph2e ph2eb ph1 ph1b
-+ first ph1e ph2 vssd qh ql hb lb trimb0 trimb1 trimb2 trimb3 trimb4 trimb5
++ ph1e firsts first qh ql hb lb trimb0 trimb1 trimb2 trimb3 trimb4 trimb5
 + vdda vssa vddd vssd capset
 
 * wire estimates between the sets and the ota

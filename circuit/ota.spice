@@ -1,4 +1,4 @@
-.subckt ota inp inn outp outn cmr vcmfb vcm vbn vbcn vbcp vbp ph1 ph1b ph2 ph2b first vdda vssa vddd vssd
+.subckt ota inp inn outp outn cmr vcmfb vcm vbn vbcn vbcp vbp ph1 ph1b ph2 ph2b first firsts vdda vssa vddd vssd
 
 * tail, gate driven by the cmfb
 * Nineteen separate units of the bias reference device hold the current ratio at every
@@ -122,9 +122,10 @@ xs15p outn ph1b r2nt vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.24
 xs16n cmsense ph1 r2nb vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; as xs1n
 xs16p cmsense ph1b r2nb vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 ; as xs1p
 
-* first-pass reset, re-timed in ph2 and gated by ph1
+* reset in H0: a normal frame's level re-timed in ph2 and gated by ph1, a swapped frame's the other way
 xlat first ph2 vssd vssd vddd vddd held sky130_fd_sc_hd__dlxtp_1
-xnand held ph1 vssd vssd vddd vddd rstb sky130_fd_sc_hd__nand2_1
+xlats firsts ph1 vssd vssd vddd vddd helds sky130_fd_sc_hd__dlxtp_1
+xrstb held ph1 helds ph2 vssd vssd vddd vddd rstb sky130_fd_sc_hd__a22oi_1
 xinv rstb vssd vssd vddd vddd rst sky130_fd_sc_hd__inv_2
 xr1n inp rst vcm vssa sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; lvt: a standard pair passes vcm with tens of kohm at ss_cold, too slow to clear h0
 xr1p inp rstb vcm vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; lvt at its 0.35 um minimum length, twice the nmos
@@ -156,6 +157,7 @@ cw17 r2pb vssa 2f
 cw18 r2nt vssa 2f
 cw19 r2nb vssa 2f
 cw20 held vssd 2f
+cw29 helds vssd 2f
 cw21 rstb vssd 3f
 cw22 rst vssd 4f
 cw23 boostp vssa 5f

@@ -306,13 +306,13 @@ The serial trim register, the role-swap test mode, the real-number model and the
    * - B7
      - With back-to-back frames `first` rises at the start of the previous frame's H11, so a re-timing latch transparent in ph2 keeps the H0 level high through H11, and in swap mode set B would sample the pixel in H11 in place of the residue (d12 wrong).
      - costs margin
-     - Open: the analog re-timing of the swap mode is not built. Set A's pixel switch must be gated by ph1, the re-timed level and normal mode, and set B's by ph2, the re-timed level and swap mode, with a two-frame transistor run that checks d12.
-     - pending: test_mode
+     - The logic drives each kind of frame's H0 level from its own flop (`first`, `first_swap`), and every block re-times each level in the phase opposite its H0 (review of the test-mode analog amendment). Set B's pixel latch is transparent in ph1, so a swapped frame's level that rises in H11 cannot reach set B's pixel switch, which closes in ph2 only.
+     - `make swap-run`: back-to-back swapped frames on the transistor column at tt, the extended codes on their lines (spread) on either side of both thresholds
    * - B8
      - The analog blocks would take the mode from the held swap bit, which the tester may change in H0 of a frame in flight.
      - breaks function
-     - Open for the analog part, which must take the logic's per-frame mode. The model and the procedure change swap only with start low and a whole frame of idle clocks before the next start.
-     - pending: test_mode
+     - The analog blocks take no mode signal: each frame's kind is its own H0 level, which the logic decides at the frame's decision edge. The model and the procedure change swap only with start low and a whole frame of idle clocks before the next start.
+     - logic bench (the level of each frame's kind); `make swap-run`
    * - B9
      - The shift register had no reset, so sdo would stay unknown after reset.
      - fails CI
@@ -323,3 +323,39 @@ The serial trim register, the role-swap test mode, the real-number model and the
      - costs margin
      - The procedure rounds first and reports out of range only when the rounded code leaves 0 to 63, with the unrounded codes in the error.
      - tests/test_trim_procedure.py (set A +1.5 %, set B -1.5 %)
+
+Review of the test-mode analog amendment
+----------------------------------------
+
+The analog part of the test mode (two H0 levels from the logic, each re-timed in the phase opposite its H0 in the capacitor sets, the OTA and the comparators) was put to a fresh reviewer as an amendment, with the specification and the plan beside it. The reviewer worked the re-timing of every block in both modes by hand and the jumps in a scratch model of 12 decisions, with no ngspice run. It found no glitch or race in the re-timing, in back-to-back frames of either mode, in a direct change of mode or in a reset in a frame.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 28 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - A jump at a first-decision threshold weighs the set that takes the pixel against the set that makes pass 2 (+0.2 % on the first moves the jump by about -4.2 codes, on the second by about +2.3). A procedure that trimmed each set from its own mode with the other set at the middle code would leave set A at -0.22 % with set B at -0.6 %.
+     - misses a limit
+     - Already built so: the procedure reads both modes at four pairs of codes and solves both codes together (bilinear in the two codes), and `make swap-run` solves both sets' moves together from both modes' jumps.
+     - tests/test_trim_procedure.py (errors of both signs on each set); tests/test_swap_run.py
+   * - S2
+     - A swapped frame is decided at a rising edge, so a start launched from a rising edge has no hold margin there, and columns sharing start could run a period apart.
+     - costs margin
+     - Not changed: the flow constrains start as launched 0 ns to 50 ns after a rising edge, so hold at the rising-edge decision flop is timed, and the datasheet asks the same of the sensor's start. Registering start at a falling edge in both modes would remove the rule at the cost of half a period of latency in test mode.
+     - flow bench (hold_slack_ns, every path at the fast corner)
+   * - S3
+     - If the extended code were captured into the register that drives the trim and swap bits, shifting it out during conversions would move the trim units in a pass (about 1.3 % of the plate swing for the 32-unit group).
+     - breaks function
+     - Already built so: the shift register captures the code and shifts, and the held register that drives trim and swap loads only on supd (B9, datasheet Serial register).
+     - logic bench (serial register cases); reset test
+   * - S4
+     - The amendment gave a swapped frame's load as one clock period after a normal one's; normal and swapped loads are an odd number of half periods apart, and both load seven periods after the frame's decision edge.
+     - fails CI
+     - The datasheet gives the load as one half period after H11 in both modes; the swapped transistor run reads the code one period later than a normal frame's, while it is held.
+     - logic bench (load edges in both modes); `make swap-run` (dvalid high where each code is read)
+

@@ -29,7 +29,7 @@ set_input_delay -clock clk -min 0.0 [get_ports {hb lb}]
 # frame control and results
 set_input_delay -clock clk -max 50.0 [get_ports {start rst_n}]
 set_input_delay -clock clk -min 5.0 [get_ports {start rst_n}]
-set results [concat [get_ports {first dvalid dout[*]}] [get_ports -quiet {dext[*]}]]
+set results [concat [get_ports {first first_swap dvalid dout[*]}] [get_ports -quiet {dext[*]}]]
 set_output_delay -clock clk -max 50.0 $results
 set_output_delay -clock clk -min 0.0 $results
 

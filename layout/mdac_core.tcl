@@ -719,7 +719,7 @@ proc capset {half} {
         set out [lindex $fields end-1]
         set output [lsearch -inline -regexp [dict keys [dict get $pins $model]] {^(X|Y|Q)$}]
         # kit netlists order inputs as the cell's pins are listed there
-        set order [dict get {dlxtp_1 {D GATE} and2_1 {A B} and3_1 {A B C} nor2_1 {A B} or2_1 {A B} inv_1 {A} buf_1 {A}} $cell]
+        set order [dict get {dlxtp_1 {D GATE} and2_1 {A B} a22o_1 {A1 A2 B1 B2} and3_1 {A B C} nor2_1 {A B} or2_1 {A B} inv_1 {A} buf_1 {A}} $cell]
         set entry [list $cell]
         foreach name $order net [lrange $nets 0 [expr {[llength $order] - 1}]] { lappend entry $name $net }
         lappend entry $output $out
@@ -984,7 +984,7 @@ proc ota {} {
         }
         if {[string match sky130_fd_sc_hd__* $model]} {
             set cell [string range $model 17 end]
-            set order [dict get {dlxtp_1 {D GATE} nand2_1 {A B} inv_2 {A}} $cell]
+            set order [dict get {dlxtp_1 {D GATE} nand2_1 {A B} a22oi_1 {A1 A2 B1 B2} inv_2 {A}} $cell]
             set output [expr {$cell eq "dlxtp_1" ? "Q" : "Y"}]
             set entry [list $cell]
             foreach pin $order net [lrange $nets 0 [expr {[llength $order] - 1}]] { lappend entry $pin $net }

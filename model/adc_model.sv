@@ -11,6 +11,7 @@ module adc_model (
     input  logic        scap,
     input  logic        supd,
     output logic        first,
+    output logic        first_swap,
     output logic [9:0]  dout,
     output logic        dvalid,
     output logic [12:0] dext,
@@ -50,7 +51,7 @@ module adc_model (
 
   column_logic logic_top (
       .clk, .rst_n, .start, .ha, .la, .hb, .lb, .sclk, .sdi, .scap, .supd,
-      .first, .dout, .dvalid, .sdo, .trim_a, .trim_b, .swap, .dext
+      .first, .first_swap, .dout, .dvalid, .sdo, .trim_a, .trim_b, .swap, .dext
   );
 
   function automatic real gaussian();
@@ -114,9 +115,10 @@ module adc_model (
     end
   end
 
-  // a half period is H0 when the logic's level was high at its start, for the set of its phase
-  always @(posedge clk) pixel_half <= first && !swap;
-  always @(negedge clk) pixel_half <= first && swap;
+  // a half period is H0 when the level of its phase was high at its start, first for the clock's
+  // high half and first_swap for its low half
+  always @(posedge clk) pixel_half <= first;
+  always @(negedge clk) pixel_half <= first_swap;
 
   // held digits as the capacitor sets drive them, d = h - !(h || l)
   assign ha = digit_a > 0;

@@ -11,7 +11,7 @@ module tb_model;
   logic        start = 1'b0;
   real         vin = 0.0;
   logic        sclk = 1'b0, sdi = 1'b0, scap = 1'b0, supd = 1'b0;
-  logic        first, dvalid, sdo, swap;
+  logic        first, first_swap, dvalid, sdo, swap;
   logic [9:0]  dout;
   logic [12:0] dext;
   logic [5:0]  trim_a, trim_b;
@@ -126,7 +126,7 @@ module tb_model;
   end
 
   // each H0 ends on the edge that loads the frame before it, and the next input follows
-  always @(negedge first) begin
+  always @(negedge first or negedge first_swap) begin
     if (start) begin
       #1 if (frame > 0) begin
         if (chain_readout) begin

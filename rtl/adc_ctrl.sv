@@ -8,6 +8,7 @@ module adc_ctrl (
     input  logic        hb,
     input  logic        lb,
     output logic        first,
+    output logic        first_swap,
     output logic [9:0]  dout,
     output logic        dvalid,
     output logic [12:0] dext
@@ -18,7 +19,6 @@ module adc_ctrl (
   logic [2:0] period;
   logic       mode;
   logic       tail;
-  logic       first_fall, first_rise;
 
   // held digits as separate plus and minus bits, d = plus - minus
   logic [5:0] plus_a, minus_a;
@@ -43,24 +43,22 @@ module adc_ctrl (
 
   // a normal frame is decided at a falling edge with swap low, a swapped one at a rising edge
   // with swap high; each decision flop checks the other, so at most one frame is pending and
-  // swap matters only at a frame's decision
+  // swap matters only at a frame's decision. The analog part latches both levels, so they
+  // leave straight from these flops.
   always_ff @(negedge clk or negedge rst_n) begin
     if (!rst_n)
-      first_fall <= 1'b0;
+      first <= 1'b0;
     else
-      first_fall <= start && !swap && !first_rise && (!busy || period == 3'd5);
+      first <= start && !swap && !first_swap && (!busy || period == 3'd5);
   end
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n)
-      first_rise <= 1'b0;
+      first_swap <= 1'b0;
     else
-      first_rise <= start && swap && !first_rise && !first_fall
+      first_swap <= start && swap && !first_swap && !first
                     && (!busy || period == 3'd5 || (mode && period == 3'd4));
   end
-
-  // the two flops never switch at the same edge, so first cannot glitch
-  assign first = first_fall || first_rise;
 
   // a normal frame counts from the rising edge that begins H0, a swapped one from the rising
   // edge that ends it
@@ -75,10 +73,10 @@ module adc_ctrl (
     end else begin
       tail <= busy && period == 3'd5 && !mode;
 
-      if (first_fall || first_rise) begin
+      if (first || first_swap) begin
         busy   <= 1'b1;
         period <= 3'd0;
-        mode   <= first_rise;
+        mode   <= first_swap;
       end else if (busy) begin
         if (period == 3'd5)
           busy <= 1'b0;

@@ -11,6 +11,7 @@ module column_logic (
     input  logic        scap,
     input  logic        supd,
     output logic        first,
+    output logic        first_swap,
     output logic [9:0]  dout,
     output logic        dvalid,
     output logic [12:0] dext,
@@ -23,18 +24,19 @@ module column_logic (
   // sclk is asynchronous to clk: dext is captured between loads, and swap is updated while
   // start is low, because the frame decision samples it at a clk edge
   adc_ctrl control (
-      .clk   (clk),
-      .rst_n (rst_n),
-      .start (start),
-      .swap  (swap),
-      .ha    (ha),
-      .la    (la),
-      .hb    (hb),
-      .lb    (lb),
-      .first (first),
-      .dout  (dout),
-      .dvalid(dvalid),
-      .dext  (dext)
+      .clk       (clk),
+      .rst_n     (rst_n),
+      .start     (start),
+      .swap      (swap),
+      .ha        (ha),
+      .la        (la),
+      .hb        (hb),
+      .lb        (lb),
+      .first     (first),
+      .first_swap(first_swap),
+      .dout      (dout),
+      .dvalid    (dvalid),
+      .dext      (dext)
   );
 
   trim_chain serial (

@@ -19,6 +19,7 @@ def design(cells):
     ports = {name: {"direction": "input", "bits": [bit]}
              for bit, name in enumerate(["clk", "rst_n", "start", "ha", "la", "hb", "lb"], 2)}
     ports["first"] = {"direction": "output", "bits": [9]}
+    ports["first_swap"] = {"direction": "output", "bits": [35]}
     ports["dout"] = {"direction": "output", "bits": list(range(10, 20))}
     ports["dvalid"] = {"direction": "output", "bits": [20]}
     return {"modules": {"adc_ctrl": {"ports": ports, "cells": cells, "netnames": {}}}}
@@ -38,9 +39,11 @@ def kit(tmp_path):
 
 
 def test_kit_port_order(kit):
-    lines = logic_spice.netlist(design({"a": inverter(2, 9), "b": inverter(8, 12)}), kit)
+    cells = {"a": inverter(2, 9), "b": inverter(8, 12), "c": inverter(4, 35)}
+    lines = logic_spice.netlist(design(cells), kit)
     assert lines == ["x1 clk vssd vssd vddd vddd first sky130_fd_sc_hd__clkinv_1",
-                     "x2 lb vssd vssd vddd vddd dout2 sky130_fd_sc_hd__clkinv_1"]
+                     "x2 lb vssd vssd vddd vddd dout2 sky130_fd_sc_hd__clkinv_1",
+                     "x3 start vssd vssd vddd vddd first_swap sky130_fd_sc_hd__clkinv_1"]
 
 
 def test_open_output_gets_own_net(kit):
@@ -62,10 +65,11 @@ def test_cell_outside_kit_fails(kit):
         logic_spice.netlist(design({"a": cell}), kit)
 
 
-def test_missing_port_fails(kit):
+@pytest.mark.parametrize("port", ["dvalid", "first_swap"])
+def test_missing_port_fails(kit, port):
     broken = design({})
-    del broken["modules"]["adc_ctrl"]["ports"]["dvalid"]
-    with pytest.raises(ValueError, match="dvalid"):
+    del broken["modules"]["adc_ctrl"]["ports"][port]
+    with pytest.raises(ValueError, match=port):
         logic_spice.netlist(broken, kit)
 
 

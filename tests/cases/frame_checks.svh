@@ -9,6 +9,7 @@
   logic        start = 1'b0;
   logic        ha = 1'b0, la = 1'b0, hb = 1'b0, lb = 1'b0;
   logic        first;
+  logic        first_swap;
   logic [9:0]  dout;
   logic        dvalid;
   logic [12:0] dext;
@@ -24,6 +25,7 @@
   integer frames_started = 0;
 
   logic        exp_first = 1'b0;
+  logic        exp_first_swap = 1'b0;
   logic        exp_dvalid = 1'b0;
   logic [9:0]  exp_dout = '0;
   logic [12:0] exp_dext = '0;
@@ -95,14 +97,15 @@
 
   // reset clears the model as well
   always @(negedge rst_n) begin
-    half_index   = -1;
-    pending      = 1'b0;
-    tail_half    = 1'b0;
-    exp_first    = 1'b0;
-    exp_dvalid   = 1'b0;
-    exp_dout     = '0;
-    exp_dext     = '0;
-    valid_halves = 0;
+    half_index     = -1;
+    pending        = 1'b0;
+    tail_half      = 1'b0;
+    exp_first      = 1'b0;
+    exp_first_swap = 1'b0;
+    exp_dvalid     = 1'b0;
+    exp_dout       = '0;
+    exp_dext       = '0;
+    valid_halves   = 0;
   end
 
   // held digits as the capacitor sets present them, random while a set samples
@@ -118,15 +121,15 @@
   endtask
 
   function automatic logic frame_matches;
-    return first === exp_first && dvalid === exp_dvalid && dout === exp_dout
-           && dext === exp_dext;
+    return first === exp_first && first_swap === exp_first_swap && dvalid === exp_dvalid
+           && dout === exp_dout && dext === exp_dext;
   endfunction
 
   task automatic frame_mismatch;
     failures++;
-    $display("FAIL %0t first %b/%b dvalid %b/%b dout %0d/%0d dext %0d/%0d", $realtime,
-             first, exp_first, dvalid, exp_dvalid, dout, exp_dout,
-             $signed(dext), $signed(exp_dext));
+    $display("FAIL %0t first %b/%b first_swap %b/%b dvalid %b/%b dout %0d/%0d dext %0d/%0d",
+             $realtime, first, exp_first, first_swap, exp_first_swap, dvalid, exp_dvalid, dout,
+             exp_dout, $signed(dext), $signed(exp_dext));
   endtask
 
   always @(posedge dvalid) dvalid_rises++;

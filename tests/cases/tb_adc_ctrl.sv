@@ -61,8 +61,9 @@ module tb_adc_ctrl;
 
   task automatic check_outputs;
     checks++;
-    if ((^{first, dout, dvalid, dext}) === 1'bx)
-      unknown_output($sformatf("first=%b dvalid=%b dout=%b dext=%b", first, dvalid, dout, dext));
+    if ((^{first, first_swap, dout, dvalid, dext}) === 1'bx)
+      unknown_output($sformatf("first=%b first_swap=%b dvalid=%b dout=%b dext=%b", first,
+                               first_swap, dvalid, dout, dext));
     else if (!frame_matches())
       frame_mismatch();
   endtask

@@ -52,13 +52,17 @@ module tb_column_logic;
       if (pending) frame_swap = pending_swap;
       next_half(test_case == "directed" || test_case == "trim_capture");
 
-      if (half_index == 1) exp_first = 1'b0;
+      if (half_index == 1) begin
+        exp_first      = 1'b0;
+        exp_first_swap = 1'b0;
+      end
 
       if (start && exp_setting[12] == clk && (half_index == -1 || half_index == 11)) begin
         pending       = 1'b1;
         pending_swap  = clk;
-        exp_first     = 1'b1;
         decision_time = $realtime;
+        if (clk) exp_first_swap = 1'b1;
+        else exp_first = 1'b1;
       end
     end
   end
@@ -98,9 +102,10 @@ module tb_column_logic;
   // output checks, the trim chain after the frame outputs
   task automatic check_outputs;
     checks++;
-    if ((^{first, dout, dvalid, dext, sdo, trim_a, trim_b, swap}) === 1'bx) begin
-      unknown_output($sformatf("first=%b dvalid=%b dout=%b dext=%b sdo=%b trim_a=%b trim_b=%b swap=%b",
-                               first, dvalid, dout, dext, sdo, trim_a, trim_b, swap));
+    if ((^{first, first_swap, dout, dvalid, dext, sdo, trim_a, trim_b, swap}) === 1'bx) begin
+      unknown_output($sformatf({"first=%b first_swap=%b dvalid=%b dout=%b dext=%b sdo=%b ",
+                                "trim_a=%b trim_b=%b swap=%b"}, first, first_swap, dvalid, dout,
+                               dext, sdo, trim_a, trim_b, swap));
     end else if (!frame_matches()) begin
       frame_mismatch();
     end else if (sdo !== exp_chain[0] || {swap, trim_b, trim_a} !== exp_setting) begin
@@ -274,7 +279,7 @@ module tb_column_logic;
         periods(1);
         start = 1'b1;
         repeat (8) begin
-          @(posedge exp_first);
+          @(posedge exp_first or posedge exp_first_swap);
           #(35.0);
           shift(64'({!exp_setting[12], exp_setting[11:0]}), 13, seen);
           sclk_cycle(1'b0, 1'b0, 1'b1);

@@ -34,7 +34,7 @@ The column's serial register is a 13-bit shift register clocked by sclk. Columns
 |---|---|---|
 | 12:0 | dext | extended code, sum of d(k) 2^(12-k) for k = 1 to 12, two's complement |
 
-swap may change only while start is low and the frame in flight has loaded, and a capture must fall between two loads.
+swap may change only while start is low and the frame in flight has loaded, and a capture must fall between two loads. start is launched from the rising clock edge and must settle within 50 ns of it: a normal frame samples it at the next falling edge, a test-mode frame at the next rising edge, where its hold is timed by the flow.
 
 ## Conversion
 
@@ -51,9 +51,18 @@ The residue follows r(k) = 2 r(k-1) - d(k) Vr with r(0) the pixel and d in {-1, 
 
 The OTA is reset in ph1 of H0. Its inputs and outputs are tied to vcm, so that a residue that saturated in the previous conversion (an over-range pixel) leaves no charge behind. The floating bridge node of each set is reset to vcm while ph1e is high in H0. Set B's switches follow ph1 in H0 as in any other ph1 half period, but its DAC takes the zero decision there. With the decision held from the previous frame, its DAC switches opened at vrefp and vrefn just as the OTA reset let go, and left about 100 uV of the previous d12 on the next r1.
 
-The logic drives one level, `first`, which rises at the falling edge that begins the half period before H0 and falls at the falling edge that ends H0. Each block that uses it re-times it in a kit latch that is transparent in ph2, and gates the latched level with its own phase, so that it acts in H0 only and no logic or bridge delay can race a sampling edge.
+The logic drives two H0 levels, each straight from the flop that decides the frame. `first` marks a normal frame: it rises at the falling edge that begins the half period before H0 and falls at the falling edge that ends H0, which is a ph1 half period. `first_swap` (the analog net `firsts`) marks a test-mode frame, whose H0 is a ph2 half period: it rises at the rising edge before H0 and falls at the rising edge that ends it. At most one is high. Each block re-times each level in a kit latch that is transparent in the phase opposite its H0 (ph2 for `first`, ph1 for `first_swap`) and gates the latched level with the H0 phase, so that it acts in H0 only and no logic or bridge delay can race a sampling edge.
 
-In test mode (swap set) the roles of the sets are exchanged: the frame starts at the falling edge after start is seen high, so H0 is a ph2 half period, set B samples the pixel and gives d1, and set A gives d2. Every capture edge moves by half a period, d12 comes from set A, and the result loads one half period after H11. The logic samples swap once a frame, at the edge that decides the frame, and a change of mode costs one half period between frames. The extended code is read through the serial register. The analog blocks' re-timing of H0 in a ph2 half period is not built yet, so the test mode runs in the logic and in the model only (review B7, B8).
+| Block | Normal frame (`first`) | Test-mode frame (`firsts`) |
+|---|---|---|
+| set A | takes the pixel in ph1 (latch open in ph2) | spare pass in ph2 (latch open in ph1) |
+| set B | spare pass in ph1 (latch open in ph2) | takes the pixel in ph2 (latch open in ph1) |
+| OTA | reset in ph1 | reset in ph2 |
+| comparators | pixel plates and latch-input reset in ph1 | pixel plates and latch-input reset in ph2 |
+
+Each capacitor set's latches are transparent in its own phases: the pixel frame's level in its amplifying phase and the spare frame's in its sampling phase. Its bridge node is reset in H0 whichever pass it makes there, with its own early phase when it takes the pixel and the other set's when it makes the spare pass.
+
+In test mode (swap set) the roles of the sets are exchanged: the frame is decided at a rising edge with start seen high, so H0 is a ph2 half period, set B samples the pixel and gives d1, and set A gives d2. Every capture edge moves by half a period, d12 comes from set A, and the result loads one half period after H11. The logic samples swap once a frame, at the edge that decides the frame, and a change of mode costs one half period between frames. The analog blocks take the mode from the frame's own H0 level, never from the held swap bit (review B7, B8). The extended code is read through the serial register.
 
 Each set latches the comparators' outputs while it samples and holds them while it amplifies. The held digits drive the set's DAC switches through gates, with no path through the logic, and they are also what the logic captures: set A's at the rising edges that end H1, H3 ... H11 and set B's at the falling edges that end H2 ... H10. The DAC and the code therefore use one latched digit. dout and dvalid load at the falling edge one half period after H11, whether or not another frame starts, and dvalid stays high for twelve half periods.
 
@@ -109,7 +118,7 @@ Each input node of the dynamic latch carries a signal capacitor and a reference 
 
 ### Control logic
 
-The logic counts clock periods of a frame with posedge flops and keeps the digits in register files written at rising edges and at falling edges. A frame is decided by a negedge flop in normal mode and by a posedge flop in test mode, each of which checks the other, and `first` is the OR of the two. Frames of each mode load their own result registers, and an owner flag selects which drives dout and dext, so no register is written from both edges. In ngspice the logic runs through d_cosim as a Verilator library, with adc_bridge inputs at vddd/2 and dac_bridge outputs followed by kit buffers. For the power bench it is the synthesised sky130_fd_sc_hd netlist of adc_ctrl on transistors (412 cells, 88 flops, swap tied to vssd).
+The logic counts clock periods of a frame with posedge flops and keeps the digits in register files written at rising edges and at falling edges. A frame is decided by a negedge flop in normal mode and by a posedge flop in test mode, each of which checks the other and drives its own H0 level (`first`, `first_swap`) with no gate after it. Frames of each mode load their own result registers, and an owner flag selects which drives dout and dext, so no register is written from both edges. In ngspice the logic runs through d_cosim as a Verilator library, with adc_bridge inputs at vddd/2 and dac_bridge outputs followed by kit buffers. For the power bench it is the synthesised sky130_fd_sc_hd netlist of adc_ctrl on transistors (417 cells, 88 flops, swap tied to vssd).
 
 The macro's logic, column_logic, goes through the PDK's stock OpenROAD flow for sky130hd by `flow/run.sh` (`make flow`), with the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty views, which bound the supply and temperature range, a hold margin of 0.1 ns and a 5 % derate. Setup is then timed at the slow corner and hold at the fast one, each with one corner's Liberty loaded (flow/slack.tcl). The clock is constrained at 1.5 MHz and sclk at 10 MHz, and the crossings between them are bounded at 100 ns.
 
@@ -121,8 +130,8 @@ The macro's logic, column_logic, goes through the PDK's stock OpenROAD flow for 
 
 | d_cosim vector | Bits, most significant first |
 |---|---|
-| input din[6:0] | clk, rst_n, start, ha, la, hb, lb |
-| output dout_vec[24:0] | first, dout[9:0], dvalid, dext[12:0] |
+| input din[7:0] | swap, clk, rst_n, start, ha, la, hb, lb |
+| output dout_vec[25:0] | first, first_swap, dout[9:0], dvalid, dext[12:0] |
 
 ## Trim procedure
 

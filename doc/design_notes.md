@@ -106,6 +106,8 @@ The same deck with `method=gear` converted -126 mV to 383 (the line through the 
 
 **On the extraction a frame remembers the one before.** Hand runs of the search deck on the extraction at tt read set A's r1 for a +40 mV frame as 76.64 mV after a frame with no input and 76.14 mV after a -40 mV frame, at code 0 and again at code 63 (77.57 and 77.10 mV), while the -40 mV frames after a +40 mV frame agreed within 2 uV. The same deck on the schematic core agrees within 1 uV. Saved nodes show no differential difference at the end of H0; the two frames differ only in common mode (0.3 mV to 0.4 mV on the tail, the CMFB sense node and the outputs), and the differential difference appears while the summing nodes float between ph1 falling and ph2 rising, as 0.33 mV on set A's top plates. So a common-mode history that the CMFB carries from frame to frame turns into a differential error through the drawing's asymmetry; which asymmetry was not found. In the trim bench the +40 mV frame followed a frame with no input and the -40 mV frame followed the +40 mV one, which biased set A's measured gain by about 0.3 %, and the first frames after the codes changed read set A 0.26 % low. The trim bench now puts a frame with no input before every measured frame (8 frames in the search, 4 at the corner, against 5 and 3 before). Reading both measured frames after a +40 mV frame instead (6 and 3 frames) was tried on the extraction and gave set A a step of 0.061 % at tt and a trimmed error of 0.61 %, so the memory reaches back further than one frame, and that scheme was dropped. The memory itself stays: about 1.2 % of the previous frame's input on r1, or 0.6 % referred to the input, is row-to-row crosstalk in an image sensor, and no row of the specification measures it yet. With it, and with set A's later passes about 0.5 % above its trimmed pixel pass, the converter's INL on the extraction reads 1.138 LSB at tt, 0.759 at ss_cold and 1.017 at ff_hot, against 0.579, 0.549 and 0.640 on the schematic core (fresh-clone `.ci/run` at 79ca092 and at 1dcd6a5).
 
+**The capset's logic row came out 0.34 um longer than its slot with the test mode's re-timing.** The pixel and spare levels each take a dlxtp_1 and the bridge reset an a22o_1, which replace two and2_1, an inv_1 and the and2_1 of the old reset: the same 12.88 um of cells. With the a22o_1 placed after the selects, `make layout` stopped at a row of 82.34 um against 82 um, because the pins of neighbouring cells then needed more fill cells between them. Placed after the decision latch group it fits, and DRC, LVS and extraction of the core pass (`signoff run signoff/mdac_core.toml --only drc,lvs,pex`); the core grew from 178,900 um2 to 180,380 um2 by the one more channel bus for firsts.
+
 ## Model and trim procedure
 
 **A set's digit outputs in the model stayed unknown for a first frame with a zero digit.** The model drove ha, la, hb and lb from an `always @*` block on the held digits. Icarus runs such a block only when an input changes, and the held digits start at zero, so a first frame whose d1 was 0 left set A's outputs unknown and the first result read x (an input of +0.1 V). The outputs are continuous assignments now.
