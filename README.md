@@ -50,7 +50,7 @@ Every bench that instantiates the MDAC core simulates the extraction of the draw
 | Routing, DRC and antenna violations of the logic, stock OpenROAD flow | 0 | 0 | | met |
 | Setup slack at the slow corner, hold slack at the fast corner, 5 % derate | at least 0 ns | 49.50 ns, 0.121 ns | | met |
 
-With the transistor trim search's codes instead of the procedure's, the model reads a DNL of 0.90 to 1.04 LSB at the four corners (same run; the SNDR with those codes is not printed), because set A's DAC step is about 0.8 % of Vr smaller than its gain implies, which the procedure trims out and a small-signal gain of two does not (datasheet, Real-number model). The test mode is built in the logic and the model only, so the procedure has not been run on the transistor column. On the extraction a frame's first residue also moves by about 1.2 % of the previous frame's input, which the schematic does not show (design notes, Layout). The crossings and the tolerance run are in the datasheet (Crossings, Conversion tolerance).
+With the transistor trim search's codes instead of the procedure's, the model reads a DNL of 0.90 to 1.04 LSB at the four corners (same run; the SNDR with those codes is not printed), because set A's DAC step is about 0.8 % of Vr smaller than its gain implies, which the procedure trims out and a small-signal gain of two does not (datasheet, Real-number model). The test mode is built in the logic, the model and the analog blocks. On the transistor column at tt (`make swap-run` at 3c4663e) the extended code's jumps at the search's codes give the procedure's codes 29.0 and 23.4 against the search's 49 and 35, 20 and 12 steps apart, where one step was the aim; that miss is on the pending list with its analysis (datasheet, Test mode on the transistor column). On the extraction a frame's first residue also moves by about 1.2 % of the previous frame's input, which the schematic does not show (design notes, Layout). The crossings and the tolerance run are in the datasheet (Crossings, Conversion tolerance).
 
 ## Use
 
@@ -66,7 +66,7 @@ Run the tests: pytest, then `signoff run` on each configuration in `signoff/`:
 
 `.ci/run` installs the Python packages (pytest, numpy, and matplotlib for the plots) and runs `make check`.
 
-`make flow` takes the logic through the OpenROAD flow alone, `make plots` writes the datasheet's plots from a model run and a settle run at tt (adc/plots.py), and `make corner-table` prints the datasheet's table of every row at every corner from the last `make check` (adc/corner_table.py). Two sweeps are kept outside CI, and their results are recorded in the datasheet. `make crossings` runs each block's shortest bench at the crossings of the specification's ranges (sf and fs at 1.71 V and both temperature ends, and the passives against the transistors), and `make tolerance` converts the eight inputs again with reltol ten times tighter and a 2 ns maximum step and prints the code differences. Both use the configuration `benches/sweeps.toml`, which adds those corners and the comparison bench to the sign-off configuration.
+`make flow` takes the logic through the OpenROAD flow alone, `make plots` writes the datasheet's plots from a model run and a settle run at tt (adc/plots.py), and `make corner-table` prints the datasheet's table of every row at every corner from the last `make check` (adc/corner_table.py). Three runs are kept outside CI, and their results are recorded in the datasheet. `make crossings` runs each block's shortest bench at the crossings of the specification's ranges (sf and fs at 1.71 V and both temperature ends, and the passives against the transistors), and `make tolerance` converts the eight inputs again with reltol ten times tighter and a 2 ns maximum step and prints the code differences, and `make swap-run` reads the extended code's jumps at both first-decision thresholds in both modes on the transistor column at tt (about 45 minutes on four cores). All three use the configuration `benches/sweeps.toml`, which adds those corners and benches to the sign-off configuration.
 
 ## Layout of the repository
 

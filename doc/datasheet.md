@@ -18,7 +18,7 @@ crag-column is one column of a global-shutter image sensor readout: a 10-bit cyc
 | dout0 to dout9, dvalid | out | conversion result, and its valid flag |
 | vdda, vssa, vddd, vssd | supply | 1.71 V to 1.89 V, analog and digital |
 
-The trim codes and the test mode come from the serial register. In the transistor benches the column's trim nets (trima0 to trima5, trimb0 to trimb5) are driven by sources that stand for the held register, and the logic in d_cosim is adc_ctrl with swap held low; the register itself is run in Icarus (logic bench, reset test) and through the OpenROAD flow.
+The trim codes and the test mode come from the serial register. In the transistor benches the column's trim nets (trima0 to trima5, trimb0 to trimb5) are driven by sources that stand for the held register, and the logic in d_cosim is adc_ctrl with swap held low (high in the test-mode run, `make swap-run`); the register itself is run in Icarus (logic bench, reset test) and through the OpenROAD flow.
 
 ## Registers
 
@@ -114,7 +114,7 @@ The loop bench breaks the differential loop between the core's ports otap and ot
 
 ### Comparator
 
-Each input node of the dynamic latch carries a signal capacitor and a reference capacitor a quarter of its size. In H0, while ph1e is high, the input nodes are reset to vcm with the outer plates at vcm. The reference capacitors then move to the references, which places the trip point at (refp - refn)/4 by a capacitor ratio, and the signal capacitors move to the pixel for the rest of H0 and to the residue afterwards. The second comparator has refp and refn swapped and trips at -Vr/4. The latch's outputs set an SR hold latch of two nand2_1 through buffers, and the hold latch drives the digit line through a buf_2: the line crosses the drawn core to both capsets and carries 139 fF to 158 fF in the extraction.
+Each input node of the dynamic latch carries a signal capacitor and a reference capacitor a quarter of its size. In the first 30 ns to 40 ns of H0, timed by a starved inverter that the pixel select starts in either mode, the input nodes are reset to vcm with the outer plates at vcm. The reference capacitors then move to the references, which places the trip point at (refp - refn)/4 by a capacitor ratio, and the signal capacitors move to the pixel for the rest of H0 and to the residue afterwards. The second comparator has refp and refn swapped and trips at -Vr/4. The latch's outputs set an SR hold latch of two nand2_1 through buffers, and the hold latch drives the digit line through a buf_2: the line crosses the drawn core to both capsets and carries 139 fF to 158 fF in the extraction.
 
 ### Control logic
 
@@ -143,7 +143,20 @@ The trim is set on the tester at 27 C and 1.8 V, with `adc/trim_procedure.py`. T
 4. Each mode's jump is fitted as a bilinear function of the two codes over the four pairs, and both jumps are solved to zero together. The codes are measured again at the answer +-8 codes (and once more if the answer leaves that bracket), because far from the answer later decisions bend the jump.
 5. The codes are rounded. A code that rounds outside 0 to 63 is reported as out of range, with the unrounded answer.
 
-Zero jump in both modes means a gain of two within 1/(1 + A beta) for both sets. The procedure refuses a record of the wrong length, with unknown or non-integer codes, codes outside -4095 to 4095, inputs that do not rise, a side whose codes do not rise with the input, a code far off its line, or no jump where one must be. On the model, with gain errors of +-0.05 % and +-0.5 % on each set, comparator offsets drawn with a sigma of 8 mV and 260 uV of input-referred noise, the procedure chose codes within one step of the known answer in every case, and reported +1.5 % on set A and -1.5 % on set B as out of range (tests/test_trim_procedure.py). It has not been run on the transistor column, because the analog part of the test mode is not built.
+Zero jump in both modes means a gain of two within 1/(1 + A beta) for both sets. The procedure refuses a record of the wrong length, with unknown or non-integer codes, codes outside -4095 to 4095, inputs that do not rise, a side whose codes do not rise with the input, a code far off its line, or no jump where one must be. On the model, with gain errors of +-0.05 % and +-0.5 % on each set, comparator offsets drawn with a sigma of 8 mV and 260 uV of input-referred noise, the procedure chose codes within one step of the known answer in every case, and reported +1.5 % on set A and -1.5 % on set B as out of range (tests/test_trim_procedure.py).
+
+### Test mode on the transistor column
+
+`make swap-run` (adc/swap_run.py) runs the column with the extracted core and the logic in d_cosim at tt. It takes the trim search's codes, then converts 20 inputs 0.41 mV apart across each first-decision threshold in each mode, after two frames at the first input whose codes are dropped, with the frames back to back. The extended code is read at the logic's outputs while dvalid is high, and the first decision from the set that took the pixel. The lines either side of the decision's change are fitted as in step 3, with no guard (a transient has no noise), and the two modes' jumps, each averaged over both thresholds, are solved for both sets' code moves along the search's own gain lines. Only one pair of codes is run, because the production procedure's 400 to 1200 conversions a sweep would take tens of hours on the transistors. The figures below come from `make swap-run` at 3c4663e (extracted core, tt).
+
+| Mode | Threshold, mV | Jump, codes | Standard error, codes | Spread about the lines, codes |
+|---|---|---|---|---|
+| normal, +Vr/4 | +125.41 | -11.89 | 1.52 | 1.71 |
+| normal, -Vr/4 | -126.24 | -11.04 | 1.27 | 1.52 |
+| test, +Vr/4 | +125.83 | -2.44 | 1.47 | 1.70 |
+| test, -Vr/4 | -125.83 | 0.00 | 1.36 | 1.57 |
+
+In test mode set B took the pixel and gave d1 in every frame, and back-to-back swapped frames gave extended codes on their lines, so d12 came from set A as the logic expects (review B7). With the search's codes (49/35) the normal mode's jump is -11.5 codes and the test mode's -1.2, and the procedure's solution is 29.0 for set A and 23.4 for set B: 20 and 12 steps from the search, where one step was the aim. Set A's move has the sign and about twice the size of the model's (the procedure on the model chose codes 7 to 13 from the search's, Real-number model), which fits a DAC step of set A that its small-signal gain does not show; set B's moves the other way from the model's, so the model does not carry the test mode's jump. Neither cause is found, and the miss is kept on the pending list (trim_procedure_transistors). The spread of 1.5 to 1.7 codes, about 0.4 mV at the input, is more than the quantiser's 0.3 code, so each jump is known to about 1.4 codes, about two steps of set A.
 
 ## Real-number model
 
@@ -205,11 +218,11 @@ The MDAC core, `mdac_core`, is drawn by `layout/mdac_core.tcl`, a Magic script t
 
 | Cell | Area | DRC | LVS |
 |---|---|---|---|
-| mdac_core | 178,900 um2 | 0 errors (KLayout deck and Magic's full rules) | match |
+| mdac_core | 180,380 um2 | 0 errors (KLayout deck and Magic's full rules) | match |
 | capset | 38,305 um2 | 0 errors | match |
-| ota | 23,695 um2 | 0 errors | match |
+| ota | 24,179 um2 | 0 errors | match |
 
-The capacitances below come from the extraction of the core as drawn at this commit (`signoff run signoff/mdac_core.toml --only pex`, which extracts the three cells from the one GDS); the other figures name their runs. The configuration `signoff/mdac_core.toml` (kind analog) checks DRC and LVS of the three cells and holds the core's settling row. Because the bias, clock generator and comparators that the settle bench runs around the core are not drawn, `signoff run` cannot judge that row there (pending), so that configuration runs no bench, and the models configuration judges the same settle bench on the same extraction for its settling row. The models configuration `signoff/cyclic_adc.toml` gives mdac_core its layout (parasitics "c"), so that every bench that instantiates the core (trim, converter, loop, settle, power) simulates the extraction, with the other blocks as schematics.
+Areas, DRC and LVS come from `signoff run signoff/mdac_core.toml --only drc,lvs,pex` at 3c4663e. The capacitances below come from the extraction of the core as drawn at 28df28b (`--only pex`, which extracts the three cells from the one GDS); at 3c4663e the channel carries one more bus (firsts) and each capset two more re-timing cells, and the trim bench at tt reads the bridge node at 45.36 fF as before, while the other nets were not measured again. The other figures name their runs. The configuration `signoff/mdac_core.toml` (kind analog) checks DRC and LVS of the three cells and holds the core's settling row. Because the bias, clock generator and comparators that the settle bench runs around the core are not drawn, `signoff run` cannot judge that row there (pending), so that configuration runs no bench, and the models configuration judges the same settle bench on the same extraction for its settling row. The models configuration `signoff/cyclic_adc.toml` gives mdac_core its layout (parasitics "c"), so that every bench that instantiates the core (trim, converter, loop, settle, power) simulates the extraction, with the other blocks as schematics.
 
 Three faults of the first drawing were found on its extraction and mended (design notes, Layout): the comparator's hold latch could not drive the 139 fF to 158 fF of digit line across the core; the trim bits had 0.3 fF to 2.0 fF to the top plates and the summing nodes, up to nine times a bit's own share; and each summing node's coupling to the outputs, which is never switched, makes set A's pixel pass read about 0.5 % below the passes that start from a residue. The couplings from the summing nodes to the outputs remain, and so does a memory of the previous frame that the schematic does not show (design notes, Layout).
 

@@ -110,6 +110,8 @@ The same deck with `method=gear` converted -126 mV to 383 (the line through the 
 
 ## Model and trim procedure
 
+**On the transistor column the procedure's codes are 20 and 12 steps from the trim search's (not mended).** `make swap-run` at 3c4663e (extracted core, tt, the search's codes 49/35) read the extended code's jump at -11.9 and -11.0 codes in normal mode and -2.4 and 0.0 in test mode, each with a standard error of 1.3 to 1.5 codes, and the codes that zero both jumps are 29.0 and 23.4. The search sets each set's small-signal gain to two from +-40 mV frames with no decision change, while the jump also carries whatever the DAC moves when d1 changes, so a normal-mode jump of -11.5 codes means, if set B's DAC step is right, that set A's differs from what its small-signal gain implies by about 0.56 % (1 - W_A = -11.5/2048). The model with the transistors' parameters moved set A the same way by about half as much and set B the other way (datasheet, Real-number model), so the model does not carry the test-mode jump. Candidates not yet separated: the summing node's unswitched coupling to the outputs, which makes the pixel pass start from the OTA reset and every other pass from the previous residue, and the comparators' strobe kick, which moves with the decision. The codes shipped would be the procedure's; the rows are judged with them on the model and with the search's on the transistors.
+
 **A set's digit outputs in the model stayed unknown for a first frame with a zero digit.** The model drove ha, la, hb and lb from an `always @*` block on the held digits. Icarus runs such a block only when an input changes, and the held digits start at zero, so a first frame whose d1 was 0 left set A's outputs unknown and the first result read x (an input of +0.1 V). The outputs are continuous assignments now.
 
 **dvalid stays high through back-to-back frames.** The model bench first took each result at the rising edge of dvalid and got one result for 25 frames, because a load every twelve half periods keeps dvalid high. Results are taken at the edge that loads them, the one ending H0 of the next frame.
