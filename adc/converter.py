@@ -117,16 +117,21 @@ tran {step:.3g} {stop:.6e}
     return deck, names
 
 
-def read_code(values, index, level):
+def read_word(values, index, level, key="bit", port="dout", width=10):
+    """Unsigned word of a frame from its measured output bits, read while dvalid is high."""
     code = 0
-    for bit in range(10):
-        voltage = values[f"bit{index}_{bit}"]
+    for bit in range(width):
+        voltage = values[f"{key}{index}_{bit}"]
         if 0.2 * level < voltage < 0.8 * level:
-            raise spice.SimulationError(f"frame {index}: dout{bit} is not a logic level ({voltage:.3f} V)")
+            raise spice.SimulationError(f"frame {index}: {port}{bit} is not a logic level ({voltage:.3f} V)")
         code |= (voltage > level / 2) << bit
     if values[f"valid{index}"] < 0.8 * level:
-        raise spice.SimulationError(f"frame {index}: dvalid is low when dout is read")
+        raise spice.SimulationError(f"frame {index}: dvalid is low when {port} is read")
     return code
+
+
+def read_code(values, index, level):
+    return read_word(values, index, level)
 
 
 def first_valid_us(values):

@@ -24,14 +24,7 @@ def sweep_inputs(threshold):
 
 def read_extended(values, index, level):
     """Signed extended code from the 13 dext bits, two's complement."""
-    code = 0
-    for bit in range(13):
-        voltage = values[f"ext{index}_{bit}"]
-        if 0.2 * level < voltage < 0.8 * level:
-            raise spice.SimulationError(f"frame {index}: dext{bit} is not a logic level ({voltage:.3f} V)")
-        code |= (voltage > level / 2) << bit
-    if values[f"valid{index}"] < 0.8 * level:
-        raise spice.SimulationError(f"frame {index}: dvalid is low when dext is read")
+    code = converter.read_word(values, index, level, key="ext", port="dext", width=13)
     return code - (1 << 13) if code >> 12 else code
 
 
