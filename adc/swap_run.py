@@ -5,7 +5,7 @@ from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
-from adc import bench, converter, measure, spice, trim, trim_procedure
+from adc import converter, measure, spice, trim, trim_procedure
 
 VR = 0.5
 POINTS = 20
