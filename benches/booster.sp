@@ -248,6 +248,8 @@ vbgn xbst.xota.boostn xbst.xota.gaten dc 0 ac 0
 ibgp 0 xbst.xota.gatep dc 0 ac 0
 ibgn 0 xbst.xota.gaten dc 0 ac 0
 .nodeset v(xbst.outp)=0.9 v(xbst.outn)=0.9 v(xbst.sump)=0.9 v(xbst.sumn)=0.9 v(xbst.vcmfb)=0.7
+* the swapped frame's reset latch is opaque with ph1 held low, so its state is set here
+.nodeset v(xbst.xota.helds)=0
 
 
 .control

@@ -52,6 +52,9 @@ cln resnl 0 500f
 
 xhigh vinp vinn resph resnh vrefp vrefn vcm first 0 ph1 ph2 strobe qh qhb vdda 0 vddd 0 comparator
 xlow vinp vinn respl resnl vrefn vrefp vcm first 0 ph1 ph2 strobe ql qlb vdda 0 vddd 0 comparator
+* the test mode's re-timing latches start opaque in the first ph2 half period; a swapped frame's
+* level left high there would run the reset timer just before H0, so both start as a normal frame leaves them
+.nodeset v(xhigh.frames)=0 v(xlow.frames)=0
 
 * two capacitor-set decision latches on each output
 vload vload 0 {vddd}

@@ -54,6 +54,9 @@ crn resn 0 500f
 
 xhigh pixph pixnh resp resn vrefp vrefn vcm first 0 ph1 ph2 strobe qh qhb vdda 0 vddd 0 comparator
 xlow pixpl pixnl resp resn vrefn vrefp vcm first 0 ph1 ph2 strobe ql qlb vdda 0 vddd 0 comparator
+* the test mode's re-timing latches start opaque in the first ph2 half period; a swapped frame's
+* level left high there would run the reset timer just before H0, so both start as a normal frame leaves them
+.nodeset v(xhigh.frames)=0 v(xlow.frames)=0
 
 vload vload 0 {vddd}
 xlh1 qh ph1 0 0 vload vload dh1 sky130_fd_sc_hd__dlxtp_1

@@ -69,6 +69,9 @@ ldcn dcn xcore.sumn 1e12
 bcm cmdc 0 v = max(0.3, min(1.5, v(vbn) + 0.5*(v(outp) + v(outn)) - v(vcm)))
 lcm cmdc vcmfb 1e12
 .nodeset v(outp)=0.9 v(outn)=0.9 v(xcore.sump)=0.9 v(xcore.sumn)=0.9 v(otap)=0.9 v(otan)=0.9 v(vcmfb)=0.7
+* the test mode's re-timing latches are opaque with ph1 held low, so their state is set here as a
+* normal frame's ph1 half period would leave it
+.nodeset v(xcore.xota.helds)=0 v(xcore.xseta.spare)=0 v(xcore.xsetb.pix)=0 v(xhigh.frames)=0 v(xlow.frames)=0
 
 .control
 set num_threads=1

@@ -243,6 +243,8 @@ ldcn dcn sumn 1e12
 bcm cmdc 0 v = max(0.3, min(1.5, v(vbn) + 0.5*(v(outp) + v(outn)) - v(vcm)))
 lcm cmdc vcmfb 1e12
 .nodeset v(outp)=0.9 v(outn)=0.9 v(sump)=0.9 v(sumn)=0.9 v(oap)=0.9 v(oan)=0.9 v(vcmfb)=0.7
+* the swapped frame's reset latch is opaque with ph1 held low, so its state is set here
+.nodeset v(xota.helds)=0
 
 * kT/C at the run's temperature and cap corner, from one MIM unit and a plain resistor
 rkt kt 0 1meg
