@@ -318,33 +318,35 @@ No bench reuses another run's results. The fresh-clone `.ci/run` at 28df28b (8 c
 
 ### Crossings
 
-`make crossings` runs each block's shortest bench at the crossings of the specification's ranges, outside CI. The figures below come from `signoff sim` of benches/sweeps.toml with 209ea90's circuits and benches (a one-unit bridge, the input read behind the pixel source's 2 kOhm), the MDAC core extracted, nominal samples (loop, comparator, clock generator and settle benches with 2b69619's, which 209ea90 did not change; the trim bench with 209ea90's frames). The crossings were not run again with the 1.505 um bridge unit or the input read at the source. Figures that break a limit are marked.
+`make crossings` runs each block's shortest bench at the crossings of the specification's ranges, outside CI. The figures below come from `signoff sim` of benches/sweeps.toml with the circuits of 3c4663e (the 1.505 um bridge unit, the input read at the pixel source, the test mode's re-timing), the MDAC core extracted, nominal samples. The loop bench is from 8b0b641, whose deck starts the test mode's opaque latches as a normal frame leaves them: at 3c4663e its operating point took the OTA's swapped-frame reset on at sf_hot and fs_hot and gave no margin there (design notes, Benches). Figures that break a limit are marked.
 
 | Crossing | Process, supply, temperature, passives | OTA DC gain, dB | Wide-swing gain, dB | Differential margin, deg | Common-mode margin, deg |
 |---|---|---|---|---|---|
-| sf_cold | sf, 1.71 V, -20 C | 87.8 | 86.5 | 77.2 | 79.1 |
-| sf_hot | sf, 1.71 V, 85 C | 83.1 | 80.7 | 76.5 | 83.2 |
-| fs_cold | fs, 1.71 V, -20 C | 93.9 | 88.0 | 77.7 | 76.2 |
-| fs_hot | fs, 1.71 V, 85 C | 86.0 | 81.2 | 76.6 | 82.9 |
-| ss_passives_low | ss, 1.71 V, -20 C, res and cap low | 82.0 | 81.3 | 85.3 | 72.1 |
-| ff_passives_high | ff, 1.89 V, 85 C, res and cap high | no value (missed) | 85.0 | 77.8 | 83.6 |
+| sf_cold | sf, 1.71 V, -20 C | 87.4 | 86.5 | 77.4 | 79.0 |
+| sf_hot | sf, 1.71 V, 85 C | 83.1 | 80.7 | 76.7 | 83.1 |
+| fs_cold | fs, 1.71 V, -20 C | 88.9 | 88.0 | 77.8 | 76.1 |
+| fs_hot | fs, 1.71 V, 85 C | 83.2 | 81.2 | 76.7 | 82.9 |
+| ss_passives_low | ss, 1.71 V, -20 C, res and cap low | 82.0 | 81.3 | 85.4 | 72.2 |
+| ff_passives_high | ff, 1.89 V, 85 C, res and cap high | 91.4 | 85.0 | 77.9 | 83.6 |
 
 | Crossing | Trimmed gain error, % (at most 0.08) | Trim step, % (at most 0.04) | Trim range, % (at least 1.2) | Codes A/B | Settling, ns (at most 150) | Comparator trips, mV | Decision, ns |
 |---|---|---|---|---|---|---|---|
-| sf_cold | 0.124 (missed, set A) | 0.0400 | 1.208 | 47/32 | 117.9 | +124.0 / -124.0 | 2.01 |
-| sf_hot | 0.108 (missed, set A) | 0.0400 | 1.208 | 47/32 | 109.5 | +126.0 / -126.0 | 2.55 |
-| fs_cold | 0.064 | 0.0394 | 1.221 | 51/34 | 95.7 | +126.0 / -124.0 | 2.59 |
-| fs_hot | 0.051 | 0.0394 | 1.221 | 51/34 | 110.2 | +126.0 / -124.0 | 2.62 |
-| ss_passives_low | 0.060 | 0.0394 | 1.150 (missed) | 63/38 | 108.6 | +126.0 / -124.0 | 2.80 |
-| ff_passives_high | 0.035 | 0.0401 (missed) | 1.220 | 39/29 | 108.9 | +124.0 / -124.0 | 1.79 |
+| sf_cold | 0.036 | 0.0396 | 1.220 | 49/33 | 117.9 | +124.0 / -124.0 | 2.03 |
+| sf_hot | 0.031 | 0.0396 | 1.220 | 49/33 | 108.9 | +120.0 / -126.0 | 2.52 |
+| fs_cold | 0.090 (missed, set B) | 0.0396 | 1.232 | 50/35 | 95.2 | +118.0 / -124.0 | 2.71 |
+| fs_hot | 0.068 | 0.0396 | 1.232 | 50/35 | 110.1 | +126.0 / -124.0 | 2.73 |
+| ss_passives_low | 0.053 | 0.0395 | 1.161 (missed) | 63/39 | 106.2 | +124.0 / -124.0 | 2.80 |
+| ff_passives_high | 0.038 | 0.0396 | 1.230 | 39/29 | 169.2 (missed) | +116.0 / -134.0 | 1.79 |
 
-The clock generator bench finished at every crossing: non-overlap 2.0 ns to 3.0 ns, early phases 15.5 ns to 23.5 ns ahead of the main ones, strobe recovery 11.1 ns to 17.7 ns. The comparator pixel bench at input common modes of 0.85 V and 0.95 V at ss_cold was not run.
+The clock generator bench finished at every crossing: non-overlap 2.0 ns to 3.0 ns, early phases 15.5 ns to 23.5 ns ahead of the main ones, strobe recovery 11.1 ns to 17.6 ns. The comparator's first-decision threshold through the pixel path at ss_cold (comparator_pixel) reads +-130.5 mV at an input common mode of 0.85 V and +-124.5 mV at 0.95 V.
 
-Four crossings break a row, and none is mended:
+Three crossings break a row, and none is mended:
 
-- ff_passives_high: the loop bench's small-signal OTA gain has no value. The input that holds the output at +5 mV came out at -0.16 uV and the one for -5 mV at +0.16 uV, so the transfer near balance turns over within 0.3 uV of input and the decibel of a negative ratio stops the run; the gains over +-0.25 V and +-0.26 V a side read 86.6 dB and 85.0 dB. The trim step reads 0.0401 % with the cap high.
-- sf_cold and sf_hot: set A's gain after trim reads 0.124 % and 0.108 % low at 1.71 V with codes chosen at 27 C and 1.8 V, while set B's is within 0.01 %.
-- ss_passives_low: the trim search chose set A's last code (63) and the range reads 1.150 % with the cap low, so set A sits at the trim's reach.
+- fs_cold: set B's gain after trim reads 0.090 % high at 1.71 V and -20 C, with codes chosen at 27 C and 1.8 V (set A -0.034 %). At 209ea90 the sf crossings missed instead, on set A (0.124 % and 0.108 %).
+- ss_passives_low: the trim search chose set A's last code (63) and the range reads 1.161 % with the cap low, so set A sits at the trim's reach, as at 209ea90 (1.150 %).
+- ff_passives_high: the -0.5 V step's residue undershoots its final value by 0.114 mV at 150 ns and recovers with a time constant of about 60 ns, so it enters the 0.1 mV band at 169 ns (108.9 ns at 209ea90, 99.9 ns for the +0.5 V step here). The slow tail is not traced to a node.
+
+The comparator's trips moved with the test mode's re-timing at three crossings: at ff_passives_high both read 9 mV low (+116.0 / -134.0) and at sf_hot the high one 5 mV low, where the comparator of 0f4336e reads +124.0 / -124.0 at ff_passives_high and +126.0 / -124.0 at fs_cold in the same bench. At fs_cold the shift came from the latch state at the start of the deck and is gone at 8b0b641 (+124.0 / -124.0); at ff_passives_high and sf_hot it stays (8b0b641), and driving the reset timer from ph1 again in a scratch copy left +120.0 / -124.0 at ff_passives_high, so the cause is not found. Shifts of this size are well inside the +-62 mV that the 1.5-bit stage tolerates.
 
 ### Conversion tolerance
 

@@ -24,6 +24,8 @@ Each entry is a failure met while designing, with its cause and the fix. Every f
 
 **Two mismatch samples at ss_hot found no operating point on the extracted core.** In the fresh-clone `.ci/run` at 79ca092 the corner deck of the trim bench at ss_hot (85 C, 1.71 V) stopped for samples 2 and 7: the transient's operating point failed under Newton, gmin stepping and source stepping, with the clock generator's nodes running off to 1e17 V in the last iteration, while the same samples' search at 27 C and every other sample converged. A hand run of sample 2's deck reached its operating point by source stepping as a plain `op`, and as the transient's operating point once the iteration limits were raised (itl1 = 1000, itl6 = 1000, dynamic gmin stepping then completed); sample 7 then converged without stepping. The trim and search decks carry those limits now. A run that converged under the defaults takes the same path, because the limits only let a failing one go on longer.
 
+**With ph1 held low the loop bench's operating point could take the OTA's reset on.** The test mode's re-timing latches for a swapped frame are transparent in ph1, so in the loop, noise and booster benches, which hold ph2 high and ph1 low, their state is whatever the operating point finds. At 3c4663e the loop bench at sf_hot and fs_hot read a large-signal gain of 12.7 dB and found no crossover: the OTA's swapped-frame latch had come up set, which turns the reset on in ph2. At tt the same bench read a small-signal gain of 93.0 dB in one run and 88.2 dB once the state was fixed. The benches now set those latches (the OTA's helds, set A's spare, set B's pix and the comparators' frames) to zero with .nodeset, as a normal frame's ph1 half period leaves them, and the loop bench reads 82.0 dB to 91.4 dB at the six crossings and 82.6 dB to 90.4 dB at the four corners (`signoff sim` at 8b0b641). A transient deck writes every latch in its first ph1, so only the decks with static phases, and the comparator decks' first half period, needed it.
+
 ## Comparator
 
 **Thresholds spread outward by +33 mV and -23 mV at tt.** When the latch's input pair forms its channel, the floating latch inputs drop by about 90 mV together, and residue switches of 1 um with unequal resistance on the two sides turned that common drop into a differential error. The residue and pixel switches are lvt devices 16 um wide.
