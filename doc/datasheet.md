@@ -346,7 +346,7 @@ Three crossings break a row, and none is mended:
 - ss_passives_low: the trim search chose set A's last code (63) and the range reads 1.161 % with the cap low, so set A sits at the trim's reach, as at 209ea90 (1.150 %).
 - ff_passives_high: the -0.5 V step's residue undershoots its final value by 0.114 mV at 150 ns and recovers with a time constant of about 60 ns, so it enters the 0.1 mV band at 169 ns (108.9 ns at 209ea90, 99.9 ns for the +0.5 V step here). The slow tail is not traced to a node.
 
-The comparator's trips moved with the test mode's re-timing at three crossings: at ff_passives_high both read 9 mV low (+116.0 / -134.0) and at sf_hot the high one 5 mV low, where the comparator of 0f4336e reads +124.0 / -124.0 at ff_passives_high and +126.0 / -124.0 at fs_cold in the same bench. At fs_cold the shift came from the latch state at the start of the deck and is gone at 8b0b641 (+124.0 / -124.0); at ff_passives_high and sf_hot it stays (8b0b641), and driving the reset timer from ph1 again in a scratch copy left +120.0 / -124.0 at ff_passives_high, so the cause is not found. Shifts of this size are well inside the +-62 mV that the 1.5-bit stage tolerates.
+The comparator's trips moved with the test mode's re-timing at three crossings: at ff_passives_high both read 9 mV low (+116.0 / -134.0) and at sf_hot the high one 5 mV low, where the comparator of 0f4336e reads +124.0 / -124.0 at ff_passives_high and +126.0 / -124.0 at fs_cold in the same bench. At fs_cold the shift came from the latch state at the start of the deck and is gone at 8b0b641 (+124.0 / -124.0); at ff_passives_high and sf_hot it stays (8b0b641), and driving the reset timer from ph1 again in a scratch copy left +120.0 / -124.0 at ff_passives_high, and an a22o_2 with an inv_2 driving the plate switches' gates brought them to +124.0 / -130.0 and +126.0 / -126.0 (design notes, Comparator; not taken yet). Shifts of this size are well inside the +-62 mV that the 1.5-bit stage tolerates.
 
 ### Conversion tolerance
 

@@ -40,6 +40,8 @@ Each entry is a failure met while designing, with its cause and the fix. Every f
 
 **A short reset left 18 mV of threshold error at ss_cold.** With two load units the reset pulse lasted about 12 ns, and at ss_cold the signal plates (loaded by the junctions of the 16 um plate switches) and the input nodes settle through their lvt reset switches with time constants near 7 ns, so the low comparator kept 6 mV on its inputs and tripped at -143 mV. The pulse now drives six units (15 ns at ff_hot, longer at ss), and the plate reset switches are 2 um wide. Widening the input-node reset switches to 1 um as well fixed ss_cold but moved ff_hot by 8 mV through their leakage at 85 C, so those stay at the minimum width. The nominal thresholds are then within 1.5 mV at tt, ss_cold and ss_hot, and 6.5 mV at ff_hot, where the floating inputs drift by about 2 mV in 240 ns through the lvt reset switches.
 
+**The test mode's pixel select moved the comparator's trips at two crossings (not mended yet).** With the select made by an a22oi_2 (normal frame in ph1, swapped frame in ph2) in place of the nand2_2, the comparator bench read +116.0 / -134.0 mV at ff_passives_high and +120.0 / -126.0 mV at sf_hot, where the comparator of 0f4336e reads +124.0 / -124.0 mV. A copy of the deck with the latch inputs saved shows the latch deciding high with -6.3 mV between its inputs just before the strobe: the decision moves with how the residue plates' switches hold through the strobe's kick. The a22oi_2 pulls seln, the gate of the nmos plate switches, up through two pmos in series, so the gate sags further in the kick, and the two sides' switches, at plates about 117 mV apart, then differ more in resistance. In a scratch copy with an a22o_2 driving sel and an inv_2 driving seln, the bench read +124.0 / -130.0 mV at ff_passives_high and +126.0 / -126.0 mV at sf_hot (`signoff sim benches/sweeps.toml comparator` at 8b0b641 plus that change). That change is not taken in this commit, because no whole CI run could follow it; the low comparator's remaining 5 mV at ff_passives_high is not yet explained.
+
 ## Clock generator
 
 **Kit delay chains made every column transient slow.** The first clock generator held 382 transistors, 26 of them in kit delay buffers, and switched some fifty nodes a period. It took about 40 % of the model-evaluation time of each column transient and many of its time points. It now has 73 transistors: starved inverters into MIM units for the delays, a hand-drawn AOI gate for the strobe and one inverter driver per phase. A trim run at tt (signoff sim, same deck options) fell from 421 s to 151 s of CPU before the recovery stage below was added, and the clock bench from 25 s to 8 s. The earlier entries in this section are about the first design.
