@@ -24,33 +24,33 @@ The design, its ports and its timing are described in [doc/datasheet.md](doc/dat
 
 ## Results
 
-Every bench that instantiates the MDAC core simulates the extraction of the drawn core (OTA, both capacitor sets and their trim arrays); the bias, the comparators and the clock generator are schematics with estimated wire loads. The real-number model takes every parameter from transistor runs of the same corner, and the trim codes that its rows use are chosen on it by the production trim procedure. `signoff` labels every row of this configuration "on the schematic", because not all of its cells are drawn. The figures below come from the fresh-clone `.ci/run` at commit 28df28b (8 cores, empty HOME), in which every row of the specification was met: `signoff run` of the models configuration ended in SIGNOFF PASS and that of the core's configuration in SIGNOFF OPEN, whose settling row is judged in the models configuration; the role-swap test mode's analog part is not built and stays on the pending list (`signoff/pending`). The run took 118 minutes on 8 cores (datasheet, Run time), close to the two-hour limit of a CI run and far over the 30 minutes that CI aims at; the landing run of the commit before this one passed that limit.
+Every bench that instantiates the MDAC core simulates the extraction of the drawn core (OTA, both capacitor sets and their trim arrays); the bias, the comparators and the clock generator are schematics with estimated wire loads. The real-number model takes every parameter from transistor runs of the same corner, and the trim codes that its rows use are chosen on it by the production trim procedure. `signoff` labels every row of this configuration "on the schematic", because not all of its cells are drawn. The figures below come from the fresh-clone `.ci/run` at commit 8b0b641 (8 cores, empty HOME, with three other `signoff sim` runs sharing the machine for its first 20 minutes). Its models configuration ran 21 of 22 rows to their figures, all met, in 4894 s; the mismatch row stopped with an error at one sample, where a trim run took a wrong first digit at ss_cold, so that run ended in SIGNOFF FAIL and the core's configuration did not run. That row is now on the pending list with its analysis (`signoff/pending`), and no whole `.ci/run` followed that change. The run before, at 28df28b, passed every row in 118 minutes (datasheet, Run time).
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| Whole converter after trim, eight DC inputs, deviation from the best-fit line, typical | at most 2 LSB | 1.138 LSB | tt | met |
-| Whole converter after trim, eight DC inputs, deviation from the best-fit line | at most 4 LSB | 1.193 LSB | ff_hot | met (1.138 LSB at tt, 1.156 LSB at ss_cold, 0.793 LSB at ss_hot) |
-| Model codes against transistor codes on the eight-input test | at most 2 LSB | 2 LSB | ss_cold, ss_hot | met (1 LSB at tt and ff_hot) |
-| Interstage gain error of each capacitor set after trim, codes chosen at 27 C and 1.8 V | at most 0.08 % | 0.0425 % | ff_hot | met |
-| Interstage gain error of each capacitor set after trim, every mismatch sample | at most 0.08 % | 0.0516 % | ff_hot sample 3 | met (32 samples) |
-| Trim step, the span over 63 codes, as a share of C1 | at most 0.04 % | 0.0396 % | ss_cold, ss_hot | met (0.03954 % to 0.03964 % at the four corners) |
-| Trim range, half the span, as a share of C1 either way | at least 1.2 % | 1.2026 % | ss_cold, ss_hot | met (1.226 % at tt), with the bridge unit drawn 1.505 um square |
+| Whole converter after trim, eight DC inputs, deviation from the best-fit line, typical | at most 2 LSB | 0.759 LSB | tt | met |
+| Whole converter after trim, eight DC inputs, deviation from the best-fit line | at most 4 LSB | 1.039 LSB | ff_hot | met (0.759 LSB at tt and ss_cold, 0.793 LSB at ss_hot) |
+| Model codes against transistor codes on the eight-input test | at most 2 LSB | 2 LSB | tt, ss_cold, ss_hot | met (1 LSB at ff_hot) |
+| Interstage gain error of each capacitor set after trim, codes chosen at 27 C and 1.8 V | at most 0.08 % | 0.0487 % | ff_hot | met |
+| Interstage gain error of each capacitor set after trim, every mismatch sample | at most 0.08 % | 0.0586 % in 31 samples | ff_hot sample 1 | error: ss_cold sample 2 gave no figure (pending) |
+| Trim step, the span over 63 codes, as a share of C1 | at most 0.04 % | 0.0396 % | ss_cold, ss_hot | met (0.03953 % to 0.03959 % at the four corners) |
+| Trim range, half the span, as a share of C1 either way | at least 1.2 % | 1.2049 % | ss_cold, ss_hot | met (1.230 % at tt), with the bridge unit drawn 1.505 um square |
 | OTA DC gain in the MDAC feedback loop | at least 68 dB | 82.6 dB | ff_hot | met |
-| Phase margin of the differential MDAC feedback loop | at least 60 deg | 74.7 deg | ff_hot | met |
-| Phase margin of the switched-capacitor common-mode feedback loop | at least 60 deg | 77.3 deg | ss_cold | met |
-| Residue within 0.1 mV of final after a 0.5 V differential step | at most 150 ns | 131.7 ns | ss_cold | met (95.6 ns at tt); the 75 ns stretch row is missed |
-| Offset sigma of the +Vref/4 and -Vref/4 comparators, 30 samples (no core in the deck) | at most 15 mV | 7.22 mV, 7.80 mV | tt | met |
-| Power at 250 kS/s, logic included | at most 0.5 mW | 0.257 mW | tt | met |
+| Phase margin of the differential MDAC feedback loop | at least 60 deg | 74.9 deg | ff_hot | met |
+| Phase margin of the switched-capacitor common-mode feedback loop | at least 60 deg | 77.4 deg | ss_cold | met |
+| Residue within 0.1 mV of final after a 0.5 V differential step | at most 150 ns | 132.5 ns | ss_cold | met (95.4 ns at tt); the 75 ns stretch row is missed |
+| Offset sigma of the +Vref/4 and -Vref/4 comparators, 30 samples (no core in the deck) | at most 15 mV | 7.06 mV, 5.78 mV | tt | met |
+| Power at 250 kS/s, logic included | at most 0.5 mW | 0.256 mW | tt | met |
 | Input-referred noise, rms, an estimate from .noise (OTA schematic in a MIM network) | at most 300 uV | 264 uV | ff_hot | met |
-| Model SNDR, after trim | at least 55 dB | 58.91 dB | ff_hot | met (59.73 dB at tt) |
-| Model DNL, after trim | at most 0.9 LSB | 0.166 LSB | ff_hot | met (0.166 LSB at tt) |
+| Model SNDR, after trim | at least 55 dB | 58.86 dB | ff_hot | met (up to 60.34 dB) |
+| Model DNL, after trim | at most 0.9 LSB | 0.183 LSB | ss_cold | met |
 | Model missing codes, after trim | none | 0 | every corner | met |
-| Logic bench around the model, failed checks | 0 | 0 | | met (25,074 checks) |
+| Logic bench around the model, failed checks | 0 | 0 | | met (25,642 checks) |
 | Outputs unknown after reset in Icarus | 0 | 0 | | met |
 | Routing, DRC and antenna violations of the logic, stock OpenROAD flow | 0 | 0 | | met |
-| Setup slack at the slow corner, hold slack at the fast corner, 5 % derate | at least 0 ns | 49.50 ns, 0.121 ns | | met |
+| Setup slack at the slow corner, hold slack at the fast corner, 5 % derate | at least 0 ns | 48.58 ns, 0.150 ns | | met |
 
-With the transistor trim search's codes instead of the procedure's, the model reads a DNL of 0.90 to 1.04 LSB at the four corners (same run; the SNDR with those codes is not printed), because set A's DAC step is about 0.8 % of Vr smaller than its gain implies, which the procedure trims out and a small-signal gain of two does not (datasheet, Real-number model). The test mode is built in the logic, the model and the analog blocks. On the transistor column at tt (`make swap-run` at 3c4663e) the extended code's jumps at the search's codes give the procedure's codes 29.0 and 23.4 against the search's 49 and 35, 20 and 12 steps apart, where one step was the aim; that miss is on the pending list with its analysis (datasheet, Test mode on the transistor column). On the extraction a frame's first residue also moves by about 1.2 % of the previous frame's input, which the schematic does not show (design notes, Layout). The crossings and the tolerance run are in the datasheet (Crossings, Conversion tolerance).
+With the transistor trim search's codes instead of the procedure's, the model read a DNL of 0.90 to 1.04 LSB at the four corners (CI run at 28df28b; the SNDR with those codes is not printed), because set A's DAC step is about 0.8 % of Vr smaller than its gain implies, which the procedure trims out and a small-signal gain of two does not (datasheet, Real-number model). The test mode is built in the logic, the model and the analog blocks. On the transistor column at tt (`make swap-run` at 3c4663e) the extended code's jumps at the search's codes give the procedure's codes 29.0 and 23.4 against the search's 49 and 35, 20 and 12 steps apart, where one step was the aim; that miss is on the pending list with its analysis (datasheet, Test mode on the transistor column). On the extraction a frame's first residue also moves by about 1.2 % of the previous frame's input, which the schematic does not show (design notes, Layout). The crossings and the tolerance run are in the datasheet (Crossings, Conversion tolerance).
 
 ## Use
 
