@@ -305,7 +305,7 @@ Each fault is a patch that `signoff run` applies to a copy of the project, and t
 
 ### Run time
 
-No bench reuses another run's results. The fresh-clone `.ci/run` at 28df28b (8 cores, empty HOME, nothing else on the machine) took 118 minutes: pytest 101 s, the models configuration's benches 4993 s, its faults 1970 s (the bias fault's model bench at four corners, two at a time on the two cores that `signoff` gives a fault, about 16 minutes a pair), and the core's configuration about a minute; the landing run of 87ad70d, whose benches cost the same, passed the two-hour limit (design notes, CI time). Single runs with `signoff sim` on the same machine, with three to five other runs sharing it: trim 7.9 minutes at tt (search 5.0, held codes 2.9), converter 23.9, model 12, settle 6.8, power 8.4, clock generator 2.1, loop 0.9, one comparator sample 0.25. The fresh-clone `.ci/run` at df11dd1, which adds the model bench at four corners, the model's parameters in the converter bench, the logic and flow benches and two faults, ran pytest (348 tests in about 75 s), the models configuration's benches in 2744 s and its faults in 934 s (most of it the bias fault's model runs at four corners), 73 minutes in all, and stopped there because that fault was not counted as caught (Planted faults), so the core's configuration did not run. The one at 7de64f1 took 50 minutes. The fresh-clone `.ci/run` at 79ca092, the first with the extracted core in every column bench, took 66 minutes on 8 cores (the models configuration's benches 3817 s); the one at ec769ea, with the schematic core, took 48 minutes (pytest, the models configuration's benches in 1922 s, then the core's configuration in about 13 minutes, all of it the settle bench). Simulating the extracted core costs 2.2 to 2.5 times the schematic's CPU in every column deck (design notes, CI time), and the trim bench took 12 frames where it took 8, so the models configuration's CPU roughly doubled. The trim bench now takes 15 frames (10 in the search, 5 at the held codes); `signoff sim` of it at four corners on four of the 8 cores, with four other runs sharing the machine, took 42 CPU-minutes, about 10.5 a corner. Against that, the converter bench starts first, and the core's configuration runs no bench (its settling row is judged on the same extraction in the models configuration). CPU time of single runs, from the file times of `signoff sim` runs with seven to nine runs sharing the 8 cores:
+No bench reuses another run's results. The fresh-clone `.ci/run` at 8b0b641 took 128 minutes to the end of the models configuration (pytest 96 s, benches 4894 s, faults 2644 s), with `signoff sim` runs of the crossings and of single trim decks sharing the machine for parts of it; its mismatch row stopped at one sample, so the core's configuration did not run. The fresh-clone `.ci/run` at 28df28b (8 cores, empty HOME, nothing else on the machine) took 118 minutes: pytest 101 s, the models configuration's benches 4993 s, its faults 1970 s (the bias fault's model bench at four corners, two at a time on the two cores that `signoff` gives a fault, about 16 minutes a pair), and the core's configuration about a minute; the landing run of 87ad70d, whose benches cost the same, passed the two-hour limit (design notes, CI time). Single runs with `signoff sim` on the same machine, with three to five other runs sharing it: trim 7.9 minutes at tt (search 5.0, held codes 2.9), converter 23.9, model 12, settle 6.8, power 8.4, clock generator 2.1, loop 0.9, one comparator sample 0.25. The fresh-clone `.ci/run` at df11dd1, which adds the model bench at four corners, the model's parameters in the converter bench, the logic and flow benches and two faults, ran pytest (348 tests in about 75 s), the models configuration's benches in 2744 s and its faults in 934 s (most of it the bias fault's model runs at four corners), 73 minutes in all, and stopped there because that fault was not counted as caught (Planted faults), so the core's configuration did not run. The one at 7de64f1 took 50 minutes. The fresh-clone `.ci/run` at 79ca092, the first with the extracted core in every column bench, took 66 minutes on 8 cores (the models configuration's benches 3817 s); the one at ec769ea, with the schematic core, took 48 minutes (pytest, the models configuration's benches in 1922 s, then the core's configuration in about 13 minutes, all of it the settle bench). Simulating the extracted core costs 2.2 to 2.5 times the schematic's CPU in every column deck (design notes, CI time), and the trim bench took 12 frames where it took 8, so the models configuration's CPU roughly doubled. The trim bench now takes 15 frames (10 in the search, 5 at the held codes); `signoff sim` of it at four corners on four of the 8 cores, with four other runs sharing the machine, took 42 CPU-minutes, about 10.5 a corner. Against that, the converter bench starts first, and the core's configuration runs no bench (its settling row is judged on the same extraction in the models configuration). CPU time of single runs, from the file times of `signoff sim` runs with seven to nine runs sharing the 8 cores:
 
 | Bench | Corner | Schematic core (CI at ec769ea) | Extracted core (signoff sim at 79ca092's circuits) |
 |---|---|---|---|
