@@ -42,7 +42,7 @@ Each entry is a failure met while designing, with its cause and the fix. Every f
 
 **The test mode's pixel select moved the comparator's trips at two crossings (not mended yet).** With the select made by an a22oi_2 (normal frame in ph1, swapped frame in ph2) in place of the nand2_2, the comparator bench read +116.0 / -134.0 mV at ff_passives_high and +120.0 / -126.0 mV at sf_hot, where the comparator of 0f4336e reads +124.0 / -124.0 mV. A copy of the deck with the latch inputs saved shows the latch deciding high with -6.3 mV between its inputs just before the strobe: the decision moves with how the residue plates' switches hold through the strobe's kick. The a22oi_2 pulls seln, the gate of the nmos plate switches, up through two pmos in series, so the gate sags further in the kick, and the two sides' switches, at plates about 117 mV apart, then differ more in resistance. In a scratch copy with an a22o_2 driving sel and an inv_2 driving seln, the bench read +124.0 / -130.0 mV at ff_passives_high and +126.0 / -126.0 mV at sf_hot (`signoff sim benches/sweeps.toml comparator` at 8b0b641 plus that change). That change is not taken in this commit, because no whole CI run could follow it; the low comparator's remaining 5 mV at ff_passives_high is not yet explained.
 
-**A trim run at ss_cold took a wrong first digit after the test mode's re-timing (not mended).** In the fresh-clone `.ci/run` at 8b0b641 the trim bench's held-code deck at ss_cold, mismatch sample 2, took d1 = +1 on the +40 mV frame (r1 = -0.431 V), so the run stopped and the mismatch row gave no figure; the same sample passed at 28df28b. A rerun of that deck (with signoff's ngspice settings, which fix the mismatch draw) with the latch inputs saved shows the high comparator's inputs 59 mV on the low side at the strobe that ends H0 (3.105 us), the dynamic latch deciding low there (on falls, clrn pulses low, the hold latch stays clear), and then the hold latch's node sq rising at 3.126 us with setn and clrn both high (within 20 mV), about 26 ns after the clock edge and 7 ns before the pixel select falls; set A's decision latch, still open, takes it. So the SR hold latch (two nand2_1) flips with neither input asserted. What disturbs it there (a phase edge coupled through the extracted digit line into the buf_2 that it drives is one candidate) is not found. Kept on the pending list.
+**A trim run at ss_cold took a wrong first digit under the trapezoidal rule (not mended).** In the fresh-clone `.ci/run` at 8b0b641 the trim bench's held-code deck at ss_cold, mismatch sample 2, took d1 = +1 on the +40 mV frame (r1 = -0.431 V), so the run stopped and the mismatch row gave no figure; the same sample passed at 28df28b. A rerun of that deck (with signoff's ngspice settings, which fix the mismatch draw) with the latch inputs saved shows the high comparator's inputs 59 mV on the low side at the strobe that ends H0 (3.105 us), the dynamic latch deciding low there (on falls, clrn pulses low, the hold latch stays clear), and then the hold latch's node sq rising at 3.126 us with setn and clrn both high (within 20 mV), about 26 ns after the clock edge and 7 ns before the pixel select falls; set A's decision latch, still open, takes it. So the SR hold latch (two nand2_1) flips with neither input asserted, and it does so across a single time step of about 11 ns (3.115 us to 3.126 us) under the trapezoidal rule, which the trim decks use. The same deck with a 2 ns maximum step converts the frame to d1 = 0 and r1 = +72.53 mV, and with gear integration to r1 = +72.54 mV, so the flip is numerical, like the kit latch that flipped under the trapezoidal rule in the converter deck (Converter). The trim decks' step settings are not yet changed, because a smaller maximum step costs CI time that has not been measured; the row stays on the pending list until they are.
 
 ## Clock generator
 
