@@ -24,7 +24,7 @@ The design, its ports and its timing are described in [doc/datasheet.md](doc/dat
 
 ## Results
 
-Every bench that instantiates the MDAC core simulates the extraction of the drawn core (OTA, both capacitor sets and their trim arrays); the bias, the comparators and the clock generator are schematics with estimated wire loads. The real-number model takes every parameter from transistor runs of the same corner, and the trim codes that its rows use are chosen on it by the production trim procedure. `signoff` labels every row of this configuration "on the schematic", because not all of its cells are drawn. The figures below come from the fresh-clone `.ci/run` at commit 8b0b641 (8 cores, empty HOME, with three other `signoff sim` runs sharing the machine for its first 20 minutes). Its models configuration ran 21 of 22 rows to their figures, all met, in 4894 s; the mismatch row stopped with an error at one sample, where a trim run took a wrong first digit at ss_cold, so that run ended in SIGNOFF FAIL after its faults stage (3 of 3 faults caught, 2644 s) and the core's configuration did not run. It took 128 minutes, over the two-hour limit of a CI run, with other runs on the machine for part of it. That row is now on the pending list with its analysis (`signoff/pending`), and no whole `.ci/run` followed that change. The run before, at 28df28b, passed every row in 118 minutes (datasheet, Run time).
+Every bench that instantiates the MDAC core simulates the extraction of the drawn core (OTA, both capacitor sets and their trim arrays); the bias, the comparators and the clock generator are schematics with estimated wire loads. The real-number model takes every parameter from transistor runs of the same corner, and the trim codes that its rows use are chosen on it by the production trim procedure. `signoff` labels every row of this configuration "on the schematic", because not all of its cells are drawn. The figures below come from the fresh-clone `.ci/run` at commit 8b0b641 (8 cores, empty HOME, with three other `signoff sim` runs sharing the machine for its first 20 minutes). Its models configuration ran 21 of 22 rows to their figures, all met, in 4894 s; the mismatch row stopped with an error at one sample, where a trim run took a wrong first digit at ss_cold (a hold latch that flips across one 11 ns step of the trapezoidal rule; with a 2 ns maximum step the same deck converts right), so that run ended in SIGNOFF FAIL after its faults stage (3 of 3 faults caught, 2644 s) and the core's configuration did not run. It took 128 minutes, over the two-hour limit of a CI run, with other runs on the machine for part of it. That row is now on the pending list with its analysis (`signoff/pending`), and no whole `.ci/run` followed that change. The run before, at 28df28b, passed every row in 118 minutes (datasheet, Run time).
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
