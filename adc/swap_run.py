@@ -7,7 +7,6 @@ import numpy as np
 
 from adc import converter, measure, spice, trim, trim_procedure
 
-VR = 0.5
 POINTS = 20
 SPACING = 0.4126e-3  # 3.38 extended codes a point, so the quantiser's phase moves along the sweep
 LEAD_FRAMES = 2  # frames at the first input whose codes are dropped, for the column's memory
@@ -91,7 +90,7 @@ def main():
     def convert(item):
         swap, sign = item
         name = f"{'swapped' if swap else 'normal'}_{'high' if sign > 0 else 'low'}"
-        return name, convert_sweep(point, netlist, root, folder, name, sign * VR / 4, codes, run.vdd, swap)
+        return name, convert_sweep(point, netlist, root, folder, name, sign * trim_procedure.VR / 4, codes, run.vdd, swap)
 
     with ThreadPoolExecutor(max_workers=len(sweeps)) as pool:
         results = list(pool.map(convert, sweeps))
@@ -108,7 +107,9 @@ def main():
         print(f"{name}_jump_error_codes = {found_jump.error:.3f}")
         print(f"{name}_spread_codes = {found_jump.spread:.3f}")
         for index, (value, code, digit) in enumerate(zip(inputs, extended, digits)):
-            print(f"{name}_point{index} = {1e3 * value:.4f} mV, d1 {digit:+d}, extended {code}")
+            print(f"{name}_input{index}_mv = {1e3 * value:.4f}")
+            print(f"{name}_d1_{index} = {digit}")
+            print(f"{name}_code{index} = {code}")
 
     jumps = [float(np.mean(heights[False])), float(np.mean(heights[True]))]
     moves = solve(jumps, found["lines"])

@@ -147,7 +147,7 @@ Zero jump in both modes means a gain of two within 1/(1 + A beta) for both sets.
 
 ### Test mode on the transistor column
 
-`make swap-run` (adc/swap_run.py) runs the column with the extracted core and the logic in d_cosim at tt. It takes the trim search's codes, then converts 20 inputs 0.41 mV apart across each first-decision threshold in each mode, after two frames at the first input whose codes are dropped, with the frames back to back. The extended code is read at the logic's outputs while dvalid is high, and the first decision from the set that took the pixel. The lines either side of the decision's change are fitted as in step 3, with no guard (a transient has no noise), and the two modes' jumps, each averaged over both thresholds, are solved for both sets' code moves along the search's own gain lines. Only one pair of codes is run, because the production procedure's 400 to 1200 conversions a sweep would take tens of hours on the transistors. The figures below come from `make swap-run` at 3c4663e (extracted core, tt).
+`make swap-run` (adc/swap_run.py) runs the column with the extracted core and the logic in d_cosim at tt. It takes the trim search's codes, then converts 20 inputs 0.41 mV apart across each first-decision threshold in each mode, after two frames at the first input whose codes are dropped, with the frames back to back. The extended code is read at the logic's outputs while dvalid is high, and the first decision from the set that took the pixel. The lines either side of the decision's change are fitted as in step 3, with no guard (a transient has no noise), and the two modes' jumps, each averaged over both thresholds, are solved for both sets' code moves along the search's own gain lines. Only one pair of codes is run, because the production procedure's 400 to 1200 conversions a sweep would take tens of hours on the transistors. The figures below come from `make swap-run` at 3c4663e (extracted core, tt); since then the script prints each point's input, first digit and code as three figures, which it printed on one line there, and takes Vr from the trim procedure, with nothing else changed.
 
 | Mode | Threshold, mV | Jump, codes | Standard error, codes | Spread about the lines, codes |
 |---|---|---|---|---|
