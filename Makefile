@@ -19,10 +19,15 @@ converter: all
 	signoff sim signoff/cyclic_adc.toml converter --corner tt --samples 0
 
 # the configurations run one after the other: side by side they oversubscribed the cores and the
-# core's settle runs passed signoff's 30-minute time-out (design notes, CI time)
+# core's settle runs passed signoff's 30-minute time-out (design notes, CI time); pytest (one
+# core) runs beside them, its log is printed when they end, and either failing fails the target
 check: all
-	$(PYTHON) -m pytest -q tests
-	@for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config || exit 1; done
+	@mkdir -p $(BUILD)
+	@$(PYTHON) -m pytest -q tests >$(BUILD)/pytest.log 2>&1 & tests=$$!; \
+	status=0; for config in $(CONFIGS); do echo "signoff run $$config"; \
+	  signoff run $$config || { status=1; break; }; done; \
+	wait $$tests; tested=$$?; echo "python3 -m pytest -q tests"; cat $(BUILD)/pytest.log; \
+	test $$tested -eq 0 -a $$status -eq 0
 
 test:
 	$(PYTHON) -m pytest -q tests

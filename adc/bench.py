@@ -80,13 +80,17 @@ rpixn pixn_source vinn 2k
 
 
 def trim_sources(frames, frame_start, level):
-    """Trim bits change in the second half of the period after H1, clear of both amplify passes."""
+    """Trim bits change 60 ns into H0 of the frame that takes them.
+
+    The frame before has then ended its last pass (set A's in H3), and both sets' bridge nodes are
+    held at vcm until the early phase falls, so neither keeps charge from the old code.
+    """
     lines = []
     for set_name, key in (("a", "trim_a"), ("b", "trim_b")):
         for bit in range(6):
             points = [(0.0, _bit(getattr(frames[0], key), bit))]
             for index, frame in enumerate(frames[1:], start=1):
-                when = rising_edge(frame_start(index - 1) + 1) + PERIOD / 2 + 20e-9
+                when = rising_edge(frame_start(index)) + 60e-9
                 points.append((when, _bit(getattr(frame, key), bit)))
             lines.append(f"vtrim{set_name}{bit} trim{set_name}{bit} 0 {pwl_logic(points, level)}")
     return "\n".join(lines) + "\n"
@@ -120,7 +124,7 @@ def first_source(frame_starts, level):
     return f"vfirst first 0 {pwl_logic(points, level)}\n"
 
 
-MDAC_PERIODS = 2  # H0 to H3: pixel into set a, a amplifies, b amplifies, spare
+MDAC_PERIODS = 2  # H0 to H3: pixel into set a, a amplifies, b amplifies, a amplifies again
 
 
 def mdac_frame_start(index):
@@ -141,14 +145,18 @@ def mdac_deck(header, netlist, root, frames, level, tolerance="reltol=1e-4 absto
         end_h0 = rising_edge(start) + PERIOD / 2 - 1e-9
         end_h1 = rising_edge(start + 1) - 1e-9
         end_h2 = rising_edge(start + 1) + PERIOD / 2 - 1e-9
+        end_h3 = rising_edge(start + 2) - 1e-9
         for name, vector, time in (
             (f"vin{index}", "vid", end_h0),
             (f"r1_{index}", "vres", end_h1),
             (f"r2_{index}", "vres", end_h2),
+            (f"r3_{index}", "vres", end_h3),
             (f"ha{index}", "v(ha)", end_h1),
             (f"la{index}", "v(la)", end_h1),
             (f"hb{index}", "v(hb)", end_h2),
             (f"lb{index}", "v(lb)", end_h2),
+            (f"hc{index}", "v(ha)", end_h3),
+            (f"lc{index}", "v(la)", end_h3),
         ):
             measures.append(f"meas tran {name} find {vector} at={time:.6e}")
             names.append(name)

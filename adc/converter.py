@@ -2,6 +2,7 @@
 
 import argparse
 import sys
+from concurrent.futures import ThreadPoolExecutor
 
 from adc import bench, measure, model, spice, trim
 
@@ -162,10 +163,17 @@ def main():
     root, folder, header, netlist = run.root, run.folder, run.header, run.netlist
     temp, vdd = run.temp, run.vdd
 
+    # at most two decks at a time: the four converter runs start first, beside the trim runs,
+    # and more of their own side by side overloaded the cores there (design notes, CI time); the
+    # model's decks run one after another beside the long conversion deck
     found = trim.search(header, netlist, root, folder)
     codes = (found["code_a"], found["code_b"])
     point = spice.at_point(header, temp, vdd)
-    inputs, converted, values = convert(point, netlist, root, folder, INPUTS, codes, vdd)
+    with ThreadPoolExecutor(1) as pool:
+        frames = pool.submit(model.frames_run, header, netlist, folder, temp, vdd, root)
+        side = model.side_benches(pool, header, netlist, folder, root)
+        inputs, converted, values = convert(point, netlist, root, folder, INPUTS, codes, vdd)
+        parameters = model.block_parameters(found, frames.result(), side, vdd)
     trim.same_sample(found["values"], values)
 
     print(f"code_a = {codes[0]}")
@@ -180,7 +188,6 @@ def main():
     print(f"corner_temp_c = {values['temperature']:g}")
 
     # the model, given this corner's block parameters, converts the inputs the transistors converted
-    parameters = model.block_parameters(header, netlist, folder, temp, vdd, found, root)
     image = model.compile_model(folder, root)
     modelled, _ = model.convert(image, folder, "agreement", parameters, inputs, codes)
     for index, code in enumerate(modelled):

@@ -2,6 +2,7 @@
 
 import itertools
 import math
+from concurrent.futures import ThreadPoolExecutor
 import re
 import shutil
 import subprocess
@@ -23,14 +24,20 @@ HISTOGRAM_AMPLITUDE = 0.52  # over full scale, so that both end codes collect th
 HISTOGRAM_RESOLUTION = 0.1  # LSB
 NOISE_SEED = 11
 
-# frames of the digital-to-analog check: both first digits nonzero, then a zero digit
-DAC_INPUT = 0.35
+# the frames deck holds both sets at the middle code
+HELD_CODE = 32
+# frames of the digital-to-analog check: the first three digits all nonzero (r1 = 0.4 V,
+# r2 = 0.3 V), so that the pixel pass, set B's pass and set A's pass from a residue each move
+# their DAC
+DAC_INPUT = 0.45
 LINE = re.compile(r"^(-?\d+) (-?\d+)$")
 FIGURE = re.compile(r"^(\w+) = (\S+)\s*$")
 
 PARAMETERS = ("vr", "a_beta", "ratio_a", "ratio_b", "code_held_a", "code_held_b", "ratio_step_a",
               "ratio_step_b", "residual_a_plus", "residual_a_zero", "residual_a_minus",
-              "residual_b_plus", "residual_b_zero", "residual_b_minus", "threshold_high", "threshold_low", "noise_pass", "noise_seed")
+              "residual_b_plus", "residual_b_zero", "residual_b_minus", "pixel_loss",
+              "residual_pixel_plus", "residual_pixel_zero", "residual_pixel_minus",
+              "threshold_high", "threshold_low", "noise_pass", "noise_seed")
 
 
 class ModelError(RuntimeError):
@@ -73,7 +80,7 @@ def run_bench(name, header, netlist, folder, expect, root=ROOT):
 
 
 def dac_frames(code_a, code_b):
-    """Opposite small inputs for the gains, then opposite large ones whose first two digits move.
+    """Opposite small inputs for the gains, then opposite large ones whose first three digits move.
 
     The large frames take the small ones' pattern of frames with no input (trim.pair_frames), so
     that their residuals do not carry the frames before them.
@@ -93,72 +100,101 @@ def digit(values, high, low, level):
 
 
 def residuals(values, small, large, a_beta, vr, level):
-    """Gains of both sets from the small frames, and each pass's error for each digit.
+    """Gains from the small frames, and each pass's error for each digit.
 
-    The error is what the pass leaves beyond G r - d (C1/C2) Vr / (1 + 1/(A beta)), with C1/C2
-    taken from the same pass's gain. With d = 0 it is the pass's offset, the mean of the two small
-    frames' errors; where the DAC moves it also carries the DAC's own ratio and the large step's
-    settling.
+    The passes are set A's from the pixel (H1), set B's (H2) and set A's from a residue (H3). The
+    error is what a pass leaves beyond G r - d (C1/C2) Vr / (1 + 1/(A beta)), with C1/C2 taken
+    from the set's gain on a residue; the pixel pass takes its own gain G but set A's C1/C2. With
+    d = 0 it is the pass's offset, the mean of the two small frames' errors; where the DAC moves it
+    also carries the DAC's own ratio and the large step's settling.
     """
-    gain_a, gain_b = trim.gains(values, *small)
-    result = {"gain_a": gain_a, "gain_b": gain_b}
+    gain_a, gain_b, gain_pixel = trim.gains(values, *small)
+    result = {"gain_a": gain_a, "gain_b": gain_b, "gain_pixel": gain_pixel}
     closed = 1.0 + 1.0 / a_beta
+    passes = (
+        # name, gain, the dac's C1/C2, input and output of the pass, its digit's high and low
+        ("pixel", gain_pixel, gain_a * closed - 1.0, "vin", "r1_", "ha", "la"),
+        ("b", gain_b, gain_b * closed - 1.0, "r1_", "r2_", "hb", "lb"),
+        ("a", gain_a, gain_a * closed - 1.0, "r2_", "r3_", "hc", "lc"),
+    )
     plus, minus = small
-    result["residual_a_zero"] = (values[f"r1_{plus}"] + values[f"r1_{minus}"]
-                                 - gain_a * (values[f"vin{plus}"] + values[f"vin{minus}"])) / 2.0
-    result["residual_b_zero"] = (values[f"r2_{plus}"] + values[f"r2_{minus}"]
-                                 - gain_b * (values[f"r1_{plus}"] + values[f"r1_{minus}"])) / 2.0
-    for index, sign in zip(large, ("plus", "minus")):
-        expected = 1 if sign == "plus" else -1
-        first = digit(values, f"ha{index}", f"la{index}", level)
-        second = digit(values, f"hb{index}", f"lb{index}", level)
-        if first != expected or second != expected:
-            raise spice.SimulationError(
-                f"the {sign} {DAC_INPUT:g} V frame took digits {first} and {second}, not {expected}")
-        for set_name, gain, previous, residue, held in (
-            ("a", gain_a, values[f"vin{index}"], values[f"r1_{index}"], first),
-            ("b", gain_b, values[f"r1_{index}"], values[f"r2_{index}"], second),
-        ):
-            ratio = gain * closed - 1.0
-            result[f"residual_{set_name}_{sign}"] = (
-                residue - (gain * previous - held * ratio / closed * vr))
+    for name, gain, ratio, before, after, high, low in passes:
+        result[f"residual_{name}_zero"] = (
+            values[f"{after}{plus}"] + values[f"{after}{minus}"]
+            - gain * (values[f"{before}{plus}"] + values[f"{before}{minus}"])) / 2.0
+        for index, sign in zip(large, ("plus", "minus")):
+            expected = 1 if sign == "plus" else -1
+            held = digit(values, f"{high}{index}", f"{low}{index}", level)
+            if held != expected:
+                raise spice.SimulationError(
+                    f"the {sign} {DAC_INPUT:g} V frame took digit {held} into the {name} pass, "
+                    f"not {expected}")
+            result[f"residual_{name}_{sign}"] = values[f"{after}{index}"] - (
+                gain * values[f"{before}{index}"] - held * ratio / closed * vr)
     return result
 
 
-def block_parameters(header, netlist, folder, temp, vdd, found, root=ROOT):
-    """Every model parameter from transistor runs at this corner and mismatch sample."""
-    loop = run_bench("loop", header, netlist, folder, ["inverse_loop_gain_pct"], root)
-    a_beta = 100.0 / loop["inverse_loop_gain_pct"]
+# the decks that need no trim codes, and the figure each one prints
+SIDE_BENCHES = (("loop", ["inverse_loop_gain_pct"]), ("comparator", ["trip_high_mv", "trip_low_mv"]),
+                ("noise", ["input_noise_uv"]))
 
-    code_a, code_b = found["code_a"], found["code_b"]
-    frames, small, large = dac_frames(code_a, code_b)
+
+def side_benches(pool, header, netlist, folder, root=ROOT):
+    """Submit the loop, comparator and noise decks to pool; they need no trim codes, so the
+    caller can run them beside its long decks. Returns their futures by name."""
+    return {name: pool.submit(run_bench, name, header, netlist, folder, expect, root)
+            for name, expect in SIDE_BENCHES}
+
+
+def frames_run(header, netlist, folder, temp, vdd, root=ROOT):
+    """The frames deck at this corner, both sets held at the middle code.
+
+    It needs no trim search, so it runs beside it; the model moves each set's C1/C2 from the
+    middle code along the line that the search measures.
+    """
+    frames, small, large = dac_frames(HELD_CODE, HELD_CODE)
     point = spice.at_point(header, temp, vdd)
     deck, names = bench.mdac_deck(point, netlist, root, frames, vdd)
     values = spice.run(deck, folder, "model_frames", expect=names + ["unit_a", "unit_b"])
     trim.check_zero_decisions(values, [small[0], small[1]], vdd)
+    return values, small, large
+
+
+def block_parameters(found, frames, side, vdd):
+    """Every model parameter from transistor runs at this corner and mismatch sample.
+
+    found is the trim search's result, frames what frames_run returned and side the futures of
+    side_benches, all of the same corner and sample.
+    """
+    values, small, large = frames
     trim.same_sample(found["values"], values)
+    loop = side["loop"].result()
+    a_beta = 100.0 / loop["inverse_loop_gain_pct"]
     vr = bench.VREFP - bench.VREFN
     passes = residuals(values, small, large, a_beta, vr, vdd)
-
-    comparator = run_bench("comparator", header, netlist, folder, ["trip_high_mv", "trip_low_mv"],
-                           root)
-    noise = run_bench("noise", header, netlist, folder, ["input_noise_uv"], root)
-
-    return derive(a_beta, vr, found, passes, comparator, noise)
+    return derive(a_beta, vr, found["lines"], (HELD_CODE, HELD_CODE), passes,
+                  side["comparator"].result(), side["noise"].result())
 
 
-def derive(a_beta, vr, found, passes, comparator, noise):
-    """Model parameters from the block figures; the equations are those of adc_model."""
+def derive(a_beta, vr, lines, held, passes, comparator, noise):
+    """Model parameters from the block figures; the equations are those of adc_model.
+
+    lines are each set's gains at codes 0 and 63 (the trim search), held the codes at which the
+    frames deck measured passes.
+    """
     if not a_beta > 0:
         raise measure.MeasurementError(f"loop gain {a_beta!r} is not positive")
     closed = 1.0 + 1.0 / a_beta
     parameters = {"vr": vr, "a_beta": a_beta}
-    for set_name, (low, high) in zip(("a", "b"), found["lines"]):
+    for set_name, (low, high), code in zip(("a", "b"), lines, held):
         parameters[f"ratio_{set_name}"] = passes[f"gain_{set_name}"] * closed - 1.0
-        parameters[f"code_held_{set_name}"] = found[f"code_{set_name}"]
+        parameters[f"code_held_{set_name}"] = code
         parameters[f"ratio_step_{set_name}"] = (high - low) / 63 * closed
         for sign in ("plus", "zero", "minus"):
             parameters[f"residual_{set_name}_{sign}"] = passes[f"residual_{set_name}_{sign}"]
+    parameters["pixel_loss"] = (passes["gain_a"] - passes["gain_pixel"]) * closed
+    for sign in ("plus", "zero", "minus"):
+        parameters[f"residual_pixel_{sign}"] = passes[f"residual_pixel_{sign}"]
     parameters["threshold_high"] = 1e-3 * comparator["trip_high_mv"]
     parameters["threshold_low"] = 1e-3 * comparator["trip_low_mv"]
     if not parameters["threshold_low"] < 0 < parameters["threshold_high"]:
@@ -278,34 +314,44 @@ def histogram_record():
 
 
 def figures(image, folder, parameters, codes, name=""):
-    sine_codes, _ = convert(image, folder, f"sine{name}", parameters,
-                            sine(SINE_COUNT, SINE_CYCLES, SINE_AMPLITUDE), codes)
+    """SNDR from a sine record and the static figures from a histogram record, run side by side."""
+    with ThreadPoolExecutor(2) as pool:
+        sine_run = pool.submit(convert, image, folder, f"sine{name}", parameters,
+                               sine(SINE_COUNT, SINE_CYCLES, SINE_AMPLITUDE), codes)
+        histogram_run = pool.submit(convert, image, folder, f"histogram{name}", parameters,
+                                    histogram_record(), codes)
+        sine_codes, _ = sine_run.result()
+        histogram_codes, _ = histogram_run.result()
     sndr = linearity.sndr_db(sine_codes, SINE_CYCLES, BITS)
-    histogram_codes, _ = convert(image, folder, f"histogram{name}", parameters, histogram_record(),
-                                 codes)
     static = linearity.sine_histogram(histogram_codes, BITS, HISTOGRAM_RESOLUTION)
     return sndr, static
 
 
 def main():
     run = spice.command("build/model")
-    found = trim.search(run.header, run.netlist, run.root, run.folder)
-    parameters = block_parameters(run.header, run.netlist, run.folder, run.temp, run.vdd, found,
-                                  run.root)
-    searched = (found["code_a"], found["code_b"])
-    image = compile_model(run.folder, run.root)
+    # independent runs side by side, one ngspice or vvp process each; the longest path is the
+    # trim search (or the frames deck), then the model's records
+    with ThreadPoolExecutor(5) as pool:
+        side = side_benches(pool, run.header, run.netlist, run.folder, run.root)
+        frames = pool.submit(frames_run, run.header, run.netlist, run.folder, run.temp, run.vdd,
+                             run.root)
+        found = trim.search(run.header, run.netlist, run.root, run.folder)
+        parameters = block_parameters(found, frames.result(), side, run.vdd)
+        searched = (found["code_a"], found["code_b"])
+        image = compile_model(run.folder, run.root)
+        searched_figures = pool.submit(figures, image, run.folder, parameters, searched, "_search")
 
-    # the rows take the codes that the production procedure chooses on this corner's model; the
-    # transistor search's codes are shown beside them
-    refused = ""
-    try:
-        codes, solution, in_range = production_codes(image, run.folder, parameters)
-    except trim_procedure.RecordError as error:
-        # a tester would reject such a column; the figures then stand on the search's codes
-        refused = str(error)
-        codes, solution, in_range = searched, searched, True
-    sndr, static = figures(image, run.folder, parameters, codes)
-    _, searched_static = figures(image, run.folder, parameters, searched, "_search")
+        # the rows take the codes that the production procedure chooses on this corner's model;
+        # the transistor search's codes are shown beside them
+        refused = ""
+        try:
+            codes, solution, in_range = production_codes(image, run.folder, parameters)
+        except trim_procedure.RecordError as error:
+            # a tester would reject such a column; the figures then stand on the search's codes
+            refused = str(error)
+            codes, solution, in_range = searched, searched, True
+        sndr, static = figures(image, run.folder, parameters, codes)
+        _, searched_static = searched_figures.result()
 
     for name in PARAMETERS:
         print(f"{name} = {parameters[name]:.6g}")

@@ -6,24 +6,38 @@ from adc import bench, measure, parasitics, spice
 
 TRIM_TEMP = 27.0
 TRIM_VDD = 1.8
-INPUT = 0.04  # differential; keeps both first decisions at zero with 3 sigma of comparator offset
+# differential; r2 = 4 INPUT keeps d3 at zero, with 3 sigma of comparator offset, so that set A's
+# pass in H3 amplifies a residue with no DAC move
+INPUT = 0.02
 WARMUP = 1  # frames before the first measured one
 
 
 def gains(values, plus, minus):
-    """Gains of set a (H1 over the pixel) and set b (H2 over H1) from two opposite frames."""
-    gain_a = measure.pair_gain(
+    """Gains from two opposite frames: set a on a residue (H3 over H2), set b (H2 over H1), and
+    set a's pixel pass (H1 over the pixel).
+
+    Set a's pixel pass starts from the ota reset, so the unswitched coupling from each summing
+    node to the outputs holds no charge there, while every pass that amplifies a residue starts
+    with that coupling charged to it; on the drawn core the pixel pass reads about 0.6 % lower.
+    It scales every code alike, so it is the converter's own gain, and the residue passes are the
+    interstage gain.
+    """
+    gain_pixel = measure.pair_gain(
         values[f"r1_{plus}"], values[f"r1_{minus}"], values[f"vin{plus}"], values[f"vin{minus}"]
     )
     gain_b = measure.pair_gain(
         values[f"r2_{plus}"], values[f"r2_{minus}"], values[f"r1_{plus}"], values[f"r1_{minus}"]
     )
-    return gain_a, gain_b
+    gain_a = measure.pair_gain(
+        values[f"r3_{plus}"], values[f"r3_{minus}"], values[f"r2_{plus}"], values[f"r2_{minus}"]
+    )
+    return gain_a, gain_b, gain_pixel
 
 
 def check_zero_decisions(values, frames, level):
     for index in frames:
-        for high, low in ((f"ha{index}", f"la{index}"), (f"hb{index}", f"lb{index}")):
+        for high, low in ((f"ha{index}", f"la{index}"), (f"hb{index}", f"lb{index}"),
+                          (f"hc{index}", f"lc{index}")):
             if values[high] > level / 2 or values[low] < level / 2:
                 raise spice.SimulationError(f"frame {index}: a decision was not zero ({high}, {low})")
 
@@ -74,9 +88,9 @@ def search(header, netlist, root, folder):
     frames = low_frames + high_frames
     point = spice.at_point(header, TRIM_TEMP, TRIM_VDD)
     values = run_frames(point, netlist, root, folder, "search", frames, TRIM_VDD)
-    low_a, low_b = gains(values, low_plus, low_minus)
+    low_a, low_b, _ = gains(values, low_plus, low_minus)
     offset = len(low_frames)
-    high_a, high_b = gains(values, offset + high_plus, offset + high_minus)
+    high_a, high_b, _ = gains(values, offset + high_plus, offset + high_minus)
     result = {
         "code_a": measure.choose_code(low_a, high_a),
         "code_b": measure.choose_code(low_b, high_b),
@@ -92,7 +106,8 @@ def held(header, netlist, root, folder, name, code_a, code_b, temp, vdd):
     frames, (plus, minus) = pair_frames(code_a, code_b)
     point = spice.at_point(header, temp, vdd)
     values = run_frames(point, netlist, root, folder, name, frames, vdd)
-    return {"trimmed": gains(values, plus, minus), "values": values}
+    gain_a, gain_b, gain_pixel = gains(values, plus, minus)
+    return {"trimmed": (gain_a, gain_b), "pixel": gain_pixel, "values": values}
 
 
 def middle(corner, found):
@@ -123,6 +138,7 @@ def main():
     print(f"gain_error_a_pct = {errors[0]:.5f}")
     print(f"gain_error_b_pct = {errors[1]:.5f}")
     print(f"gain_error_pct = {abs(measure.worst_magnitude(errors)):.5f}")
+    print(f"pixel_gain_error_pct = {measure.gain_error_pct(corner['pixel']):.5f}")
     print(f"untrimmed_a_pct = {untrimmed[0]:.5f}")
     print(f"untrimmed_b_pct = {untrimmed[1]:.5f}")
     print(f"untrimmed_error_pct = {abs(measure.worst_magnitude(untrimmed)):.5f}")

@@ -10,9 +10,12 @@ xsparelat firstspare samp vssd vssd vddd vddd spare sky130_fd_sc_hd__dlxtp_1
 xselpix samp pix vssd vssd vddd vddd selpix sky130_fd_sc_hd__and2_1
 xselres sampb pix vssd vssd vddd vddd selres sky130_fd_sc_hd__nor2_1
 
-* decision latch, open while sampling
-xholdh qh samp vssd vssd vddd vddd heldh sky130_fd_sc_hd__dlxtp_1
-xholdl ql samp vssd vssd vddd vddd heldl sky130_fd_sc_hd__dlxtp_1
+* decision latch, open from the early phase's fall to the end of sampling
+* Opened with samp, it copied the comparators' stale digit as the other set's pass began, and the
+* held digits' coupling to the summing nodes put that digit into the pass (about 0.1 % of the DAC
+* step on the extraction; design notes, Layout).
+xholdh qh window vssd vssd vddd vddd heldh sky130_fd_sc_hd__dlxtp_1
+xholdl ql window vssd vssd vddd vddd heldl sky130_fd_sc_hd__dlxtp_1
 xdown heldh heldl vssd vssd vddd vddd down sky130_fd_sc_hd__nor2_1
 xmid heldh down vssd vssd vddd vddd zero sky130_fd_sc_hd__nor2_1
 
@@ -54,6 +57,7 @@ xt2b trim2 vssd vssd vddd vddd t2b sky130_fd_sc_hd__inv_1
 xt3b trim3 vssd vssd vddd vddd t3b sky130_fd_sc_hd__inv_1
 xt4b trim4 vssd vssd vddd vddd t4b sky130_fd_sc_hd__inv_1
 xt5b trim5 vssd vssd vddd vddd t5b sky130_fd_sc_hd__inv_1
+xwindow sampb sampe vssd vssd vddd vddd window sky130_fd_sc_hd__nor2_1
 
 * the p half samples vinp and flips onto outp, the n half mirrors it with the references swapped
 xhalfp vinp outp sump vrefp vrefn vcm sampe sampeb amp ampb selpix selpixb selres selresb
@@ -76,6 +80,7 @@ cw9 heldl vssd 6f
 cw10 spare vssd 2f
 cw11 keep vssd 2f
 cw12 ampkeep vssd 2f
+cw13 window vssd 2f
 .ends capset
 
 * one half: C1 = 39u, C2 = 39u, a bridge of one unit drawn 1.505 um square onto the trim node
@@ -108,6 +113,8 @@ xsres1 bottom1 out selres selresb vdda vssa capset_switch wn=4 wp=8
 
 * amplify: flip C2 onto the output, C1 onto the dac
 * in the loop, so 6/12 keeps their pole past 1 GHz
+* C2's switch sets how far the dac step departs from the gain, but four times as wide it slowed
+* settling by 18 ns at tt (design notes, Capacitor set)
 xsflip bottom2 out flip flipb vdda vssa capset_switch wn=6 wp=12
 xssum top sum amp ampb vdda vssa capset_switch wn=6 wp=12
 xsup bottom1 refup dacup dacupb vdda vssa capset_switch wn=6 wp=12

@@ -286,7 +286,7 @@ The serial trim register, the role-swap test mode, the real-number model and the
    * - B3
      - At a first-decision threshold r1 swings from +Vr/2 to -Vr/2, so d2 flips too and each mode's jump is about 2048 (1 - W of the pixel set) - 1024 (1 - W of the next set). Solving each set from its own jump leaves it off by half the other set's error (about 13 codes for 0.5 %).
      - misses a limit
-     - The procedure measures both modes at four pairs of codes, fits a bilinear surface to each mode's jump and solves both jumps to zero together. Zero jump in both modes means both gains are two within 1/(1 + A beta).
+     - The procedure measures both modes at four pairs of codes, fits a bilinear surface to each mode's jump and solves both jumps to zero together. Zero jump in both modes sets each set's DAC step to one, which on the drawn core is not a gain of two (pending, trim_procedure_transistors).
      - tests/test_trim_procedure.py: gain errors of +-0.05 % and +-0.5 % on each set, both sets different, random comparator offsets and the model's noise, within one step of the known answer
    * - B4
      - The jump bends away from the answer as later decisions change inside the fit window, so the line through codes 0 and 63 misses by up to 5.6 steps.
@@ -323,6 +323,11 @@ The serial trim register, the role-swap test mode, the real-number model and the
      - costs margin
      - The procedure rounds first and reports out of range only when the rounded code leaves 0 to 63, with the unrounded codes in the error.
      - tests/test_trim_procedure.py (set A +1.5 %, set B -1.5 %)
+   * - B11
+     - Set A's pixel pass reads 0.55 % below its passes from a residue; trimmed on it, those stood +0.546 % at tt.
+     - misses a limit
+     - The trim bench, search and model read set A on H3.
+     - trim bench (gain_error_pct)
 
 Review of the test-mode analog amendment
 ----------------------------------------

@@ -19,7 +19,7 @@ set pitch_y 3.3
 set bus_pitch 0.8
 set bus_width 0.4
 set switch_pitch 3.2
-set logic_half 42.0
+set logic_half 43.0
 
 # drawing primitives
 

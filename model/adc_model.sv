@@ -36,13 +36,20 @@ module adc_model (
   real residual_b_plus = 0.0;
   real residual_b_zero = 0.0;
   real residual_b_minus = 0.0;
+  // a pass from the pixel, which starts from the ota reset: it lacks pixel_loss of the gain of a
+  // pass from a residue, because the summing nodes' coupling to the outputs then holds no charge
+  real pixel_loss = 0.0;
+  real residual_pixel_plus = 0.0;
+  real residual_pixel_zero = 0.0;
+  real residual_pixel_minus = 0.0;
   real threshold_high = 0.125;  // comparator trip points, volts
   real threshold_low = -0.125;
   real noise_pass = 0.0;     // rms noise added to every sampled value
   integer noise_seed = 1;
 
-  // capacitor sets: held value and digit
+  // capacitor sets: held value, whether it is the pixel, and digit
   real    held_a = 0.0, held_b = 0.0;
+  logic   pixel_a = 1'b0, pixel_b = 1'b0;
   integer digit_a = 0, digit_b = 0;
   logic   ha, la, hb, lb;
 
@@ -67,11 +74,19 @@ module adc_model (
     return 0;
   endfunction
 
-  // r(k) = [(1 + C1/C2) r(k-1) - d(k) (C1/C2) Vr] / (1 + 1/(A beta)), plus the pass's residual
-  function automatic real pass(real previous, integer digit, real ratio, real plus, real zero,
-                               real minus);
+  // r(k) = [(1 + C1/C2) r(k-1) - d(k) (C1/C2) Vr] / (1 + 1/(A beta)), plus the pass's residual;
+  // from the pixel, (1 + C1/C2 - pixel_loss) and the pixel pass's residuals
+  function automatic real pass(real previous, logic from_pixel, integer digit, real ratio,
+                               real plus, real zero, real minus);
     real residue;
-    residue = ((1.0 + ratio) * previous - digit * ratio * vr) / (1.0 + 1.0 / a_beta);
+    if (from_pixel) begin
+      residue = ((1.0 + ratio - pixel_loss) * previous - digit * ratio * vr) / (1.0 + 1.0 / a_beta);
+      plus = residual_pixel_plus;
+      zero = residual_pixel_zero;
+      minus = residual_pixel_minus;
+    end else begin
+      residue = ((1.0 + ratio) * previous - digit * ratio * vr) / (1.0 + 1.0 / a_beta);
+    end
     if (digit > 0) residue += plus;
     else if (digit < 0) residue += minus;
     else residue += zero;
@@ -84,22 +99,25 @@ module adc_model (
 
   // the sets take turns: set A samples while clk is high and set B while it is low, each
   // holding what the other set's pass (or the pixel, in H0) left at the end of the half period
-  function automatic real sample(real previous, integer digit, real ratio, real step,
-                                 real held_code, logic [5:0] code, real plus, real zero,
-                                 real minus);
+  function automatic real sample(real previous, logic from_pixel, integer digit, real ratio,
+                                 real step, real held_code, logic [5:0] code, real plus,
+                                 real zero, real minus);
     real sampled;
     if (pixel_half) sampled = vin;
-    else sampled = pass(previous, digit, ratio_at(ratio, step, held_code, code), plus, zero, minus);
+    else sampled = pass(previous, from_pixel, digit, ratio_at(ratio, step, held_code, code), plus,
+                        zero, minus);
     return sampled + noise_pass * gaussian();
   endfunction
 
   always @(negedge clk or negedge rst_n) begin : sample_a
     if (!rst_n) begin
       held_a = 0.0;
+      pixel_a = 1'b0;
       digit_a = 0;
     end else begin
-      held_a = sample(held_b, digit_b, ratio_b, ratio_step_b, code_held_b, trim_b,
+      held_a = sample(held_b, pixel_b, digit_b, ratio_b, ratio_step_b, code_held_b, trim_b,
                       residual_b_plus, residual_b_zero, residual_b_minus);
+      pixel_a = pixel_half;
       digit_a = decide(held_a);
     end
   end
@@ -107,10 +125,12 @@ module adc_model (
   always @(posedge clk or negedge rst_n) begin : sample_b
     if (!rst_n) begin
       held_b = 0.0;
+      pixel_b = 1'b0;
       digit_b = 0;
     end else begin
-      held_b = sample(held_a, digit_a, ratio_a, ratio_step_a, code_held_a, trim_a,
+      held_b = sample(held_a, pixel_a, digit_a, ratio_a, ratio_step_a, code_held_a, trim_a,
                       residual_a_plus, residual_a_zero, residual_a_minus);
+      pixel_b = pixel_half;
       digit_b = decide(held_b);
     end
   end

@@ -8,7 +8,8 @@ IDEAL = {
     "vr": 0.5, "a_beta": 1e12, "ratio_a": 1.0, "ratio_b": 1.0, "code_held_a": 32,
     "code_held_b": 32, "ratio_step_a": 0.0, "ratio_step_b": 0.0, "residual_a_plus": 0.0,
     "residual_a_zero": 0.0, "residual_a_minus": 0.0, "residual_b_plus": 0.0,
-    "residual_b_zero": 0.0, "residual_b_minus": 0.0,
+    "residual_b_zero": 0.0, "residual_b_minus": 0.0, "pixel_loss": 0.0,
+    "residual_pixel_plus": 0.0, "residual_pixel_zero": 0.0, "residual_pixel_minus": 0.0,
     "threshold_high": 0.125, "threshold_low": -0.125, "noise_pass": 0.0, "noise_seed": 1,
 }
 
@@ -52,6 +53,32 @@ def test_set_gain_moves_the_pixel_pass(image, tmp_path):
     assert moved != swapped
 
 
+def test_pixel_loss_scales_the_pixel_pass_alone(image, tmp_path):
+    # 1 % off the pixel pass's gain alone scales every code by 0.99 about mid-scale, without
+    # the jumps that the same error on every pass of set A gives
+    lossy = dict(IDEAL, pixel_loss=0.02)
+    inputs = [0.4, 0.2, 0.13, -0.13, -0.2, -0.4]
+    ideal, _ = model.convert(image, tmp_path, "ideal", IDEAL, inputs, (32, 32))
+    scaled, _ = model.convert(image, tmp_path, "lossy", lossy, inputs, (32, 32))
+    expected = [ideal_codes(0.99 * vin)[0] for vin in inputs]
+    assert scaled == expected
+    assert scaled != ideal
+    # in test mode the pixel pass is set B's, and takes the same loss
+    swapped, _ = model.convert(image, tmp_path, "lossy_swap", lossy, inputs, (32, 32), swap=True)
+    assert swapped == expected
+
+
+def test_pixel_pass_takes_its_own_residuals(image, tmp_path):
+    # a -10 mV error on the pixel pass alone moves the code of 0.1 V by -5 mV, 4 LSB
+    shifted = dict(IDEAL, residual_pixel_zero=-0.01)
+    ideal, _ = model.convert(image, tmp_path, "ideal", IDEAL, [0.1], (32, 32))
+    moved, _ = model.convert(image, tmp_path, "shifted", shifted, [0.1], (32, 32))
+    residue_pass = dict(IDEAL, residual_a_zero=-0.01)
+    later, _ = model.convert(image, tmp_path, "later", residue_pass, [0.1], (32, 32))
+    assert moved[0] == ideal_codes(0.1 - 0.005)[0]
+    assert later[0] != moved[0]
+
+
 def test_trim_code_sets_the_ratio(image, tmp_path):
     # a code 26 steps below the held one takes 1 % off C1/C2 of set A
     stepped = dict(IDEAL, ratio_a=1.01, ratio_step_a=0.01 / 26)
@@ -93,12 +120,13 @@ def test_codes_read(tmp_path):
 
 
 def figures_of(a_beta=5000.0, gains=(1.995, 2.004), thresholds=(131.0, -118.0), noise=260.0):
-    found = {"code_a": 30, "code_b": 40, "lines": [(1.98, 2.01), (1.99, 2.02)]}
-    passes = {"gain_a": gains[0], "gain_b": gains[1], "residual_a_plus": 1e-4,
+    lines = [(1.98, 2.01), (1.99, 2.02)]
+    passes = {"gain_a": gains[0], "gain_b": gains[1], "gain_pixel": 1.983, "residual_a_plus": 1e-4,
               "residual_a_zero": 5e-5, "residual_a_minus": -2e-4, "residual_b_plus": 3e-4,
-              "residual_b_zero": -6e-5, "residual_b_minus": -4e-4}
+              "residual_b_zero": -6e-5, "residual_b_minus": -4e-4, "residual_pixel_plus": 7e-4,
+              "residual_pixel_zero": 8e-5, "residual_pixel_minus": -9e-4}
     comparator = {"trip_high_mv": thresholds[0], "trip_low_mv": thresholds[1]}
-    return model.derive(a_beta, 0.5, found, passes, comparator, {"input_noise_uv": noise})
+    return model.derive(a_beta, 0.5, lines, (30, 40), passes, comparator, {"input_noise_uv": noise})
 
 
 def test_derive_known_answers():
@@ -112,6 +140,9 @@ def test_derive_known_answers():
     assert parameters["threshold_low"] == pytest.approx(-0.118)
     assert parameters["residual_b_minus"] == pytest.approx(-4e-4)
     assert parameters["residual_a_zero"] == pytest.approx(5e-5)
+    assert parameters["pixel_loss"] == pytest.approx((1.995 - 1.983) * closed, rel=1e-12)
+    assert parameters["residual_pixel_minus"] == pytest.approx(-9e-4)
+    assert parameters["residual_pixel_plus"] == pytest.approx(7e-4)
     # sigma_pass^2 (1 + 1/4 + ...) = sigma_in^2
     assert parameters["noise_pass"] ** 2 * 4 / 3 == pytest.approx((260e-6) ** 2, rel=1e-9)
 
@@ -128,19 +159,20 @@ def test_bad_loop_gain_refused(a_beta):
         figures_of(a_beta=a_beta)
 
 
-def frame_values(vin_plus, r1_plus, r2_plus, digits=(1, 1), level=1.8, offsets=(0.0, 0.0)):
-    """Small frames 1 and 3 at +-40 mV with gains 2.0 and 1.99, large frames 5 and 7."""
+def frame_values(gains, large, digits=(1, 1, 1), level=1.8, offsets=(0.0, 0.0, 0.0)):
+    """Small frames 1 and 3 at +-20 mV with the passes' gains (pixel, set B, set A) and offsets,
+    and large frames 5 and 7 with the residues given for the plus frame, mirrored."""
     values = {}
     for index, sign in ((1, 1), (3, -1)):
-        values[f"vin{index}"] = sign * 0.04
-        values[f"r1_{index}"] = sign * 0.08 + offsets[0]
-        values[f"r2_{index}"] = 1.99 * values[f"r1_{index}"] + offsets[1]
+        values[f"vin{index}"] = sign * 0.02
+        for k, (gain, offset) in enumerate(zip(gains, offsets), start=1):
+            before = values[f"vin{index}"] if k == 1 else values[f"r{k - 1}_{index}"]
+            values[f"r{k}_{index}"] = gain * before + offset
     for index, sign in ((5, 1), (7, -1)):
-        values[f"vin{index}"] = sign * vin_plus
-        values[f"r1_{index}"] = sign * r1_plus
-        values[f"r2_{index}"] = sign * r2_plus
-        for name, digit in (("a", digits[0]), ("b", digits[1])):
-            high, low = ("ha", "la") if name == "a" else ("hb", "lb")
+        values[f"vin{index}"] = sign * large[0]
+        for k in (1, 2, 3):
+            values[f"r{k}_{index}"] = sign * large[k]
+        for (high, low), digit in zip((("ha", "la"), ("hb", "lb"), ("hc", "lc")), digits):
             value = sign * digit
             values[f"{high}{index}"] = level if value > 0 else 0.0
             values[f"{low}{index}"] = level if value >= 0 else 0.0
@@ -149,24 +181,32 @@ def frame_values(vin_plus, r1_plus, r2_plus, digits=(1, 1), level=1.8, offsets=(
 
 def test_residuals_known_answer():
     closed = 1.0 + 1.0 / 1e4
-    ratio_a = 2.0 * closed - 1.0
-    r1 = 2.0 * 0.35 - ratio_a / closed * 0.5 + 0.7e-3
-    ratio_b = 1.99 * closed - 1.0
-    r2 = 1.99 * r1 - ratio_b / closed * 0.5 - 0.3e-3
-    result = model.residuals(frame_values(0.35, r1, r2, offsets=(0.4e-3, -0.9e-3)), (1, 3), (5, 7),
-                             1e4, 0.5, 1.8)
-    assert result["residual_a_zero"] == pytest.approx(0.4e-3, abs=1e-12)
+    gains = (1.98, 2.01, 1.995)
+    ratio_a = gains[2] * closed - 1.0
+    ratio_b = gains[1] * closed - 1.0
+    r1 = gains[0] * 0.45 - ratio_a / closed * 0.5 + 0.7e-3
+    r2 = gains[1] * r1 - ratio_b / closed * 0.5 - 0.3e-3
+    r3 = gains[2] * r2 - ratio_a / closed * 0.5 + 0.2e-3
+    values = frame_values(gains, (0.45, r1, r2, r3), offsets=(0.4e-3, -0.9e-3, 0.25e-3))
+    result = model.residuals(values, (1, 3), (5, 7), 1e4, 0.5, 1.8)
+    assert result["gain_pixel"] == pytest.approx(gains[0])
+    assert result["gain_b"] == pytest.approx(gains[1])
+    assert result["gain_a"] == pytest.approx(gains[2])
+    assert result["residual_pixel_zero"] == pytest.approx(0.4e-3, abs=1e-12)
     assert result["residual_b_zero"] == pytest.approx(-0.9e-3, abs=1e-12)
-    assert result["gain_a"] == pytest.approx(2.0)
-    assert result["gain_b"] == pytest.approx(1.99)
-    assert result["residual_a_plus"] == pytest.approx(0.7e-3, abs=1e-12)
-    assert result["residual_a_minus"] == pytest.approx(-0.7e-3, abs=1e-12)
+    assert result["residual_a_zero"] == pytest.approx(0.25e-3, abs=1e-12)
+    assert result["residual_pixel_plus"] == pytest.approx(0.7e-3, abs=1e-12)
+    assert result["residual_pixel_minus"] == pytest.approx(-0.7e-3, abs=1e-12)
     assert result["residual_b_plus"] == pytest.approx(-0.3e-3, abs=1e-12)
+    assert result["residual_a_plus"] == pytest.approx(0.2e-3, abs=1e-12)
+    assert result["residual_a_minus"] == pytest.approx(-0.2e-3, abs=1e-12)
 
 
-def test_residuals_refuse_wrong_digits():
+@pytest.mark.parametrize("digits", [(1, 0, 1), (1, 1, 0), (0, 1, 1)])
+def test_residuals_refuse_wrong_digits(digits):
+    values = frame_values((2.0, 2.0, 2.0), (0.45, 0.4, 0.3, 0.1), digits=digits)
     with pytest.raises(spice.SimulationError):
-        model.residuals(frame_values(0.35, 0.2, -0.1, digits=(1, 0)), (1, 3), (5, 7), 1e4, 0.5, 1.8)
+        model.residuals(values, (1, 3), (5, 7), 1e4, 0.5, 1.8)
 
 
 def test_bench_deck_takes_corner_settings(tmp_path):

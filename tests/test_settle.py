@@ -136,15 +136,28 @@ def test_missing_figure_fails():
 
 
 def test_trim_gains_from_two_frames():
-    values = {"vin1": 0.04, "vin2": -0.04, "r1_1": 0.0812, "r1_2": -0.0788, "r2_1": 0.1622, "r2_2": -0.1578}
-    gain_a, gain_b = trim.gains(values, 1, 2)
-    assert gain_a == pytest.approx(2.0)
-    assert gain_b == pytest.approx(0.32 / 0.16)
+    values = {"vin1": 0.02, "vin2": -0.02, "r1_1": 0.0402, "r1_2": -0.0388,
+              "r2_1": 0.0812, "r2_2": -0.0768, "r3_1": 0.1650, "r3_2": -0.1530}
+    gain_a, gain_b, gain_pixel = trim.gains(values, 1, 2)
+    assert gain_pixel == pytest.approx(0.079 / 0.04)
+    assert gain_b == pytest.approx(0.158 / 0.079)
+    assert gain_a == pytest.approx(0.318 / 0.158)
+    swapped = trim.gains(values, 2, 1)
+    assert swapped == pytest.approx((gain_a, gain_b, gain_pixel))
+
+
+def test_trim_gains_need_the_third_residue():
+    values = {"vin1": 0.02, "vin2": -0.02, "r1_1": 0.04, "r1_2": -0.04, "r2_1": 0.08, "r2_2": -0.08}
+    with pytest.raises(KeyError):
+        trim.gains(values, 1, 2)
 
 
 def test_zero_decision_check_fails_on_a_set_digit():
-    values = {"ha1": 0.0, "la1": 1.8, "hb1": 1.8, "lb1": 1.8}
+    values = {"ha1": 0.0, "la1": 1.8, "hb1": 1.8, "lb1": 1.8, "hc1": 0.0, "lc1": 1.8}
     with pytest.raises(Exception):
         trim.check_zero_decisions(values, [1], 1.8)
     values["hb1"] = 0.0
     trim.check_zero_decisions(values, [1], 1.8)
+    values["lc1"] = 0.0
+    with pytest.raises(Exception):
+        trim.check_zero_decisions(values, [1], 1.8)

@@ -266,11 +266,12 @@ def image(tmp_path_factory):
     return model.compile_model(tmp_path_factory.mktemp("trim_model"))
 
 
-def parameters(error_a, error_b, seed, offsets=None):
+def parameters(error_a, error_b, seed, offsets=None, pixel_loss=0.0):
     if offsets is None:
         offsets = np.clip(np.random.default_rng(seed).normal(0.0, 0.008, 2), -0.03, 0.03)
     values = {name: 0.0 for name in model.PARAMETERS if name.startswith("residual_")}
     values.update({
+        "pixel_loss": pixel_loss,
         "vr": 0.5, "a_beta": A_BETA, "ratio_a": 1 + 2 * error_a, "ratio_b": 1 + 2 * error_b,
         "code_held_a": 32, "code_held_b": 32, "ratio_step_a": STEP_A, "ratio_step_b": STEP_B,
         "threshold_high": 0.125 + offsets[0], "threshold_low": -0.125 + offsets[1],
@@ -321,6 +322,9 @@ CASES = {
     "a_down_small_b_up_large": (-0.0005, 0.005, 4),
     # the third decision changes right at both first-decision thresholds
     "third_decision_at_threshold": (0.001, -0.003, 6, (-0.025, 0.025)),
+    # the pixel pass 0.6 % below the passes from a residue, as on the drawn core: it scales the
+    # codes and leaves the jumps alone
+    "pixel_pass_low": (0.001, -0.002, 7, None, 0.012),
 }
 
 

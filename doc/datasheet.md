@@ -86,7 +86,7 @@ Each set latches the comparators' outputs while it samples and holds them while 
 
 ### Capacitor set
 
-Each half of a set has C1 = 39u and C2 = 39u. The bridge capacitor Cb = 1u (one unit drawn 1.505 um square, 0.67 % above the others; design notes, Capacitor set) joins the summing side to the bridge node T, and the trim array of 1u, 2u, 4u, 8u, 16u and 32u hangs from T. A unit whose bit is set follows C1's bottom plate in both phases, and an unset one sits at vcm. The trim adds Cb n u / (Cb + 63u + Cp) to C1, with Cp the parasitic on T (45.4 fF in the drawn core, of which 24 fF couples to its own trim plates). C2 carried a half unit more (two units in series) until the core was drawn, to put a gain of two at the middle of the trim span; the drawn core puts 14.8 fF of top-plate wiring onto C2 against 15.2 fF onto C1, and 2.4 fF (p) and 4.5 fF (n) from each summing node to its own output against 1.0 fF to the other, which does that part instead (design notes, Layout). The schematic carries these as wire estimates.
+Each half of a set has C1 = 39u and C2 = 39u. The bridge capacitor Cb = 1u (one unit drawn 1.505 um square, 0.67 % above the others; design notes, Capacitor set) joins the summing side to the bridge node T, and the trim array of 1u, 2u, 4u, 8u, 16u and 32u hangs from T. A unit whose bit is set follows C1's bottom plate in both phases, and an unset one sits at vcm. The trim adds Cb n u / (Cb + 63u + Cp) to C1, with Cp the parasitic on T (45.4 fF in the drawn core, of which 24 fF couples to its own trim plates). C2 carried a half unit more (two units in series) until the core was drawn, to put a gain of two at the middle of the trim span; the drawn core puts 14.8 fF of top-plate wiring onto C2 against 15.2 fF onto C1, and 2.4 fF (p) and 4.5 fF (n) from each summing node to its own output against 1.0 fF to the other, which does that part instead (design notes, Layout). The schematic carries these as wire estimates. Each set latches its decision only from the early phase's fall to the end of its sampling half period.
 
 | Item | Value |
 |---|---|
@@ -143,11 +143,11 @@ The trim is set on the tester at 27 C and 1.8 V, with `adc/trim_procedure.py`. T
 4. Each mode's jump is fitted as a bilinear function of the two codes over the four pairs, and both jumps are solved to zero together. The codes are measured again at the answer +-8 codes (and once more if the answer leaves that bracket), because far from the answer later decisions bend the jump.
 5. The codes are rounded. A code that rounds outside 0 to 63 is reported as out of range, with the unrounded answer.
 
-Zero jump in both modes means a gain of two within 1/(1 + A beta) for both sets. The procedure refuses a record of the wrong length, with unknown or non-integer codes, codes outside -4095 to 4095, inputs that do not rise, a side whose codes do not rise with the input, a code far off its line, or no jump where one must be. On the model, with gain errors of +-0.05 % and +-0.5 % on each set, comparator offsets drawn with a sigma of 8 mV and 260 uV of input-referred noise, the procedure chose codes within one step of the known answer in every case, and reported +1.5 % on set A and -1.5 % on set B as out of range (tests/test_trim_procedure.py).
+Zero jump in both modes sets each set's DAC step to one. On this core each set's DAC step departs from its gain on the passes that start from a residue (design notes, Capacitor set), so at the codes that the procedure chose on the model at tt (39/44, where the trim search chose 21/35) the search's line puts set A's gain +0.357 % and set B's +0.172 % from two, beyond 0.08 % (signoff sim of the model bench at tt, extracted core; pending, trim_procedure_transistors). The procedure refuses a record of the wrong length, with unknown or non-integer codes, codes outside -4095 to 4095, inputs that do not rise, a side whose codes do not rise with the input, a code far off its line, or no jump where one must be. On the model, with gain errors of +-0.05 % and +-0.5 % on each set, comparator offsets drawn with a sigma of 8 mV and 260 uV of input-referred noise, the procedure chose codes within one step of the known answer in every case, and reported +1.5 % on set A and -1.5 % on set B as out of range (tests/test_trim_procedure.py).
 
 ### Test mode on the transistor column
 
-`make swap-run` (adc/swap_run.py) runs the column with the extracted core and the logic in d_cosim at tt. It takes the trim search's codes, then converts 20 inputs 0.41 mV apart across each first-decision threshold in each mode, after two frames at the first input whose codes are dropped, with the frames back to back. The extended code is read at the logic's outputs while dvalid is high, and the first decision from the set that took the pixel. The lines either side of the decision's change are fitted as in step 3, with no guard (a transient has no noise), and the two modes' jumps, each averaged over both thresholds, are solved for both sets' code moves along the search's own gain lines. Only one pair of codes is run, because the production procedure's 400 to 1200 conversions a sweep would take tens of hours on the transistors. The figures below come from `make swap-run` at 3c4663e (extracted core, tt); since then the script prints each point's input, first digit and code as three figures, which it printed on one line there, and takes Vr from the trim procedure, with nothing else changed.
+`make swap-run` (adc/swap_run.py) runs the column with the extracted core and the logic in d_cosim at tt. It takes the trim search's codes, then converts 20 inputs 0.41 mV apart across each first-decision threshold in each mode, after two frames at the first input whose codes are dropped, with the frames back to back. The extended code is read at the logic's outputs while dvalid is high, and the first decision from the set that took the pixel. The lines either side of the decision's change are fitted as in step 3, with no guard (a transient has no noise), and the two modes' jumps, each averaged over both thresholds, are solved for both sets' code moves along the search's own gain lines. Only one pair of codes is run, because the production procedure's 400 to 1200 conversions a sweep would take tens of hours on the transistors. The figures below come from `make swap-run` at 3c4663e (extracted core, tt), before each set's decision latch was opened only in a window and C2's switch was widened, and it was not run since; since then the script prints each point's input, first digit and code as three figures, which it printed on one line there, and takes Vr from the trim procedure, with nothing else changed.
 
 | Mode | Threshold, mV | Jump, codes | Standard error, codes | Spread about the lines, codes |
 |---|---|---|---|---|
@@ -164,17 +164,18 @@ In test mode set B took the pixel and gave d1 in every frame, and back-to-back s
 
 r' = [(1 + C1/C2) r - d (C1/C2) Vr] / (1 + 1/(A beta)) + e(d)
 
-with C1/C2 at the set's trim code c equal to ratio + (c - code_held) ratio_step, and e(d) the pass's own error for that digit. `model/tb_model.sv` loads the trim codes and the mode through the serial register and converts one input a frame, and `adc/model.py` runs it in Icarus.
+with C1/C2 at the set's trim code c equal to ratio + (c - code_held) ratio_step, and e(d) the pass's own error for that digit. The pixel pass (H1, set A in a normal frame) takes (1 + C1/C2 - pixel_loss) in place of (1 + C1/C2) and its own errors e_pixel(d): it starts from the OTA's reset, while every other pass starts from the previous residue, which the summing node's unswitched coupling to the output holds (design notes, Layout). In test mode set B takes the pixel with its own C1/C2 and set A's pixel loss and errors, an approximation, as no bench measures set B's pixel pass. `model/tb_model.sv` loads the trim codes and the mode through the serial register and converts one input a frame, and `adc/model.py` runs it in Icarus.
 
 Every parameter comes from transistor runs of the same sign-off run, at the same corner and mismatch sample, with the extracted core:
 
 | Parameter | Run | Taken as |
 |---|---|---|
 | A beta | loop deck | 100 / inverse_loop_gain_pct (wide-swing DC gain at +-0.26 V a side times 0.44) |
-| code_held, ratio_step | trim search at 27 C and 1.8 V | each set's chosen code, and (gain at 63 - gain at 0)/63 x (1 + 1/(A beta)) |
-| ratio | held frames at the corner, +-40 mV | gain G from the difference of the two frames (set A over the pixel, set B over r1), ratio = G (1 + 1/(A beta)) - 1 |
-| e(0) | held frames, +-40 mV | the mean of the two frames' errors, the pass's offset |
-| e(+1), e(-1) | held frames, +-0.35 V (d1 = d2 = +-1) | each frame's residue less G r - d (C1/C2) Vr / (1 + 1/(A beta)) |
+| code_held, ratio_step | frames deck; trim search at 27 C and 1.8 V | 32, the code at which the frames deck holds both sets; (gain at 63 - gain at 0)/63 x (1 + 1/(A beta)) |
+| ratio | frames at the corner, +-20 mV | gain G from the difference of the two frames (set A on H3 over r2, set B on H2 over r1), ratio = G (1 + 1/(A beta)) - 1 |
+| pixel_loss | frames, +-20 mV | (G of set A on H3 - G of its pixel pass) x (1 + 1/(A beta)) |
+| e(0), e_pixel(0) | frames, +-20 mV | the mean of the two frames' errors, the pass's offset |
+| e(+1), e(-1), e_pixel(+1), e_pixel(-1) | frames, +-0.45 V (d1 = d2 = d3 = +-1) | each frame's residue less G r - d (C1/C2) Vr / (1 + 1/(A beta)), on the pixel pass (G its own, C1/C2 set A's), set B's H2 pass and set A's H3 pass |
 | threshold_high, threshold_low | comparator deck (slow residue ramps, no core) | the trip points |
 | noise per sampled value | noise deck | sigma_in sqrt(3)/2, so that the passes referred to the input add to sigma_in |
 | Vr | the benches' references | 0.5 V |
@@ -200,9 +201,9 @@ The model bench (`python3 -m adc.model`) makes these runs, has the production tr
 | DNL with the search's codes, LSB | 0.937 | 0.962 | 0.850 | 1.150 |
 | model codes against transistor codes, eight inputs, LSB (at most 2) | 1 | 2 | 2 | 2 |
 
-Every figure in this table comes from the model bench and the converter bench of the fresh-clone `.ci/run` at df11dd1 (the procedure's codes and the figures with the search's codes from the model bench's own printout). The model's codes for the eight inputs differ from the transistors' by at most one code at tt and two at the other corners.
+Every figure in this table comes from the model bench and the converter bench of the fresh-clone `.ci/run` at df11dd1 (the procedure's codes and the figures with the search's codes from the model bench's own printout), with the model and circuits of that commit: set A's C1/C2 taken on its pixel pass, the frames held at the search's codes, and neither the decision latch window nor the wider C2 switch. The model's codes for the eight inputs differ from the transistors' by at most one code at tt and two at the other corners. With the model, frames and circuits described here, `signoff sim` of the model bench at tt (extracted core) read A beta 10,376, C1/C2 at code 32 of 1.00460 (set A) and 0.99899 (set B), C1/C2 per code 0.000389 and 0.000391, pass errors e(+1), e(0), e(-1) of -1.44, -2.37, -3.29 mV (set A on H3) and +1.65, +2.99, +4.63 mV (set B), a pixel loss of 0.0113 with errors of -1.63, -2.75, -3.74 mV, the search's codes 21/35 and the procedure's 39/44, an SNDR of 58.30 dB and a DNL of 0.624 LSB; the other corners were not run with them before the whole sign-off.
 
-The production procedure and the transistor trim search choose codes 7 to 13 apart. The search sets each set's small-signal gain to two from +-40 mV frames. The procedure zeroes the code's jumps at the first-decision thresholds, which also carry each pass's error where its DAC moves: e(+1) - e(0) and e(-1) - e(0) are about -4 mV and +4 mV for set A, a DAC step about 0.8 % of Vr smaller than its gain implies (review L5 saw the same on the schematic, about 0.36 %). With the search's codes that error stands at every first-decision threshold and the model's DNL reads 0.85 to 1.15 LSB; the procedure trims it out, and the rows are judged with the procedure's codes, the trim that ships. The cause of the DAC step error is not found.
+The production procedure and the transistor trim search choose codes 7 to 13 apart in the run above (18 and 9 at tt with the design as it is). The search sets each set's small-signal gain to two from +-20 mV frames. The procedure zeroes the code's jumps at the first-decision thresholds, which also carry each pass's error where its DAC moves. In the run above e(+1) - e(0) and e(-1) - e(0) were about -4 mV and +4 mV for set A's pixel pass, a DAC step about 0.8 % of Vr smaller than its gain implies (review L5 saw the same on the schematic, about 0.36 %), and with the search's codes the model's DNL read 0.85 to 1.15 LSB. With the design as it is, at tt, they are +0.93 mV and -0.92 mV on set A's H3 pass (a DAC step 0.18 % smaller than its gain implies) and -1.34 mV and +1.63 mV on set B's (0.30 % larger), and the DNL reads 0.761 LSB with the search's codes and 0.624 LSB with the procedure's. The rows are judged with the procedure's codes, the trim that ships, while those codes leave each set's gain further from two than the search's (Trim procedure). The cause of the rest of the DAC step error is not found (design notes, Capacitor set).
 
 ![Model DNL and INL](model_linearity.png)
 
@@ -214,17 +215,17 @@ The two plots above and the settling plot below are written by `make plots` (adc
 
 ## Layout
 
-The MDAC core, `mdac_core`, is drawn by `layout/mdac_core.tcl`, a Magic script that places the kit's device generators and logic cells and wires them with straight runs (`make layout` writes build/layout/mdac_core.gds). One capset cell is placed twice beside each other and the OTA below them, with a wiring channel between. In each half of a capset, C1 and C2 are interleaved in an 8 by 10 checkerboard inside a ring of dummy units tied to vssa; of the two cells that the checkerboard leaves in its lowest row beside the centre, one holds the bridge unit (drawn 1.505 um square where the others are 1.5 um) and one a dummy, and the trim array sits beside the checkerboard. The bridge unit sits among C1 and C2 rather than with the trim units, so that the top plates' net reaches the wiring channel outside the trim bits' tracks; the top plates' bus lies below the trim bits' buses between vssa shields, and a vssa stub runs beside the summing node's stub in the switch row (design notes, Layout). The two halves are mirrored about the differential axis, with the set's kit logic cells between them on their own substrate tie. In the OTA the input pair and the loads are interleaved in ABBA order, the tail is 19 separate units, and both device rows have guard rings. The summing, output and input buses run between vssa shield tracks. Every port is labelled on metal in the top cell. doc/mdac_core_layout.png is written by `make layout-png` (layout/picture.py). The areas, DRC and LVS below come from `signoff run signoff/mdac_core.toml` in the fresh-clone `.ci/run` at 79ca092.
+The MDAC core, `mdac_core`, is drawn by `layout/mdac_core.tcl`, a Magic script that places the kit's device generators and logic cells and wires them with straight runs (`make layout` writes build/layout/mdac_core.gds). One capset cell is placed twice beside each other and the OTA below them, with a wiring channel between. In each half of a capset, C1 and C2 are interleaved in an 8 by 10 checkerboard inside a ring of dummy units tied to vssa; of the two cells that the checkerboard leaves in its lowest row beside the centre, one holds the bridge unit (drawn 1.505 um square where the others are 1.5 um) and one a dummy, and the trim array sits beside the checkerboard. The bridge unit sits among C1 and C2 rather than with the trim units, so that the top plates' net reaches the wiring channel outside the trim bits' tracks; the top plates' bus lies below the trim bits' buses between vssa shields, and a vssa stub runs beside the summing node's stub in the switch row (design notes, Layout). The two halves are mirrored about the differential axis, with the set's kit logic cells between them on their own substrate tie. In the OTA the input pair and the loads are interleaved in ABBA order, the tail is 19 separate units, and both device rows have guard rings. The summing, output and input buses run between vssa shield tracks. Every port is labelled on metal in the top cell. doc/mdac_core_layout.png is written by `make layout-png` (layout/picture.py).
 
 | Cell | Area | DRC | LVS |
 |---|---|---|---|
-| mdac_core | 180,380 um2 | 0 errors (KLayout deck and Magic's full rules) | match |
-| capset | 38,305 um2 | 0 errors | match |
+| mdac_core | 181,550 um2 | 0 errors (KLayout deck and Magic's full rules) | match |
+| capset | 38,571 um2 | 0 errors | match |
 | ota | 24,179 um2 | 0 errors | match |
 
-Areas, DRC and LVS come from `signoff run signoff/mdac_core.toml --only drc,lvs,pex` at 3c4663e. The capacitances below come from the extraction of the core as drawn at 28df28b (`--only pex`, which extracts the three cells from the one GDS); at 3c4663e the channel carries one more bus (firsts) and each capset two more re-timing cells, and the trim bench at tt reads the bridge node at 45.36 fF as before, while the other nets were not measured again. The other figures name their runs. The configuration `signoff/mdac_core.toml` (kind analog) checks DRC and LVS of the three cells and holds the core's settling row. Because the bias, clock generator and comparators that the settle bench runs around the core are not drawn, `signoff run` cannot judge that row there (pending), so that configuration runs no bench, and the models configuration judges the same settle bench on the same extraction for its settling row. The models configuration `signoff/cyclic_adc.toml` gives mdac_core its layout (parasitics "c"), so that every bench that instantiates the core (trim, converter, loop, settle, power) simulates the extraction, with the other blocks as schematics.
+Areas, DRC and LVS come from `signoff run signoff/mdac_core.toml --only drc,lvs,pex` on the drawing with the decision latch window. The capacitances below come from the extraction of the core as drawn at 28df28b (`--only pex`, which extracts the three cells from the one GDS); at 3c4663e the channel carries one more bus (firsts) and each capset two more re-timing cells, and the trim bench at tt reads the bridge node at 45.36 fF as before, while the other nets were not measured again. The other figures name their runs. The configuration `signoff/mdac_core.toml` (kind analog) checks DRC and LVS of the three cells and holds the core's settling row. Because the bias, clock generator and comparators that the settle bench runs around the core are not drawn, `signoff run` cannot judge that row there (pending), so that configuration runs no bench, and the models configuration judges the same settle bench on the same extraction for its settling row. The models configuration `signoff/cyclic_adc.toml` gives mdac_core its layout (parasitics "c"), so that every bench that instantiates the core (trim, converter, loop, settle, power) simulates the extraction, with the other blocks as schematics.
 
-Three faults of the first drawing were found on its extraction and mended (design notes, Layout): the comparator's hold latch could not drive the 139 fF to 158 fF of digit line across the core; the trim bits had 0.3 fF to 2.0 fF to the top plates and the summing nodes, up to nine times a bit's own share; and each summing node's coupling to the outputs, which is never switched, makes set A's pixel pass read about 0.5 % below the passes that start from a residue. The couplings from the summing nodes to the outputs remain, and so does a memory of the previous frame that the schematic does not show (design notes, Layout).
+Three faults of the first drawing were found on its extraction and mended (design notes, Layout): the comparator's hold latch could not drive the 139 fF to 158 fF of digit line across the core; the trim bits had 0.3 fF to 2.0 fF to the top plates and the summing nodes, up to nine times a bit's own share; and each summing node's coupling to the outputs, which is never switched, makes set A's pixel pass read about 0.55 % below the passes that start from a residue, so the trim bench and the model read set A on its H3 pass. The couplings from the summing nodes to the outputs remain, and so does a memory of the previous frame that the schematic does not show (design notes, Layout).
 
 | Net (each half) | Extracted | Schematic estimate |
 |---|---|---|
@@ -244,7 +245,7 @@ Every row of the specification is judged by `signoff run signoff/cyclic_adc.toml
 | Bench | Kind | What it does |
 |---|---|---|
 | converter | command (adc/converter.py) | trim search at 27 C and 1.8 V with the corner's process and mismatch, then the whole column with the logic in d_cosim starts from a supply ramp (supplies and references from zero over 2 us, clock running, reset released at the ramp's end) and converts a full-scale pixel and eight DC inputs back to back at the corner; INL from the best-fit line, the time to the first valid code and the full-scale frame's code |
-| trim | command (adc/trim.py) | codes 0 and 63 for both sets at 27 C and 1.8 V, the code each set needs from the line through them, then the chosen codes at the corner; gains from a +40 mV frame and a -40 mV frame that both follow a +40 mV frame, so that the extracted core's memory of the previous frame leaves their difference alone; the untrimmed figure is the chosen code's gain moved to code 32 along the line found at 27 C; step and range for every run, mismatch samples included, and the capacitance on the bridge nodes read from the simulated netlist |
+| trim | command (adc/trim.py) | codes 0 and 63 for both sets at 27 C and 1.8 V, the code each set needs from the line through them, then the chosen codes at the corner; gains from a +20 mV frame and a -20 mV frame, each after frames with no input, set A's on its H3 pass over set B's H2 output (d3 = 0 is checked) and set B's on H2 over H1, with set A's pixel pass (H1 over the pixel) printed beside them as the converter's own gain; the untrimmed figure is the chosen code's gain moved to code 32 along the line found at 27 C; step and range for every run, mismatch samples included, and the capacitance on the bridge nodes read from the simulated netlist |
 | loop | deck | the MDAC core with set A amplifying and set B sampling, the comparators on the residue lines; DC gain, large-signal gain over +-0.25 V and +-0.26 V a side, 1/(A beta) and its drift from 27 C and 1.8 V, differential and common-mode loop margins by Tian's method at the core's loop-break ports, with set B at the middle code (heaviest load) and at code 0 (lightest) |
 | booster | deck | loop gain of each gain booster by Tian's method, in a copy of the OTA that make writes with the cascode gates cut off the booster outputs, in an amplify network of MIM units; run with `signoff sim`, as no row uses it |
 | settle | deck | a warm-up frame, then pixels of +0.5 V and -0.5 V and of +40 mV and -40 mV; settling of set A's residue from the bench clock edge to the last exit from 0.1 mV of its final value, and the residue check of set B against its own gain from the small frames |
@@ -254,7 +255,7 @@ Every row of the specification is judged by `signoff run signoff/cyclic_adc.toml
 | power | deck | the column with the synthesised logic on kit transistors, the first frame after start at 250 kS/s; bias current and references counted apart |
 | clockgen | deck | phase gaps, early-phase lead, strobe position and width, recovery from the strobe's end to the late phase's fall; run with `signoff sim`, as no row uses it |
 | reset | command (adc/reset_test.py) | the reset case of column_logic's Icarus bench; every output, the serial register's included, still unknown after reset |
-| model | command (adc/model.py) | the model's parameters from a trim search, held frames, the loop, comparator and noise decks at the corner, the production trim procedure on the model, then SNDR from a coherent sine and DNL, INL and missing codes from a sine histogram |
+| model | command (adc/model.py) | the model's parameters from a trim search, frames with both sets at the middle code, the loop, comparator and noise decks at the corner (all side by side but the search), the production trim procedure on the model, then SNDR from a coherent sine and DNL, INL and missing codes from a sine histogram |
 | logic | command (adc/logic_bench.py) | the self-checking bench benches/logic_bench.sv around the model with ideal block parameters, in Icarus, two seeds: back-to-back frames, a single start, reset in a frame, test mode and its changes, the serial register, and every digit pattern class; failed checks |
 | flow | command (adc/flow.py) | column_logic through the stock OpenROAD flow (flow/run.sh); routing, DRC and antenna violations, setup slack at the slow corner and hold slack at the fast one |
 
@@ -262,15 +263,15 @@ The converter also gives the model its corner's parameters (the same runs as the
 
 ### Results by corner
 
-The table is written by `make corner-table` (adc/corner_table.py) from the values of the fresh-clone `.ci/run` at 28df28b, 8 cores, empty HOME. A figure is the worst of its corner, mismatch samples folded in. `signoff` labels these rows "on the schematic", because not all cells are drawn; the last column says where each figure comes from. In that run every row was met; the stretch row for 500 kS/s settling was missed. The worst mismatch sample of the trimmed gain error is ff_hot sample 3 (0.0516 %). The codes that the trim search chose at 27 C and 1.8 V were 50/34 (tt), 42/25 (ss) and 60/44 (ff_hot); the production procedure chose 40/43, 28/36, 31/36 and 48/51 on each corner's model, and with the search's codes the model reads a DNL of 0.94, 1.00, 0.90 and 1.04 LSB (tt, ss_cold, ss_hot, ff_hot; Real-number model).
+The table is written by `make corner-table` (adc/corner_table.py) from the values of the fresh-clone `.ci/run` at 28df28b, 8 cores, empty HOME, with the circuits, benches and model of that commit: the trim bench read set A on its pixel pass, the decision latches were open for the whole sampling half period and C2's switch was one 6/12 um gate. With the design as it is, `signoff sim` of the trim bench (extracted core) read a trimmed gain error of 0.0080 % at tt (codes 21/35, set A on H3, the pixel pass -0.554 %), 0.0469 % at ss_cold, 0.0214 % at ss_hot and 0.0324 % at ff_hot, at most 0.0558 % in the 17 mismatch samples run (tt and ss_cold samples 1 to 8, ss_hot sample 1), and the settle bench read 95.6 ns at tt; the other rows were not run with it before the whole sign-off. A figure is the worst of its corner, mismatch samples folded in. `signoff` labels these rows "on the schematic", because not all cells are drawn; the last column says where each figure comes from. In that run every row was met; the stretch row for 500 kS/s settling was missed. The worst mismatch sample of the trimmed gain error is ff_hot sample 3 (0.0516 %). The codes that the trim search chose at 27 C and 1.8 V were 50/34 (tt), 42/25 (ss) and 60/44 (ff_hot); the production procedure chose 40/43, 28/36, 31/36 and 48/51 on each corner's model, and with the search's codes the model reads a DNL of 0.94, 1.00, 0.90 and 1.04 LSB (tt, ss_cold, ss_hot, ff_hot; Real-number model).
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | From |
 |---|---|---|---|---|---|---|
 | Whole converter after trim, eight DC inputs, deviation from the best-fit line, typical | at most 2 LSB | 1.138 |  |  |  | transistors, extracted core |
 | Whole converter after trim, eight DC inputs, deviation from the best-fit line | at most 4 LSB | 1.138 | 1.156 | 0.793 | 1.193 | transistors, extracted core |
 | Model codes against transistor codes on the eight-input test | at most 2 LSB | 1 | 2 | 2 | 1 | transistors, extracted core |
-| Interstage gain error of each capacitor set after trim, codes chosen at 27 C and 1.8 V | at most 0.08 % | 0.00481 | 0.02544 | 0.01169 | 0.0425 | transistors, extracted core |
-| Interstage gain error of each capacitor set after trim, every mismatch sample | at most 0.08 % | 0.01269 | 0.02906 | 0.03507 | 0.05156 | transistors, extracted core |
+| Interstage gain error of each capacitor set after trim, codes chosen at 27 C and 1.8 V | at most 0.08 % | 0.00481 | 0.02544 | 0.01169 | 0.0425 | transistors, extracted core; set A's pixel pass only |
+| Interstage gain error of each capacitor set after trim, every mismatch sample | at most 0.08 % | 0.01269 | 0.02906 | 0.03507 | 0.05156 | transistors, extracted core; set A's pixel pass only |
 | Interstage gain error of each capacitor set before trim (middle code), reported | reported (stretch) | 0.3584 | 0.2051 | 0.207 | 0.5049 | transistors, extracted core |
 | Trim step, the span over 63 codes, as a share of C1 | at most 0.04 % | 0.03958 | 0.03964 | 0.03964 | 0.03954 | transistors, extracted core |
 | Trim range, half the span, as a share of C1 either way | at least 1.2 % | 1.226 | 1.203 | 1.203 | 1.215 | transistors, extracted core |
@@ -299,22 +300,22 @@ Each fault is a patch that `signoff run` applies to a copy of the project, and t
 | Patch | Slip | Caught by |
 |---|---|---|
 | tests/faults/bias_cascode_resistor.patch | the PMOS cascode bias resistor a tenth as long | ota_gain (cyclic_adc): 56.1 dB to 58.5 dB at the four corners (fresh-clone `.ci/run` at 28df28b) |
-| tests/faults/bias_reference_fingers.patch | the bias reference diode drawn with four fingers where one tail unit was meant, so the OTA tail runs at a quarter of its current | sndr (cyclic_adc): caught in the fresh-clone `.ci/run` at 28df28b, where the model read 54.31 dB (tt), 53.56 dB (ss_cold), 45.69 dB (ss_hot) and 50.31 dB (ff_hot, where the procedure refused the records and the search's codes stood); in the fault run of the fresh-clone `.ci/run` at df11dd1 the model read 54.24 dB at tt (A beta 519, 451 uV per sampled value, set B beyond the trim's reach), 53.04 dB at ss_cold and 45.73 dB at ss_hot, and at ff_hot the procedure refused the records (a code 29 codes off its line), which left that run without a value and the fault counted as not caught; the bench now falls back to the search's codes there, which give 50.46 dB (adc/model.py's procedure and records run again on that run's parameters) |
+| tests/faults/bias_reference_fingers.patch | the bias reference diode drawn with four fingers where one tail unit was meant, so the OTA tail runs at a quarter of its current | ota_gain (cyclic_adc): 61.6 dB (tt), 63.0 dB (ss_cold), 59.7 dB (ss_hot) and 59.6 dB (ff_hot) in `signoff sim` of the loop bench (extracted core, schematic bias) on a patched copy of af800f8's circuits, and the same four figures in the fault's own run under `signoff run --only faults` at b196a36, 352 s on its two cores (that command was stopped afterwards, in the clean copy's benches that it runs when the main checks have not). Until af800f8 the fault named the model's SNDR row, which it failed at every corner in the fresh-clone `.ci/run` at 28df28b (54.31 dB at tt, 45.69 dB at ss_hot), but its four model runs on a fault's two cores took half an hour of the CI |
 | tests/faults/rsd_digit_sign.patch | d6 summed with the wrong sign in the logic | logic_bench (cyclic_adc): 4145 failed checks over two seeds |
 | tests/faults/c1_unit_top_open.patch | one C1 unit's top plate left unconnected in the drawing | lvs (mdac_core) |
 
 ### Run time
 
-No bench reuses another run's results. The fresh-clone `.ci/run` at 8b0b641 took 128 minutes to the end of the models configuration (pytest 96 s, benches 4894 s, faults 2644 s), with `signoff sim` runs of the crossings and of single trim decks sharing the machine for parts of it; its mismatch row stopped at one sample, so the core's configuration did not run. The fresh-clone `.ci/run` at 28df28b (8 cores, empty HOME, nothing else on the machine) took 118 minutes: pytest 101 s, the models configuration's benches 4993 s, its faults 1970 s (the bias fault's model bench at four corners, two at a time on the two cores that `signoff` gives a fault, about 16 minutes a pair), and the core's configuration about a minute; the landing run of 87ad70d, whose benches cost the same, passed the two-hour limit (design notes, CI time). Single runs with `signoff sim` on the same machine, with three to five other runs sharing it: trim 7.9 minutes at tt (search 5.0, held codes 2.9), converter 23.9, model 12, settle 6.8, power 8.4, clock generator 2.1, loop 0.9, one comparator sample 0.25. The fresh-clone `.ci/run` at df11dd1, which adds the model bench at four corners, the model's parameters in the converter bench, the logic and flow benches and two faults, ran pytest (348 tests in about 75 s), the models configuration's benches in 2744 s and its faults in 934 s (most of it the bias fault's model runs at four corners), 73 minutes in all, and stopped there because that fault was not counted as caught (Planted faults), so the core's configuration did not run. The one at 7de64f1 took 50 minutes. The fresh-clone `.ci/run` at 79ca092, the first with the extracted core in every column bench, took 66 minutes on 8 cores (the models configuration's benches 3817 s); the one at ec769ea, with the schematic core, took 48 minutes (pytest, the models configuration's benches in 1922 s, then the core's configuration in about 13 minutes, all of it the settle bench). Simulating the extracted core costs 2.2 to 2.5 times the schematic's CPU in every column deck (design notes, CI time), and the trim bench took 12 frames where it took 8, so the models configuration's CPU roughly doubled. The trim bench now takes 15 frames (10 in the search, 5 at the held codes); `signoff sim` of it at four corners on four of the 8 cores, with four other runs sharing the machine, took 42 CPU-minutes, about 10.5 a corner. Against that, the converter bench starts first, and the core's configuration runs no bench (its settling row is judged on the same extraction in the models configuration). CPU time of single runs, from the file times of `signoff sim` runs with seven to nine runs sharing the 8 cores:
+No bench reuses another run's results, and every deck that simulates the column runs on one core. The last whole fresh-clone `.ci/run` that ended, at 28df28b, took 118 minutes on 8 cores: pytest 101 s, the models configuration's benches 4993 s, its faults 1970 s and the core's configuration about a minute. The landing run of 90d878d passed in 6858 s. Since then the converter bench runs the model's decks as well, and the landing runs of bb485b3 and af800f8 passed the two-hour limit. In both, the bias fault's model bench at four corners on a fault's two cores took about half an hour, so that fault is now judged on the loop bench (Planted faults). No whole run has ended since that change.
 
-| Bench | Corner | Schematic core (CI at ec769ea) | Extracted core (signoff sim at 79ca092's circuits) |
-|---|---|---|---|
-| trim (search and held codes) | tt | 2.9 min (8 frames) | 10.7 min (12 frames) |
-| settle | tt | 6.0 min | 13.2 min |
-| loop | tt | 1.3 min | 1.2 min |
-| converter (search and conversion) | tt | 15.3 min | 29.0 min (CI at 79ca092) |
-| power | tt | 5.7 min | not run alone |
-| comparator, one mismatch sample | tt | 1.5 to 2.4 min | (no core in the deck) |
+Single runs with `signoff sim` at tt on the extracted core at af800f8's circuits, with four to nine other runs sharing the 8 cores:
+
+| Bench | Wall time | CPU time |
+|---|---|---|
+| trim (search deck 15.1 min, held deck 8.1 min) | 23.2 min | 22.5 min |
+| model (trim search beside its frames, loop, comparator and noise decks, then Icarus) | 17.8 min | 37.6 min |
+| converter (trim search, then the conversion deck beside the model's decks) | 66.1 min | 83.8 min |
+| loop under the planted bias fault, one corner | 2 to 3 min | |
 
 ### Crossings
 

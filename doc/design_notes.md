@@ -8,6 +8,10 @@ Each entry is a failure met while designing, with its cause and the fix. Every f
 
 **Switches passing vcm were far too resistive.** A transmission gate of nfet_01v8 (4 um) and pfet_01v8 (8 um) measured 12 kOhm at 0.9 V at tt and 31 kOhm at ss and -20 C (operating point, 5 mV across it). At 0.9 V neither device has much overdrive once body effect is counted. The capacitor set's switches use nfet_01v8_lvt and pfet_01v8_lvt (L = 0.35 um) instead, 0.94 kOhm at tt and 1.7 kOhm at ss_cold for the same widths.
 
+**Set A's passes from a residue read 0.55 % above its pixel pass, and the trim bench judged the pixel pass (mended).** The summing node's unswitched coupling to the outputs (Layout) holds the previous residue in every pass that starts from one, while set A's pixel pass starts from the OTA's reset. The trim bench read set A on its pixel pass, so at tt its five later passes stood +0.546 % high with the search's codes 49/35 (signoff sim of the trim bench at bb485b3, extracted core). The bench and the search now read set A on its H3 pass over set B's H2 output (frames of +-20 mV, so that d3 = 0, which the bench checks), and print the pixel pass beside it as the converter's own gain; the model carries the pixel pass with its own gain and errors (Model and trim procedure).
+
+**The DAC step departed from the gain on passes from a residue: set B's read 0.3 % high and set A's 0.2 % low at tt (three attempts, not mended; the schematic's part found).** The production procedure zeroes the extended code's jumps, which set each set's DAC step to one, while the trim search sets each set's small-signal gain to two, so any difference between the two moves the procedure's codes away from the search's. Hand decks at tt (12 frames of 0 and +-20, +-50 and +-100 mV, codes 49/35, reltol 1e-4, 5 ns maximum step; the comparators' decisions forced from the ideal digits, their plates held at vcm unless said) read W - (G - 1), the DAC step less the small-signal gain, on set B's H2 pass and set A's H3 pass. On the extraction: +0.35 % and -0.25 % with the comparators in as drawn; +0.26 % and -0.16 % with the extracted couplings from the digit lines (ha, la, hb, lb, qh, ql) to the summing nodes removed; +0.233 % and -0.172 % with the decisions forced and the plates held off. On the schematic core: +0.22 % to +0.26 % and -0.05 %; with ideal references +0.15 % (set B); with a linear ideal OTA +0.20 %; with ideal top-plate and summing switches +0.21 %, ideal DAC switches +0.18 %, ideal pixel, bridge or trim-bit switches no change; with every capset switch ideal (300 Ohm) +0.008 % and +0.014 %, and with only C2's switch to the output (xsflip) ideal +0.009 % and +0.010 %, while C1's residue switch ideal and a flip select without its non-overlap glitch changed nothing. C2's switch as a transistor gate of n/p widths 1.5/3, 6/12 (as drawn), 12/24, 24/48 and 48/96 um read +0.226/-0.076, +0.22/-0.05, +0.128/-0.026, +0.063/-0.005 and +0.026/+0.006 %, so the departure falls as one over its width; an ideal switch of 3 kOhm read -0.035/+0.018 %, so it is not the switch's resistance but something of the transistor gate that its width scales, which was not found (a run meant to read the drop across the switch at the end of a pass read no value). Attempt 1 (Layout) latched each set's decision only in a window, which took the extraction from +0.35/-0.25 % to +0.25/-0.15 %. Attempt 2 drew C2's switch as four 6/12 gates in parallel. On the extraction at tt (signoff sim of the model bench, frames at the middle code) set B's departure fell from 0.30 % to 0.20 % of the DAC step and set A's stayed at -0.17 % (-0.18 % before), and the procedure on the model chose codes 35/40 against the search's 21/33 (39/45 against 21/35 before), where set A's gain read +0.266 % and set B's +0.132 % from two (the trim bench's held deck run by hand at those codes). But the settle bench at tt read 114.3 ns where the same tree with one gate read 95.6 ns (signoff sim on the extraction; 113.9 ns with flipb driven by an inv_4), and its slew time rose from 47.6 ns to 53.5 ns, so the gates' junction capacitance on the output slows the pass, and at ss_cold, which read 131.7 ns at 28df28b, the settling row would be lost. The switch is one gate again, and the departure stands at +0.30 % (set B) and -0.18 % (set A) in the model bench's frames at tt. Attempt 3 found the schematic's part in the channel of C2's switch. In hand decks of the schematic core at tt with af800f8's circuits (12 frames as above, codes 49/35) the departure read +0.251 % (set B) and -0.051 % (set A) as drawn, +0.240 % with the clock period doubled, so it is not settling, and +0.013 % and +0.022 % with the switch's two transistors kept but gated off and an ideal 300 Ohm switch beside them, so it is the channel and not the junctions or overlaps. The nfet alone read +0.572 % and the pfet alone -0.354 %. It follows the slope of the gate's on-resistance at 0.9 V (a DC sweep of the gate alone): 364 Ohm and +1091 Ohm/V at 6/12 um, +0.251 %; 559 Ohm and +274 Ohm/V at 2.5/15.5 um, +0.034 %; 599 Ohm and -69 Ohm/V at 2/16 um, -0.027 % (set A +0.039 %). The likely path is the common-mode current through the switch as the set's top plate opens (a transient of -2.3 mV to +4.6 mV across it in the p half): through a resistance that moves with the signal it leaves a differential error in proportion to the signal, a gain error, which W - (G - 1) reads because the DAC step W hardly moved between these runs (1.01273 to 1.01318). Only the p half was saved, so the differential path is not shown. C2's switch was then drawn as a 2/16 um gate in a working copy of af800f8, with the same 18 um on the output (`signoff run` of the core's configuration: DRC, LVS and extraction passed). The schematic's settle bench at tt read 61.53 ns against 61.21 ns, and its residue error 0.63 mV against 1.73 mV (the residue check under Benches). On that copy's extraction at tt (`signoff sim`) the settle bench read 95.80 ns, the trim bench codes 22/30 and 0.00867 %, and the model bench's procedure chose 32/35 against the search's 22/30 (39/44 against 21/35 as drawn), with an SNDR of 59.24 dB and a DNL of 0.45 LSB. The extraction's own part remained: from the model bench's frames set A's DAC step read about 0.16 % below its gain and set B's about 0.13 % above, so at the procedure's codes the search's line put set A's gain about +0.19 % and set B's about +0.10 % from two. At ss_cold the settle bench read 145.8 ns and the trim range 1.1962 %, against at least 1.2 %, because set A's half span shrank with the switch. The bridge unit drawn 1.51 um square (1.3 % above a unit) to widen the span then made the ss search deck (27 C, 1.8 V, shared by ss_cold and ss_hot) read r1 = +190 mV in the zero frame after the change from code 0 to code 63, with a nonzero decision after it, where the same deck with the 1.505 um bridge read -2.9 mV. Reruns of that deck by hand show it numerical: under the trapezoidal rule three ph2-gated dlxtp_1 latches of the extracted core (set A's pixel latch, set B's spare latch and the OTA's held latch) flipped together within one step of about 0.7 ns that followed steps of up to 3.6 ns, about 7 ns before ph2 rose, with their gates closed and their inputs quiet, and the early spare and pixel levels put about -0.13 V on the summing nodes. With a 2 ns maximum step (977 s against 878 s), a 4 ns one or gear the same deck read -2.9 mV, and its other frames agreed within 6 uV. So the trim decks' 5 ns trapezoidal steps still carry the latch hazard noted under Converter, and a step limit, which cured both cases seen, is an empirical fix. With no time left for both, the switch and the bridge went back to 6/12 um and 1.505 um, and the row stays pending (trim_procedure_transistors). A next attempt can start from the 2/16 um gate and restore set A's span at ss_cold another way.
+
 ## Benches
 
 **Trim search too slow at reltol 1e-6.** The first trim deck (five frames, 6.8 us, both sets, comparators and clock generator) took 4 min 43 s of CPU at reltol 1e-6. At reltol 1e-5 the residues of the same deck moved by at most 1.1 uV out of 80 mV (under 0.002 % of gain), so the trim and converter decks ran at reltol 1e-5 (relaxed later, see CI time). The whole column still costs about 25 s of CPU for each microsecond simulated, most of it in the small time steps around the many logic edges of each half period, so a trim run takes about 6 min against the one minute of the plan.
@@ -20,7 +24,7 @@ Each entry is a failure met while designing, with its cause and the fix. Every f
 
 **Kit flip-flops lose their state under trapezoidal integration.** The synthesised logic on kit transistors gave 666 or 410 instead of 682 with a maximum step of 1 ns or 5 ns, because trapezoidal ringing flips internal flop nodes. The power bench runs with `method=gear`, which gave the right code.
 
-**The residue check reads 1.44 mV.** In the settle bench r2 differs from 2 r1 - d2 Vr by +1.44 mV for d2 = +1 and -1.44 mV for d2 = -1, and set A's r1 differs from 2 vin - d1 Vr by about 0.8 mV against d1. At r1 = Vr a capacitor ratio error cancels from this check, and the OTA's finite gain accounts for about 0.3 mV of the opposite sign, so the cause is still open. The converter's INL at tt (0.55 LSB) shows no code error from it.
+**The residue check reads 1.44 mV.** In the settle bench r2 differs from 2 r1 - d2 Vr by +1.44 mV for d2 = +1 and -1.44 mV for d2 = -1, and set A's r1 differs from 2 vin - d1 Vr by about 0.8 mV against d1. At r1 = Vr a capacitor ratio error cancels from this check, and the OTA's finite gain accounts for about 0.3 mV of the opposite sign. Most of it is the gain error of C2's switch (Capacitor set): with that switch at 2/16 um the schematic's settle bench at tt read 0.63 mV where the 6/12 um switch reads 1.73 mV. The converter's INL at tt (0.55 LSB) shows no code error from it.
 
 **Two mismatch samples at ss_hot found no operating point on the extracted core.** In the fresh-clone `.ci/run` at 79ca092 the corner deck of the trim bench at ss_hot (85 C, 1.71 V) stopped for samples 2 and 7: the transient's operating point failed under Newton, gmin stepping and source stepping, with the clock generator's nodes running off to 1e17 V in the last iteration, while the same samples' search at 27 C and every other sample converged. A hand run of sample 2's deck reached its operating point by source stepping as a plain `op`, and as the transient's operating point once the iteration limits were raised (itl1 = 1000, itl6 = 1000, dynamic gmin stepping then completed); sample 7 then converged without stepping. The trim and search decks carry those limits now. A run that converged under the defaults takes the same path, because the limits only let a failing one go on longer.
 
@@ -42,7 +46,7 @@ Each entry is a failure met while designing, with its cause and the fix. Every f
 
 **The test mode's pixel select moved the comparator's trips at two crossings (not mended yet).** With the select made by an a22oi_2 (normal frame in ph1, swapped frame in ph2) in place of the nand2_2, the comparator bench read +116.0 / -134.0 mV at ff_passives_high and +120.0 / -126.0 mV at sf_hot, where the comparator of 0f4336e reads +124.0 / -124.0 mV. A copy of the deck with the latch inputs saved shows the latch deciding high with -6.3 mV between its inputs just before the strobe: the decision moves with how the residue plates' switches hold through the strobe's kick. The a22oi_2 pulls seln, the gate of the nmos plate switches, up through two pmos in series, so the gate sags further in the kick, and the two sides' switches, at plates about 117 mV apart, then differ more in resistance. In a scratch copy with an a22o_2 driving sel and an inv_2 driving seln, the bench read +124.0 / -130.0 mV at ff_passives_high and +126.0 / -126.0 mV at sf_hot (`signoff sim benches/sweeps.toml comparator` at 8b0b641 plus that change). That change is not taken in this commit, because no whole CI run could follow it; the low comparator's remaining 5 mV at ff_passives_high is not yet explained.
 
-**A trim run at ss_cold took a wrong first digit under the trapezoidal rule (not mended).** In the fresh-clone `.ci/run` at 8b0b641 the trim bench's held-code deck at ss_cold, mismatch sample 2, took d1 = +1 on the +40 mV frame (r1 = -0.431 V), so the run stopped and the mismatch row gave no figure; the same sample passed at 28df28b. A rerun of that deck (with signoff's ngspice settings, which fix the mismatch draw) with the latch inputs saved shows the high comparator's inputs 59 mV on the low side at the strobe that ends H0 (3.105 us), the dynamic latch deciding low there (on falls, clrn pulses low, the hold latch stays clear), and then the hold latch's node sq rising at 3.126 us with setn and clrn both high (within 20 mV), about 26 ns after the clock edge and 7 ns before the pixel select falls; set A's decision latch, still open, takes it. So the SR hold latch (two nand2_1) flips with neither input asserted, and it does so across a single time step of about 11 ns (3.115 us to 3.126 us) under the trapezoidal rule, which the trim decks use. The same deck with a 2 ns maximum step converts the frame to d1 = 0 and r1 = +72.53 mV, and with gear integration to r1 = +72.54 mV, so the flip is numerical, like the kit latch that flipped under the trapezoidal rule in the converter deck (Converter). The trim decks' step settings are not yet changed, because a smaller maximum step costs CI time that has not been measured; the row stays on the pending list until they are.
+**A trim run at ss_cold took a wrong first digit under the trapezoidal rule (not mended).** In the fresh-clone `.ci/run` at 8b0b641 the trim bench's held-code deck at ss_cold, mismatch sample 2, took d1 = +1 on the +40 mV frame (r1 = -0.431 V), so the run stopped and the mismatch row gave no figure; the same sample passed at 28df28b. A rerun of that deck (with signoff's ngspice settings, which fix the mismatch draw) with the latch inputs saved shows the high comparator's inputs 59 mV on the low side at the strobe that ends H0 (3.105 us), the dynamic latch deciding low there (on falls, clrn pulses low, the hold latch stays clear), and then the hold latch's node sq rising at 3.126 us with setn and clrn both high (within 20 mV), about 26 ns after the clock edge and 7 ns before the pixel select falls; set A's decision latch, still open, takes it. So the SR hold latch (two nand2_1) flips with neither input asserted, and it does so across a single time step of about 11 ns (3.115 us to 3.126 us) under the trapezoidal rule, which the trim decks use. The same deck with a 2 ns maximum step converts the frame to d1 = 0 and r1 = +72.53 mV, and with gear integration to r1 = +72.54 mV, so the flip is numerical, like the kit latch that flipped under the trapezoidal rule in the converter deck (Converter). The trim decks' step settings are not changed, because a smaller maximum step costs CI time that has not been measured. With the decision latches opened only in a window (Layout) and set A read on its H3 pass, a `signoff sim` of the trim bench's mismatch samples at tt and ss_cold converted that sample right (0.0549 %), and every one of those 18 runs met the row (worst 0.0558 %, ss_cold sample 6), before C2's switch was widened; the trim bench's samples at ss_hot and ff_hot were not run with that design, and whether the flip can recur was not analysed, so the row is off the pending list on that evidence alone.
 
 ## Clock generator
 
@@ -114,6 +118,8 @@ The same deck with `method=gear` converted -126 mV to 383 (the line through the 
 
 **The capset's logic row came out 0.34 um longer than its slot with the test mode's re-timing.** The pixel and spare levels each take a dlxtp_1 and the bridge reset an a22o_1, which replace two and2_1, an inv_1 and the and2_1 of the old reset: the same 12.88 um of cells. With the a22o_1 placed after the selects, `make layout` stopped at a row of 82.34 um against 82 um, because the pins of neighbouring cells then needed more fill cells between them. Placed after the decision latch group it fits, and DRC, LVS and extraction of the core pass (`signoff run signoff/mdac_core.toml --only drc,lvs,pex`); the core grew from 178,900 um2 to 180,380 um2 by the one more channel bus for firsts.
 
+**Each set's decision latch copied a stale digit into the other set's pass (attempt 1 on the DAC step).** The decision latches were transparent for the whole sampling half period, so at its start, as the other set's pass began, they took the comparators' digit from the half period before and held the new one only at its end. Their outputs and the DAC selects couple to the summing nodes on the extraction, so the stale digit moved the pass. The latches now open only from the early phase's fall to the end of sampling (a nor2_1 of sampb and sampe), which took W - (G - 1) of set B's and set A's passes from +0.35 % and -0.25 % to +0.25 % and -0.15 % in the hand decks of Capacitor set. The extra cell made the logic row 83.72 um against its 82 um slot, so each half's logic slot is 43 um instead of 42 um. The capset is now 38,571 um2 and the core 181,550 um2, with DRC, LVS and extraction clean (`signoff run signoff/mdac_core.toml --only drc,lvs,pex` on this drawing).
+
 ## Model and trim procedure
 
 **On the transistor column the procedure's codes are 20 and 12 steps from the trim search's (not mended).** `make swap-run` at 3c4663e (extracted core, tt, the search's codes 49/35) read the extended code's jump at -11.9 and -11.0 codes in normal mode and -2.4 and 0.0 in test mode, each with a standard error of 1.3 to 1.5 codes, and the codes that zero both jumps are 29.0 and 23.4. The search sets each set's small-signal gain to two from +-40 mV frames with no decision change, while the jump also carries whatever the DAC moves when d1 changes, so a normal-mode jump of -11.5 codes means, if set B's DAC step is right, that set A's differs from what its small-signal gain implies by about 0.56 % (1 - W_A = -11.5/2048). The model with the transistors' parameters moved set A the same way by about half as much and set B the other way (datasheet, Real-number model), so the model does not carry the test-mode jump. Candidates not yet separated: the summing node's unswitched coupling to the outputs, which makes the pixel pass start from the OTA reset and every other pass from the previous residue, and the comparators' strobe kick, which moves with the decision. The codes shipped would be the procedure's; the rows are judged with them on the model and with the search's on the transistors.
@@ -121,6 +127,8 @@ The same deck with `method=gear` converted -126 mV to 383 (the line through the 
 **A set's digit outputs in the model stayed unknown for a first frame with a zero digit.** The model drove ha, la, hb and lb from an `always @*` block on the held digits. Icarus runs such a block only when an input changes, and the held digits start at zero, so a first frame whose d1 was 0 left set A's outputs unknown and the first result read x (an input of +0.1 V). The outputs are continuous assignments now.
 
 **dvalid stays high through back-to-back frames.** The model bench first took each result at the rising edge of dvalid and got one result for 25 frames, because a load every twelve half periods keeps dvalid high. Results are taken at the edge that loads them, the one ending H0 of the next frame.
+
+**The model ran set A's later passes at its pixel pass's gain.** The model took set A's C1/C2 from its pixel pass, which on the extraction reads about 0.55 % below set A's passes from a residue (Capacitor set). The frames deck now reads set A on H3 over H2 for its ratio and errors, and the model carries the pixel pass apart: its gain loss against set A's later passes (pixel_loss) and its own errors for each digit. The digital-to-analog frames take 0.45 V, so that the first three digits are all +-1 and each of the three passes moves its DAC. In test mode set B takes the pixel with its own ratio, set A's errors and the same loss, an approximation, because no bench measures set B's pixel pass.
 
 **The plain benches' figures carry no prefix.** The model bench's first runs at all four corners stopped after their trim search, because the loop deck prints `inverse_loop_gain_pct = ...` and the command read only the `value name = number` lines of its own decks. It reads the plain form for the bench decks it runs now (adc/model.py, figures_of_log, with tests).
 
@@ -149,3 +157,9 @@ The same deck with `method=gear` converted -126 mV to 383 (the line through the 
 **The extracted core costs 2.2 to 2.5 times the schematic's CPU in every column deck.** One trim run (search and held codes) at tt took 2.9 minutes on the schematic in the CI run at ec769ea and 10.7 minutes on the extraction with the trim bench's 12 frames instead of 8, with seven to nine runs sharing 8 cores in both; the settle bench took 6 and 13 minutes. So the models configuration's CPU roughly doubles once every bench that instantiates the core simulates its extraction. Three changes keep the wall time down without dropping a run: the converter bench, whose runs are the longest (a trim search and a 39.4 us conversion deck), is listed first so that it starts first; the core's configuration no longer runs the settle bench, whose row it cannot judge while the blocks around the core are undrawn and which the models configuration now runs on the same extraction for its settling row; and the benches' time limits were raised (converter 90 minutes, trim and settle 45) so that a loaded machine does not turn a long run into an error.
 
 **The whole run passed two hours, and the planted bias fault's model runs are its longest tail.** The landing CI of 87ad70d passed its two-hour limit in the models configuration's benches. The fresh-clone `.ci/run` at 28df28b (8 cores, empty HOME, nothing else running) took 118 minutes: pytest 101 s, the models configuration's benches 4993 s with every row met, its faults 1970 s, then the core's configuration about 1 minute. `signoff` ran each fault on two cores: the logic and OTA-gain faults were done within 2 minutes, and the bias fault's model bench ran its four corners two at a time, about 16 minutes a pair under the fault, with six cores idle for most of 30 minutes. In that run signoff started the four converter runs and the 36 trim runs first, then the loop, settle and comparator runs, and the model bench last (at about 72 minutes). Single runs with `signoff sim` on this machine, with three to five other runs sharing it: trim 7.9 minutes at tt (the search deck 5.0, the held deck 2.9), converter 23.9, model 12, settle 6.8, power 8.4, clock generator 2.1, loop 0.9, comparator 0.25. What the column costs: a search deck (13.4 us) takes about 19,000 time points and 80,000 iterations; the device evaluation is 71 % of its time and the factorisation 16 % (ngspice rusage); three quarters of the time points of a steady half period fall within 8 ns after the clock edge and between 16 ns and 28 ns after it, where the clock generator's stages, the phases and the capsets' flip and select gates switch, with no single node leading (a two-frame copy of the deck at tt saving every node). The ngspice settings tried (Benches) saved nothing that kept the gains. The frames with no input in every trim, held and model deck are there because of the column's memory: a frame with no input after a +40 mV frame reads r1 0.64 mV higher than after a frame with no input (1.6 % of the input one frame back), and the first two frames after start-up drift by 2.6 mV; without that memory the trim bench could take 11 frames instead of 15 (not tried). Where the memory sits (a hand run of five frames, 0, 0, +40 mV, 0, 0, at tt on the extracted core at 28df28b, every node saved, the fourth frame compared with the fifth): at the end of H0 set A's top plates, bridge nodes and summing nodes carry the same differential charge within 0.1 uV, but the common mode differs, by 0.81 mV on the switched-capacitor CMFB's sense node, 0.56 mV at the OTA outputs and 76 uV at the summing nodes; by the end of H1 r1 differs by 0.50 mV with 2.2 mV of common mode at the outputs. So the previous frame's last residue and decision reach the next frame through the CMFB's held common mode, which H1 turns into a differential error; what converts it (about a fifth of the output common mode) is not found. Not done here: mending the memory, and the kit logic cells of the capsets and comparators replaced by fewer hand-drawn gates, which issue 6 names.
+
+**The landing run of bb485b3 passed two hours.** It was stopped at its two-hour limit inside the models configuration's benches; the run that landed before it took 6858 s. The benches' CPU was not cut, but their longest paths were. The model bench ran its decks one after another (trim search, loop, frames, comparator, noise, then four model records in Icarus); it now starts the loop, comparator and noise decks and the frames deck beside the trim search and converts the sine and histogram records side by side. For that the frames deck no longer waits for the search's codes: it holds both sets at the middle code 32, and the model moves each set's C1/C2 from there along the line that the search measures, as it already did for any other code. pytest runs beside the sign-off in `make check`. The converter bench also started its decks beside its search at first, but its four runs start first and beside the first four trim runs, so the fresh-clone `.ci/run` at e05206b had 12 to 20 ngspice runs on the 8 cores for its first half hour, and the first trim searches took 29 to 31 minutes where one takes about 14 with eight runs sharing. The converter now runs its search alone and the model's decks one after another beside its conversion deck, at most two runs at a time. In that run the converter's conversion deck took about 52 minutes at tt, ss_hot and ff_hot and more than 58 at ss_cold, whose run passed its 90-minute limit and was stopped, so the converter's limit is 120 minutes. A `signoff sim` of the model bench at tt with other runs sharing the machine took 27.3 minutes with the frames deck after the search and 15.7 minutes with it beside the search; pytest takes about 3.5 minutes. The model bench's runs are the models configuration's last and the whole of the bias fault's.
+
+**The landing run of af800f8 passed two hours as well.** Its output ends at the lock check, because `signoff run` prints the rows only when its benches end. The benches' CPU has grown since the run that landed in 6858 s: the converter bench now runs the model's frames, loop, comparator and noise decks itself, about 18 minutes of one core a corner. With the machine full, each deck that simulates the column takes about twice as long as it does alone: in `signoff sim` runs at tt with seven to nine runs sharing the 8 cores, the trim search took 15.1 minutes, the converter's search 15.3 and the model bench 17.8 (37.6 CPU-minutes with its decks side by side). The planted bias fault was the longest tail: its model runs at four corners took about half an hour on a fault's two cores while six sat idle. Under the same fault the loop bench reads an OTA gain in the MDAC loop of 61.6 dB at tt, 63.0 dB at ss_cold, 59.7 dB at ss_hot and 59.6 dB at ff_hot, against at least 68 dB (`signoff sim` of the loop bench on a patched copy of af800f8's circuits), in about two minutes a corner. The fault now names the OTA gain row.
+
+**On this session's machine the column decks ran about three times slower than before, at every commit.** The fresh-clone `.ci/run` at bd17182 (8 cores, empty HOME) was stopped after 31 minutes, inside the models configuration's benches: its four converter runs each held two decks once their search ended, so 12 ngspice runs shared the 8 cores, and 2 of the 36 trim runs had ended, each in about 28 minutes, with two more in their held decks. At that rate the benches would have needed over three hours. The trim bench's search deck at tt took 14 to 15 minutes with four to six runs sharing the machine at 90d878d (the commit whose landing run passed in 6858 s), bb485b3, 1c2d2f3 and af800f8 alike, where the notes above give 5.0 minutes for it. ngspice's own count for that deck at af800f8 is 18,932 time points and 79,402 iterations, the same as the figures above, but 866 s of analysis, 629 s of it loading the matrix, so the cost per iteration rose and the decks did not change. The same deck without signoff's `ngbehavior=hsa` took 688 s, with 19,009 time points; the setting also changes the mismatch draw, so it stays. Whether the landing machine runs at the earlier speed is not known.
