@@ -31,8 +31,8 @@ Every bench that instantiates the MDAC core simulates the extraction of the draw
 | Whole converter after trim, eight DC inputs, deviation from the best-fit line, typical | at most 2 LSB | 0.759 LSB | tt | met (0.527 LSB with the design as drawn, `signoff sim` at af800f8's circuits) |
 | Whole converter after trim, eight DC inputs, deviation from the best-fit line | at most 4 LSB | 1.039 LSB | ff_hot | met (0.759 LSB at tt and ss_cold, 0.793 LSB at ss_hot) |
 | Model codes against transistor codes on the eight-input test | at most 2 LSB | 2 LSB | tt, ss_cold, ss_hot | met (1 LSB at ff_hot, and 1 LSB at tt with the design as drawn, `signoff sim` at af800f8's circuits) |
-| Interstage gain error of each capacitor set after trim, codes chosen at 27 C and 1.8 V | at most 0.08 % | 0.0469 % | ss_cold | met with the design as it is (`signoff sim` of the trim bench at the four corners: 0.0080 % at tt, 0.0214 % at ss_hot, 0.0324 % at ff_hot), set A read on its H3 pass and set B on H2; the figure at 8b0b641 read set A's pixel pass only |
-| Interstage gain error of each capacitor set after trim, every mismatch sample | at most 0.08 % | 0.0558 % in 17 samples | ss_cold sample 6 | met in the 17 samples run with the design as it is (`signoff sim`: tt and ss_cold samples 1 to 8, ss_hot sample 1); the other 15 samples were not run with it, and at 8b0b641 ss_cold sample 2 gave no figure |
+| Interstage gain error of each capacitor set after trim, codes chosen at 27 C and 1.8 V | at most 0.08 % | 0.0469 % | ss_cold | failing at tt with the codes that the production procedure chooses, the trim that ships: there the trim search's line puts set A's gain +0.357 % and set B's +0.172 % from two (pending, trim_procedure_transistors). The figure is the trim bench's, which takes the trim search's codes and reads set A on its H3 pass and set B on H2 (`signoff sim` of the trim bench at the four corners: 0.0080 % at tt, 0.0214 % at ss_hot, 0.0324 % at ff_hot); the figure at 8b0b641 read set A's pixel pass only |
+| Interstage gain error of each capacitor set after trim, every mismatch sample | at most 0.08 % | 0.0558 % in 17 samples | ss_cold sample 6 | met with the trim search's codes in the 17 samples run with the design as it is (`signoff sim`: tt and ss_cold samples 1 to 8, ss_hot sample 1); the other 15 samples were not run with it, and at 8b0b641 ss_cold sample 2 gave no figure; with the production procedure's codes set A's passes from a residue fail the row at the nominal tt |
 | Trim step, the span over 63 codes, as a share of C1 | at most 0.04 % | 0.0396 % | ss_cold, ss_hot | met (0.03953 % to 0.03959 % at the four corners) |
 | Trim range, half the span, as a share of C1 either way | at least 1.2 % | 1.2049 % | ss_cold, ss_hot | met (1.230 % at tt), with the bridge unit drawn 1.505 um square |
 | OTA DC gain in the MDAC feedback loop | at least 68 dB | 82.6 dB | ff_hot | met |

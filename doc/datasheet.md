@@ -270,8 +270,8 @@ The table is written by `make corner-table` (adc/corner_table.py) from the value
 | Whole converter after trim, eight DC inputs, deviation from the best-fit line, typical | at most 2 LSB | 1.138 |  |  |  | transistors, extracted core |
 | Whole converter after trim, eight DC inputs, deviation from the best-fit line | at most 4 LSB | 1.138 | 1.156 | 0.793 | 1.193 | transistors, extracted core |
 | Model codes against transistor codes on the eight-input test | at most 2 LSB | 1 | 2 | 2 | 1 | transistors, extracted core |
-| Interstage gain error of each capacitor set after trim, codes chosen at 27 C and 1.8 V | at most 0.08 % | 0.00481 | 0.02544 | 0.01169 | 0.0425 | transistors, extracted core; set A's pixel pass only |
-| Interstage gain error of each capacitor set after trim, every mismatch sample | at most 0.08 % | 0.01269 | 0.02906 | 0.03507 | 0.05156 | transistors, extracted core; set A's pixel pass only |
+| Interstage gain error of each capacitor set after trim, codes chosen at 27 C and 1.8 V | at most 0.08 % | 0.00481 | 0.02544 | 0.01169 | 0.0425 | transistors, extracted core; set A's pixel pass only; with the production procedure's codes its later passes fail at tt |
+| Interstage gain error of each capacitor set after trim, every mismatch sample | at most 0.08 % | 0.01269 | 0.02906 | 0.03507 | 0.05156 | transistors, extracted core; set A's pixel pass only; with the production procedure's codes its later passes fail at tt |
 | Interstage gain error of each capacitor set before trim (middle code), reported | reported (stretch) | 0.3584 | 0.2051 | 0.207 | 0.5049 | transistors, extracted core |
 | Trim step, the span over 63 codes, as a share of C1 | at most 0.04 % | 0.03958 | 0.03964 | 0.03964 | 0.03954 | transistors, extracted core |
 | Trim range, half the span, as a share of C1 either way | at least 1.2 % | 1.226 | 1.203 | 1.203 | 1.215 | transistors, extracted core |
