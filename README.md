@@ -24,39 +24,39 @@ The design, its ports and its timing are described in [doc/datasheet.md](doc/dat
 
 ## Results
 
-Every bench that instantiates the MDAC core simulates the extraction of the drawn core (OTA, both capacitor sets and their trim arrays); the bias, the comparators and the clock generator are schematics with estimated wire loads. The real-number model takes every parameter from transistor runs of the same corner, and the trim codes that its rows use are chosen on it by the production trim procedure. `signoff` labels every row of this configuration "on the schematic", because not all of its cells are drawn. The figures below come from the fresh-clone `.ci/run` at commit 8b0b641 (8 cores, empty HOME, with three other `signoff sim` runs sharing the machine for its first 20 minutes), whose models configuration ran 21 of 22 rows to their figures, all met, in 4894 s. Its mismatch row stopped at ss_cold sample 2, where a trim run took a wrong first digit (a hold latch that flipped across one 11 ns step of the trapezoidal rule; with a 2 ns maximum step the same deck converts right), so that run ended in SIGNOFF FAIL after 128 minutes. The run before, at 28df28b, passed every row in 118 minutes (datasheet, Run time). Since 8b0b641 the trim bench and the model read set A on its H3 pass, each set's decision latch opens only in a window and the model's frames deck holds the middle code; with that design the trim bench was run at the four corners and in 17 mismatch samples, and the model, settle and converter benches at tt (`signoff sim`), and the rows below say where they took those figures. No whole `.ci/run` has ended with it: the one at e05206b was stopped after 100 minutes and the one at bd17182 after 31, both inside the models configuration's benches (design notes, CI time).
+Every bench that instantiates the MDAC core simulates the extraction of the drawn core (OTA, both capacitor sets and their trim arrays); the bias, the comparators and the clock generator are schematics with estimated wire loads. The real-number model takes every parameter from transistor runs of the same corner, and the trim codes that its rows use are chosen on it by the production trim procedure. `signoff` labels every row of this configuration "on the schematic", because not all of its cells are drawn. The figures below come from the fresh-clone `.ci/run` at commit 2c08527 (8 cores, empty HOME, nothing else running), whose models configuration met all 22 rows in 9510 s and caught its three planted faults (SIGNOFF PASS); the core's configuration ended SIGNOFF OPEN on its pending settling row. That run took 163 minutes in all, more than the two hours that a landing run is given (datasheet, Run time; design notes, CI time).
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| Whole converter after trim, eight DC inputs, deviation from the best-fit line, typical | at most 2 LSB | 0.759 LSB | tt | met (0.527 LSB with the design as drawn, `signoff sim` at af800f8's circuits) |
-| Whole converter after trim, eight DC inputs, deviation from the best-fit line | at most 4 LSB | 1.039 LSB | ff_hot | met (0.759 LSB at tt and ss_cold, 0.793 LSB at ss_hot) |
-| Model codes against transistor codes on the eight-input test | at most 2 LSB | 2 LSB | tt, ss_cold, ss_hot | met (1 LSB at ff_hot, and 1 LSB at tt with the design as drawn, `signoff sim` at af800f8's circuits) |
-| Interstage gain error of each capacitor set after trim, codes chosen at 27 C and 1.8 V | at most 0.08 % | 0.0469 % | ss_cold | failing at tt with the codes that the production procedure chooses, the trim that ships: there the trim search's line puts set A's gain +0.357 % and set B's +0.172 % from two (pending, trim_procedure_transistors). The figure is the trim bench's, which takes the trim search's codes and reads set A on its H3 pass and set B on H2 (`signoff sim` of the trim bench at the four corners: 0.0080 % at tt, 0.0214 % at ss_hot, 0.0324 % at ff_hot); the figure at 8b0b641 read set A's pixel pass only |
-| Interstage gain error of each capacitor set after trim, every mismatch sample | at most 0.08 % | 0.0558 % in 17 samples | ss_cold sample 6 | met with the trim search's codes in the 17 samples run with the design as it is (`signoff sim`: tt and ss_cold samples 1 to 8, ss_hot sample 1); the other 15 samples were not run with it, and at 8b0b641 ss_cold sample 2 gave no figure; with the production procedure's codes set A's passes from a residue fail the row at the nominal tt |
-| Trim step, the span over 63 codes, as a share of C1 | at most 0.04 % | 0.0396 % | ss_cold, ss_hot | met (0.03953 % to 0.03959 % at the four corners) |
-| Trim range, half the span, as a share of C1 either way | at least 1.2 % | 1.2049 % | ss_cold, ss_hot | met (1.230 % at tt), with the bridge unit drawn 1.505 um square |
+| Whole converter after trim, eight DC inputs, deviation from the best-fit line, typical | at most 2 LSB | 0.527 LSB | tt | met |
+| Whole converter after trim, eight DC inputs, deviation from the best-fit line | at most 4 LSB | 0.672 LSB | ff_hot | met (0.493 LSB at ss_cold and ss_hot) |
+| Model codes against transistor codes on the eight-input test | at most 2 LSB | 1 LSB | every corner | met |
+| Interstage gain error of each capacitor set after trim, codes chosen at 27 C and 1.8 V | at most 0.08 % | 0.0469 % | ss_cold | failing at tt with the codes that the production procedure chooses, the trim that ships: there the trim search's line puts set A's gain +0.357 % and set B's +0.172 % from two (pending, trim_procedure_transistors). The figure is the trim bench's, which takes the trim search's codes and reads set A on its H3 pass and set B on H2 (0.0080 % at tt, 0.0214 % at ss_hot, 0.0324 % at ff_hot) |
+| Interstage gain error of each capacitor set after trim, every mismatch sample | at most 0.08 % | 0.0558 % | ss_cold sample 6 | met with the trim search's codes in all 32 samples; with the production procedure's codes set A's passes from a residue fail the row at the nominal tt |
+| Trim step, the span over 63 codes, as a share of C1 | at most 0.04 % | 0.0391 % | tt | met (0.03874 % to 0.03911 % at the four corners) |
+| Trim range, half the span, as a share of C1 either way | at least 1.2 % | 1.2042 % | ss_cold, ss_hot | met (1.2206 % at tt), with the bridge unit drawn 1.505 um square |
 | OTA DC gain in the MDAC feedback loop | at least 68 dB | 82.6 dB | ff_hot | met |
 | Phase margin of the differential MDAC feedback loop | at least 60 deg | 74.9 deg | ff_hot | met |
-| Phase margin of the switched-capacitor common-mode feedback loop | at least 60 deg | 77.4 deg | ss_cold | met |
-| Residue within 0.1 mV of final after a 0.5 V differential step | at most 150 ns | 132.5 ns | ss_cold | met (95.4 ns at tt); the 75 ns stretch row is missed |
+| Phase margin of the switched-capacitor common-mode feedback loop | at least 60 deg | 77.3 deg | ss_cold | met |
+| Residue within 0.1 mV of final after a 0.5 V differential step | at most 150 ns | 132.4 ns | ss_cold | met (95.6 ns at tt); the 75 ns stretch row is missed |
 | Offset sigma of the +Vref/4 and -Vref/4 comparators, 30 samples (no core in the deck) | at most 15 mV | 7.06 mV, 5.78 mV | tt | met |
 | Power at 250 kS/s, logic included | at most 0.5 mW | 0.256 mW | tt | met |
 | Input-referred noise, rms, an estimate from .noise (OTA schematic in a MIM network) | at most 300 uV | 264 uV | ff_hot | met |
-| Model SNDR, after trim | at least 55 dB | 58.86 dB | ff_hot | met (up to 60.34 dB) |
-| Model DNL, after trim | at most 0.9 LSB | 0.183 LSB | ss_cold | met |
+| Model SNDR, after trim | at least 55 dB | 57.66 dB | ff_hot | met (up to 60.16 dB) |
+| Model DNL, after trim | at most 0.9 LSB | 0.624 LSB | tt | met |
 | Model missing codes, after trim | none | 0 | every corner | met |
 | Logic bench around the model, failed checks | 0 | 0 | | met (25,642 checks) |
 | Outputs unknown after reset in Icarus | 0 | 0 | | met |
 | Routing, DRC and antenna violations of the logic, stock OpenROAD flow | 0 | 0 | | met |
 | Setup slack at the slow corner, hold slack at the fast corner, 5 % derate | at least 0 ns | 48.58 ns, 0.150 ns | | met |
 
-With the transistor trim search's codes instead of the procedure's, the model read a DNL of 0.90 to 1.04 LSB at the four corners (CI run at 28df28b; the SNDR with those codes is not printed), because set A's DAC step is about 0.8 % of Vr smaller than its gain implies, which the procedure trims out and a small-signal gain of two does not (datasheet, Real-number model). The test mode is built in the logic, the model and the analog blocks. The production procedure's codes miss the gain row: on the passes from a residue each set's DAC step departs from its gain (set B's by +0.30 %, set A's by -0.18 % at tt), so the procedure chose 39/44 on the model at tt against the search's 21/35, where the search's line puts set A's gain +0.357 % and set B's +0.172 % from two (`signoff sim` of the model bench; pending, with three attempts in the design notes, Capacitor set). The model bench at tt read an SNDR of 58.30 dB and a DNL of 0.624 LSB with the procedure's codes, and a DNL of 0.761 LSB with the search's. On the extraction a frame's first residue also moves by about 1.2 % of the previous frame's input, which the schematic does not show (design notes, Layout). The crossings and the tolerance run are in the datasheet (Crossings, Conversion tolerance).
+The model's rows take the codes that the production procedure chooses on each corner's model (39/44, 21/23, 26/29 and 45/51 at tt, ss_cold, ss_hot and ff_hot); with the transistor trim search's codes (21/35, 17/26, 17/26, 26/44) the model read a DNL of 0.761, 0.503, 0.417 and 0.943 LSB in the same run. The two sets of codes differ because on the passes from a residue each set's DAC step departs from its gain (set B's by +0.30 %, set A's by -0.18 % at tt): the procedure zeroes the extended code's jumps, which sets each DAC step to one, and at its codes the search's line puts set A's gain +0.357 % and set B's +0.172 % from two at tt, so the production procedure's codes miss the gain row (`signoff sim` of the model bench; pending, with three attempts in the design notes, Capacitor set). The test mode is built in the logic, the model and the analog blocks. On the extraction a frame's first residue also moves by about 1.2 % of the previous frame's input, which the schematic does not show (design notes, Layout). The crossings and the tolerance run are in the datasheet (Crossings, Conversion tolerance).
 
 ## Use
 
 The tools come with the machine: ngspice 45 with Verilator support, Icarus Verilog, Verilator, Yosys, OpenROAD with its stock flow under `$FLOW_HOME`, Magic, Netgen, KLayout, the SKY130 PDK under `$PDK_ROOT`, and `signoff`, the project's sign-off command, which the project needs and does not ship. Only a run whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on the pending list in `signoff/pending`.
 
-Convert eight DC inputs with the whole column on transistors at the typical corner, after a trim search, with the extracted core, and the real-number model with the same corner's block parameters converting the same inputs (it builds the logic library and draws the core first; 66 minutes at af800f8 with other runs sharing the machine):
+Convert eight DC inputs with the whole column on transistors at the typical corner, after a trim search, with the extracted core, and the real-number model with the same corner's block parameters converting the same inputs (it builds the logic library and draws the core first; its run at tt took 79 minutes in the fresh-clone `.ci/run` at 2c08527, beside seven other runs):
 
     make converter
 

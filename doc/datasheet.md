@@ -263,35 +263,35 @@ The converter also gives the model its corner's parameters (the same runs as the
 
 ### Results by corner
 
-The table is written by `make corner-table` (adc/corner_table.py) from the values of the fresh-clone `.ci/run` at 28df28b, 8 cores, empty HOME, with the circuits, benches and model of that commit: the trim bench read set A on its pixel pass, the decision latches were open for the whole sampling half period and C2's switch was one 6/12 um gate. With the design as it is, `signoff sim` of the trim bench (extracted core) read a trimmed gain error of 0.0080 % at tt (codes 21/35, set A on H3, the pixel pass -0.554 %), 0.0469 % at ss_cold, 0.0214 % at ss_hot and 0.0324 % at ff_hot, at most 0.0558 % in the 17 mismatch samples run (tt and ss_cold samples 1 to 8, ss_hot sample 1), and the settle bench read 95.6 ns at tt; the other rows were not run with it before the whole sign-off. A figure is the worst of its corner, mismatch samples folded in. `signoff` labels these rows "on the schematic", because not all cells are drawn; the last column says where each figure comes from. In that run every row was met; the stretch row for 500 kS/s settling was missed. The worst mismatch sample of the trimmed gain error is ff_hot sample 3 (0.0516 %). The codes that the trim search chose at 27 C and 1.8 V were 50/34 (tt), 42/25 (ss) and 60/44 (ff_hot); the production procedure chose 40/43, 28/36, 31/36 and 48/51 on each corner's model, and with the search's codes the model reads a DNL of 0.94, 1.00, 0.90 and 1.04 LSB (tt, ss_cold, ss_hot, ff_hot; Real-number model).
+The table is written by `make corner-table` (adc/corner_table.py) from the values of the fresh-clone `.ci/run` at 2c08527 (8 cores, empty HOME), with the circuits, benches and model of that commit, which are the design as it is: the trim bench and the model read set A on its H3 pass, and each set's decision latch opens only in a window. A figure is the worst of its corner, mismatch samples folded in. `signoff` labels these rows "on the schematic", because not all cells are drawn; the last column says where each figure comes from. In that run every row was met (spec 22 of 22, 9510 s); the stretch row for 500 kS/s settling was missed. The worst mismatch sample of the trimmed gain error is ss_cold sample 6 (0.05584 %). The trim search chose 21/35 (tt), 17/26 (ss_cold and ss_hot) and 26/44 (ff_hot) at 27 C and 1.8 V, and at those codes set A's pixel pass, the converter's own gain, read -0.554 %, -0.496 %, -0.495 % and -0.587 % (tt, ss_cold, ss_hot, ff_hot). The production procedure chose 39/44, 21/23, 26/29 and 45/51 on each corner's model, and the model's rows take those codes; with the search's codes the model read a DNL of 0.761, 0.503, 0.417 and 0.943 LSB. The interstage gain rows take the search's codes; with the procedure's codes they fail at tt (Trim procedure; pending, trim_procedure_transistors).
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | From |
 |---|---|---|---|---|---|---|
-| Whole converter after trim, eight DC inputs, deviation from the best-fit line, typical | at most 2 LSB | 1.138 |  |  |  | transistors, extracted core |
-| Whole converter after trim, eight DC inputs, deviation from the best-fit line | at most 4 LSB | 1.138 | 1.156 | 0.793 | 1.193 | transistors, extracted core |
-| Model codes against transistor codes on the eight-input test | at most 2 LSB | 1 | 2 | 2 | 1 | transistors, extracted core |
-| Interstage gain error of each capacitor set after trim, codes chosen at 27 C and 1.8 V | at most 0.08 % | 0.00481 | 0.02544 | 0.01169 | 0.0425 | transistors, extracted core; set A's pixel pass only; with the production procedure's codes its later passes fail at tt |
-| Interstage gain error of each capacitor set after trim, every mismatch sample | at most 0.08 % | 0.01269 | 0.02906 | 0.03507 | 0.05156 | transistors, extracted core; set A's pixel pass only; with the production procedure's codes its later passes fail at tt |
-| Interstage gain error of each capacitor set before trim (middle code), reported | reported (stretch) | 0.3584 | 0.2051 | 0.207 | 0.5049 | transistors, extracted core |
-| Trim step, the span over 63 codes, as a share of C1 | at most 0.04 % | 0.03958 | 0.03964 | 0.03964 | 0.03954 | transistors, extracted core |
-| Trim range, half the span, as a share of C1 either way | at least 1.2 % | 1.226 | 1.203 | 1.203 | 1.215 | transistors, extracted core |
+| Whole converter after trim, eight DC inputs, deviation from the best-fit line, typical | at most 2 LSB | 0.527 |  |  |  | transistors, extracted core |
+| Whole converter after trim, eight DC inputs, deviation from the best-fit line | at most 4 LSB | 0.527 | 0.493 | 0.493 | 0.672 | transistors, extracted core |
+| Model codes against transistor codes on the eight-input test | at most 2 LSB | 1 | 1 | 1 | 1 | transistors, extracted core |
+| Interstage gain error of each capacitor set after trim, codes chosen at 27 C and 1.8 V | at most 0.08 % | 0.00804 | 0.04692 | 0.02142 | 0.03244 | transistors, extracted core; the trim search's codes, set A on its H3 pass; with the production procedure's codes the row fails at tt |
+| Interstage gain error of each capacitor set after trim, every mismatch sample | at most 0.08 % | 0.01201 | 0.05584 | 0.03651 | 0.04878 | transistors, extracted core; the trim search's codes, set A on its H3 pass; with the production procedure's codes the row fails at tt |
+| Interstage gain error of each capacitor set before trim (middle code), reported | reported (stretch) | 0.2152 | 0.2698 | 0.2711 | 0.1981 | transistors, extracted core |
+| Trim step, the span over 63 codes, as a share of C1 | at most 0.04 % | 0.03911 | 0.03879 | 0.03879 | 0.03874 | transistors, extracted core |
+| Trim range, half the span, as a share of C1 either way | at least 1.2 % | 1.221 | 1.204 | 1.204 | 1.216 | transistors, extracted core |
 | OTA DC gain in the MDAC feedback loop | at least 68 dB | 88.19 | 90.37 | 85.88 | 82.61 | transistors, extracted core |
-| Phase margin of the differential MDAC feedback loop | at least 60 deg | 76.72 | 87.02 | 78.89 | 74.74 | transistors, extracted core |
-| Phase margin of the switched-capacitor common-mode feedback loop | at least 60 deg | 81.24 | 77.29 | 81.11 | 83.63 | transistors, extracted core |
-| Residue within 0.1 mV of final after a 0.5 V differential step | at most 150 ns | 95.64 | 131.7 | 121.4 | 97.46 | transistors, extracted core |
-| Residue within 0.1 mV of final after a 0.5 V differential step, for 500 kS/s | at most 75 ns (stretch) | 95.64 | 131.7 | 121.4 | 97.46 | transistors, extracted core |
-| Offset sigma of the +Vref/4 comparator, untrimmed, schematic mismatch | at most 15 mV | 7.216 |  |  |  | transistors, schematic |
-| Offset sigma of the -Vref/4 comparator, untrimmed, schematic mismatch | at most 15 mV | 7.804 |  |  |  | transistors, schematic |
-| Power at 250 kS/s, logic included, bench references excluded, on transistors | at most 0.5 mW | 0.2568 |  |  |  | transistors, extracted core |
+| Phase margin of the differential MDAC feedback loop | at least 60 deg | 76.88 | 87.09 | 78.96 | 74.92 | transistors, extracted core |
+| Phase margin of the switched-capacitor common-mode feedback loop | at least 60 deg | 81.2 | 77.35 | 81.04 | 83.58 | transistors, extracted core |
+| Residue within 0.1 mV of final after a 0.5 V differential step | at most 150 ns | 95.65 | 132.4 | 121.3 | 97.13 | transistors, extracted core |
+| Residue within 0.1 mV of final after a 0.5 V differential step, for 500 kS/s | at most 75 ns (stretch) | 95.65 | 132.4 | 121.3 | 97.13 | transistors, extracted core |
+| Offset sigma of the +Vref/4 comparator, untrimmed, schematic mismatch | at most 15 mV | 7.061 |  |  |  | transistors, schematic |
+| Offset sigma of the -Vref/4 comparator, untrimmed, schematic mismatch | at most 15 mV | 5.78 |  |  |  | transistors, schematic |
+| Power at 250 kS/s, logic included, bench references excluded, on transistors | at most 0.5 mW | 0.2561 |  |  |  | transistors, extracted core |
 | Input-referred noise, rms, an estimate from .noise | at most 300 uV (stretch) | 208.7 | 168.5 | 202.6 | 264 | transistors, schematic |
-| Model SNDR with the corner's block parameters, after trim | at least 55 dB | 59.73 | 60.29 | 59.95 | 58.91 | model, parameters from the extracted core |
-| Model DNL magnitude with the corner's block parameters, after trim | at most 0.9 LSB | 0.1661 | 0.1645 | 0.1407 | 0.1664 | model, parameters from the extracted core |
+| Model SNDR with the corner's block parameters, after trim | at least 55 dB | 58.3 | 60.16 | 59.43 | 57.66 | model, parameters from the extracted core |
+| Model DNL magnitude with the corner's block parameters, after trim | at most 0.9 LSB | 0.6237 | 0.2891 | 0.3417 | 0.5965 | model, parameters from the extracted core |
 | Model missing codes with the corner's block parameters, after trim | at most 0 | 0 | 0 | 0 | 0 | model, parameters from the extracted core |
 | Self-checking bench of the control logic around the model, failed checks | at most 0 | 0 |  |  |  | logic in Icarus |
 | Outputs still unknown after reset in Icarus | at most 0 | 0 |  |  |  | logic in Icarus |
 | Routing, DRC and antenna violations of the logic through the stock OpenROAD flow | at most 0 | 0 |  |  |  | routed logic |
-| Worst setup slack of the routed logic at the slow corner, 5% derate | at least 0 ns | 49.5 |  |  |  | routed logic |
-| Worst hold slack of the routed logic at the fast corner, 5% derate | at least 0 ns | 0.1208 |  |  |  | routed logic |
+| Worst setup slack of the routed logic at the slow corner, 5% derate | at least 0 ns | 48.58 |  |  |  | routed logic |
+| Worst hold slack of the routed logic at the fast corner, 5% derate | at least 0 ns | 0.1499 |  |  |  | routed logic |
 
 ### Planted faults
 
@@ -299,23 +299,26 @@ Each fault is a patch that `signoff run` applies to a copy of the project, and t
 
 | Patch | Slip | Caught by |
 |---|---|---|
-| tests/faults/bias_cascode_resistor.patch | the PMOS cascode bias resistor a tenth as long | ota_gain (cyclic_adc): 56.1 dB to 58.5 dB at the four corners (fresh-clone `.ci/run` at 28df28b) |
-| tests/faults/bias_reference_fingers.patch | the bias reference diode drawn with four fingers where one tail unit was meant, so the OTA tail runs at a quarter of its current | ota_gain (cyclic_adc): 61.6 dB (tt), 63.0 dB (ss_cold), 59.7 dB (ss_hot) and 59.6 dB (ff_hot) in `signoff sim` of the loop bench (extracted core, schematic bias) on a patched copy of af800f8's circuits, and the same four figures in the fault's own run under `signoff run --only faults` at b196a36, 352 s on its two cores (that command was stopped afterwards, in the clean copy's benches that it runs when the main checks have not). Until af800f8 the fault named the model's SNDR row, which it failed at every corner in the fresh-clone `.ci/run` at 28df28b (54.31 dB at tt, 45.69 dB at ss_hot), but its four model runs on a fault's two cores took half an hour of the CI |
+| tests/faults/bias_cascode_resistor.patch | the PMOS cascode bias resistor a tenth as long | ota_gain (cyclic_adc): 56.1 dB to 58.5 dB at the four corners (fresh-clone `.ci/run` at 2c08527) |
+| tests/faults/bias_reference_fingers.patch | the bias reference diode drawn with four fingers where one tail unit was meant, so the OTA tail runs at a quarter of its current | ota_gain (cyclic_adc): 61.6 dB (tt), 63.0 dB (ss_cold), 59.7 dB (ss_hot) and 59.6 dB (ff_hot) in the loop bench (extracted core, schematic bias), fresh-clone `.ci/run` at 2c08527, where the three faults of this configuration took 238 s. Until af800f8 the fault named the model's SNDR row, which it failed at every corner in the fresh-clone `.ci/run` at 28df28b (54.31 dB at tt, 45.69 dB at ss_hot), but its four model runs on a fault's two cores took half an hour of the CI |
 | tests/faults/rsd_digit_sign.patch | d6 summed with the wrong sign in the logic | logic_bench (cyclic_adc): 4145 failed checks over two seeds |
 | tests/faults/c1_unit_top_open.patch | one C1 unit's top plate left unconnected in the drawing | lvs (mdac_core) |
 
 ### Run time
 
-No bench reuses another run's results, and every deck that simulates the column runs on one core. The last whole fresh-clone `.ci/run` that ended, at 28df28b, took 118 minutes on 8 cores: pytest 101 s, the models configuration's benches 4993 s, its faults 1970 s and the core's configuration about a minute. The landing run of 90d878d passed in 6858 s. Since then the converter bench runs the model's decks as well, and the landing runs of bb485b3 and af800f8 passed the two-hour limit. In both, the bias fault's model bench at four corners on a fault's two cores took about half an hour, so that fault is now judged on the loop bench (Planted faults). No whole run has ended since that change.
+No bench reuses another run's results, and every deck that simulates the column runs on one core. The fresh-clone `.ci/run` at 2c08527 (8 cores, empty HOME, nothing else running) ended with exit 0 after 163 minutes, more than the two hours that a landing run is given: the build and the layout about 7 minutes, pytest (380 passed, 173 s) beside the sign-off, the models configuration's benches 9510 s and its faults 238 s (SIGNOFF PASS), and the core's configuration under a minute (SIGNOFF OPEN, core_settling pending). The machine ran the column decks about 2.5 times slower than the one on which the run at 28df28b took 118 minutes, with the same time points and iterations (design notes, CI time). In that run:
 
-Single runs with `signoff sim` at tt on the extracted core at af800f8's circuits, with four to nine other runs sharing the 8 cores:
-
-| Bench | Wall time | CPU time |
+| Bench | Runs | Wall time of a run |
 |---|---|---|
-| trim (search deck 15.1 min, held deck 8.1 min) | 23.2 min | 22.5 min |
-| model (trim search beside its frames, loop, comparator and noise decks, then Icarus) | 17.8 min | 37.6 min |
-| converter (trim search, then the conversion deck beside the model's decks) | 66.1 min | 83.8 min |
-| loop under the planted bias fault, one corner | 2 to 3 min | |
+| converter (trim search, then the conversion deck beside the model's decks) | 4, at once | 74 to 83 min |
+| trim, nominal and tt samples, beside the converters (12 ngspice runs on 8 cores) | 12 | 21 to 31 min |
+| trim, ss_cold, ss_hot and ff_hot samples, 8 runs at once | 24 | 18 to 21, 16 to 17 and 12 to 14 min |
+| model (trim search beside its frames, loop, comparator and noise decks, then Icarus) | 4 | 10 to 16 min |
+| settle | 4 | 18 to 20 min |
+| power (tt) | 1 | 17 min |
+| loop | 4 | about 1 min |
+
+Single runs with `signoff sim` at tt at 2c08527's circuits, with one to five other runs beside them: trim 19.4 minutes (search deck 13.0, held deck 6.4), settle 18.6, power 14.3, clock generator 3.7.
 
 ### Crossings
 
