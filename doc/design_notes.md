@@ -169,4 +169,5 @@ The same deck with `method=gear` converted -126 mV to 383 (the line through the 
 - trtol 20 and 50: 12,069 and 7,186 time points (575 s and 344 s), but set B's gain at code 0 moved by +0.027 % and +0.14 %, so the residues follow the truncation-error steps. Not taken.
 - xmu 0.45, a damped trapezoidal rule: the gains within 0.005 %, no time saved.
 - Frames with no input of one period instead of two (15 periods instead of 20, 604 s): the gains at code 0 within 0.005 %, but the pixel pass 0.06 % low, and after the change to code 63 set A's gain +0.011 %, set B's -0.016 % and the pixel pass -0.15 %. With two periods kept after the change and one only between the plus and minus frames (17 periods, 16,347 time points), set B's gain at code 63 still read -0.011 %, the pixel pass at code 63 -0.09 %, and the search chose 20/36 instead of 21/35, so a frame of one period leaves more of the previous frame in the next one than a frame of two. Not taken.
+The converter's conversion deck at tt (39.4 us, gear, from that run) took 31.6 minutes with one other run beside it, 61,555 time points and 1893 s of analysis; the same deck under the trapezoidal rule with xmu 0.4 took 25.1 minutes, 41,959 time points and 1500 s, and converted the eight inputs and the lead frame to the same codes. Whether the damping keeps the kit latches from flipping at the other corners (Converter) was not run, so the deck keeps gear.
 To land, the run must lose about a third of its CPU. What costs it: the zero frames, 6 of the 10 frames of a search deck and 3 of the 5 of a held deck, which are there for the column's memory of the previous frame and the settling after a code change (Benches, Layout); the kit logic cells, about half of the column's transistors; and the conversion deck, whose 39.4 us under gear took 58 minutes at ff_hot beside the other runs.
