@@ -31,7 +31,7 @@ Every bench that instantiates the MDAC core simulates the extraction of the draw
 | Whole converter after trim, eight DC inputs, deviation from the best-fit line, typical | at most 2 LSB | 0.527 LSB | tt | met |
 | Whole converter after trim, eight DC inputs, deviation from the best-fit line | at most 4 LSB | 0.672 LSB | ff_hot | met (0.493 LSB at ss_cold and ss_hot) |
 | Model codes against transistor codes on the eight-input test | at most 2 LSB | 1 LSB | every corner | met |
-| Interstage gain error of each capacitor set after trim, codes chosen at 27 C and 1.8 V | at most 0.08 % | 0.0469 % | ss_cold | failing at tt with the codes that the production procedure chooses, the trim that ships: there the trim search's line puts set A's gain +0.357 % and set B's +0.172 % from two (pending, trim_procedure_transistors). The figure is the trim bench's, which takes the trim search's codes and reads set A on its H3 pass and set B on H2 (0.0080 % at tt, 0.0214 % at ss_hot, 0.0324 % at ff_hot) |
+| Interstage gain error of each capacitor set after trim, codes chosen at 27 C and 1.8 V | at most 0.08 % | 0.0469 % | ss_cold | failing at tt with the codes that the production procedure chooses, the trim that ships: there the trim search's line puts set A's gain +0.357 % and set B's +0.172 % from two (the model bench at tt, extracted core, in the same run; pending, trim_procedure_transistors). The figure is the trim bench's, which takes the trim search's codes and reads set A on its H3 pass and set B on H2 (0.0080 % at tt, 0.0214 % at ss_hot, 0.0324 % at ff_hot) |
 | Interstage gain error of each capacitor set after trim, every mismatch sample | at most 0.08 % | 0.0558 % | ss_cold sample 6 | met with the trim search's codes in all 32 samples; with the production procedure's codes set A's passes from a residue fail the row at the nominal tt |
 | Trim step, the span over 63 codes, as a share of C1 | at most 0.04 % | 0.0391 % | tt | met (0.03874 % to 0.03911 % at the four corners) |
 | Trim range, half the span, as a share of C1 either way | at least 1.2 % | 1.2042 % | ss_cold, ss_hot | met (1.2206 % at tt), with the bridge unit drawn 1.505 um square |
@@ -50,7 +50,7 @@ Every bench that instantiates the MDAC core simulates the extraction of the draw
 | Routing, DRC and antenna violations of the logic, stock OpenROAD flow | 0 | 0 | | met |
 | Setup slack at the slow corner, hold slack at the fast corner, 5 % derate | at least 0 ns | 48.58 ns, 0.150 ns | | met |
 
-The model's rows take the codes that the production procedure chooses on each corner's model (39/44, 21/23, 26/29 and 45/51 at tt, ss_cold, ss_hot and ff_hot); with the transistor trim search's codes (21/35, 17/26, 17/26, 26/44) the model read a DNL of 0.761, 0.503, 0.417 and 0.943 LSB in the same run. The two sets of codes differ because on the passes from a residue each set's DAC step departs from its gain (set B's by +0.30 %, set A's by -0.18 % at tt): the procedure zeroes the extended code's jumps, which sets each DAC step to one, and at its codes the search's line puts set A's gain +0.357 % and set B's +0.172 % from two at tt, so the production procedure's codes miss the gain row (`signoff sim` of the model bench; pending, with three attempts in the design notes, Capacitor set). The test mode is built in the logic, the model and the analog blocks. On the extraction a frame's first residue also moves by about 1.2 % of the previous frame's input, which the schematic does not show (design notes, Layout). The crossings and the tolerance run are in the datasheet (Crossings, Conversion tolerance).
+The model's rows take the codes that the production procedure chooses on each corner's model; the trim search's codes, those codes and the model's DNL with each are in the datasheet (Results by corner). The two differ because on the passes from a residue each set's DAC step departs from its gain (set B's by +0.30 %, set A's by -0.18 % at tt, the model bench's frames in the same run), and the procedure, which zeroes the extended code's jumps, sets each DAC step to one (pending, with three attempts in the design notes, Capacitor set). The test mode is built in the logic, the model and the analog blocks. On the extraction a frame's first residue also moves by about 1.2 % of the previous frame's input, which the schematic does not show (design notes, Layout). The crossings and the tolerance run are in the datasheet (Crossings, Conversion tolerance).
 
 ## Use
 

@@ -164,10 +164,10 @@ The same deck with `method=gear` converted -126 mV to 383 (the line through the 
 
 **On this session's machine the column decks ran about three times slower than before, at every commit.** The fresh-clone `.ci/run` at bd17182 (8 cores, empty HOME) was stopped after 31 minutes, inside the models configuration's benches: its four converter runs each held two decks once their search ended, so 12 ngspice runs shared the 8 cores, and 2 of the 36 trim runs had ended, each in about 28 minutes, with two more in their held decks. At that rate the benches would have needed over three hours. The trim bench's search deck at tt took 14 to 15 minutes with four to six runs sharing the machine at 90d878d (the commit whose landing run passed in 6858 s), bb485b3, 1c2d2f3 and af800f8 alike, where the notes above give 5.0 minutes for it. ngspice's own count for that deck at af800f8 is 18,932 time points and 79,402 iterations, the same as the figures above, but 866 s of analysis, 629 s of it loading the matrix, so the cost per iteration rose and the decks did not change. The same deck without signoff's `ngbehavior=hsa` took 688 s, with 19,009 time points; the setting also changes the mismatch draw, so it stays. Whether the landing machine runs at the earlier speed is not known.
 
-**A whole run needs 163 minutes on the machines of late 2026.** The fresh-clone `.ci/run` at 2c08527 (8 cores, empty HOME, nothing else running) passed every row of the models configuration, but took 163 minutes: the benches 9510 s, the faults 238 s, the build, the layout and the core's configuration the rest, with pytest beside them. The four converter runs held four of the 8 cores for 74 to 83 minutes each, two decks at a time once their search had ended; the 36 trim runs took 710 minutes of runs in all (21 to 31 minutes each beside the converters, 12 to 21 minutes each after them); the model, settle, power and comparator runs started only when the trim runs had ended, 130 minutes in. On this machine the trim search deck at tt took 749 s of analysis for 18,932 time points and 79,318 iterations, the counts of the notes above with 2.5 times their time. Copies of that deck (schematic header of signoff, extracted core, codes 0 and 63, where set A's gains read 1.991961 and 2.016477 and set B's 1.986253 and 2.010857) tried what might save time:
+**A whole run needs 163 minutes on the machines of late 2026.** The fresh-clone `.ci/run` at 2c08527 (8 cores, empty HOME, nothing else running) passed every row of the models configuration, but took 163 minutes, more than a landing run's two hours; the times of its runs are in the datasheet (Run time). The machine was full throughout, and the model, settle, power and comparator runs started only when the 36 trim runs had ended, 130 minutes in, so the run is bound by CPU, not by its order. In a hand run of ngspice on this machine the trim search deck at tt (extracted core) took 749 s of analysis for 18,932 time points and 79,318 iterations, the counts of the notes above with 2.5 times their time. Hand-run copies of that deck (signoff's header and ngspice settings, extracted core, codes 0 and 63, where set A's gains read 1.991961 and 2.016477 and set B's 1.986253 and 2.010857) tried what might save time:
 - The kit's binned models (`sky130.lib.spice`) in place of the continuous set in signoff's header: 19,281 time points, 677 s. The model set is not what makes the machine slower.
 - trtol 20 and 50: 12,069 and 7,186 time points (575 s and 344 s), but set B's gain at code 0 moved by +0.027 % and +0.14 %, so the residues follow the truncation-error steps. Not taken.
 - xmu 0.45, a damped trapezoidal rule: the gains within 0.005 %, no time saved.
 - Frames with no input of one period instead of two (15 periods instead of 20, 604 s): the gains at code 0 within 0.005 %, but the pixel pass 0.06 % low, and after the change to code 63 set A's gain +0.011 %, set B's -0.016 % and the pixel pass -0.15 %. With two periods kept after the change and one only between the plus and minus frames (17 periods, 16,347 time points), set B's gain at code 63 still read -0.011 %, the pixel pass at code 63 -0.09 %, and the search chose 20/36 instead of 21/35, so a frame of one period leaves more of the previous frame in the next one than a frame of two. Not taken.
-The converter's conversion deck at tt (39.4 us, gear, from that run) took 31.6 minutes with one other run beside it, 61,555 time points and 1893 s of analysis; the same deck under the trapezoidal rule with xmu 0.4 took 25.1 minutes, 41,959 time points and 1500 s, and converted the eight inputs and the lead frame to the same codes. Whether the damping keeps the kit latches from flipping at the other corners (Converter) was not run, so the deck keeps gear.
+A hand-run copy of that CI run's conversion deck at tt (39.4 us, gear, extracted core) took 31.6 minutes with one other run beside it, 61,555 time points and 1893 s of analysis; the same deck under the trapezoidal rule with xmu 0.4 took 25.1 minutes, 41,959 time points and 1500 s, and converted the eight inputs and the lead frame to the same codes. Whether the damping keeps the kit latches from flipping at the other corners (Converter) was not run, so the deck keeps gear.
 To land, the run must lose about a third of its CPU. What costs it: the zero frames, 6 of the 10 frames of a search deck and 3 of the 5 of a held deck, which are there for the column's memory of the previous frame and the settling after a code change (Benches, Layout); the kit logic cells, about half of the column's transistors; and the conversion deck, whose 39.4 us under gear took 58 minutes at ff_hot beside the other runs.
