@@ -35,6 +35,17 @@ def choose_code(gain_low, gain_high, target=2.0, codes=63):
     return min(max(code, 0), codes)
 
 
+def code_from_one_gain(gain, code, step, target=2.0, codes=63):
+    """Trim code that brings the gain to target, from the gain at one code and a known step."""
+    _finite(gain, step)
+    if not step > 0:
+        raise MeasurementError("the trim step must be positive")
+    if not 0 <= code <= codes:
+        raise MeasurementError(f"trim code {code} outside 0 to {codes}")
+    chosen = round(code + (target - gain) / step)
+    return min(max(chosen, 0), codes)
+
+
 def gain_at_code(gain, code, gain_low, gain_high, other, codes=63):
     """Gain at another code, moved along the line through codes 0 and 63."""
     _finite(gain, gain_low, gain_high)

@@ -1,5 +1,10 @@
-"""Trim search on the transistor mdac: codes 0 and 63 at 27 C and 1.8 V, then the held codes at the corner."""
+"""Trim search on the transistor mdac at 27 C and 1.8 V, then the held codes at the corner.
 
+A nominal run measures both sets at codes 0 and 63, which gives the step and range; a mismatch
+sample measures them at the middle code and takes the array's designed step.
+"""
+
+import re
 import sys
 
 from adc import bench, measure, parasitics, spice
@@ -10,6 +15,11 @@ TRIM_VDD = 1.8
 # pass in H3 amplifies a residue with no DAC move
 INPUT = 0.02
 WARMUP = 1  # frames before the first measured one
+MIDDLE = 32
+# the array's designed step, Cb u / (Cb + 63 u + Cp) = 0.039 % of C1 (architecture, Capacitors and
+# trim), moves G = 1 + C1/C2 by 0.00039 a code with C1/C2 near one; the nominal searches of the CI
+# run at 2c08527 read 0.000382 to 0.000393 a code at every corner and sample
+DESIGN_STEP = 0.00039
 
 
 def gains(values, plus, minus):
@@ -101,6 +111,32 @@ def search(header, netlist, root, folder):
     return result
 
 
+def search_middle(header, netlist, root, folder):
+    """Both sets at the middle code at the trim point, and the code each set needs at the designed
+    step. Half the frames of search(); a mismatch sample needs no step or range of its own."""
+    frames, (plus, minus) = pair_frames(MIDDLE, MIDDLE)
+    point = spice.at_point(header, TRIM_TEMP, TRIM_VDD)
+    values = run_frames(point, netlist, root, folder, "search", frames, TRIM_VDD)
+    gain_a, gain_b, _ = gains(values, plus, minus)
+    return {
+        "code_a": measure.code_from_one_gain(gain_a, MIDDLE, DESIGN_STEP),
+        "code_b": measure.code_from_one_gain(gain_b, MIDDLE, DESIGN_STEP),
+        "middle": (gain_a, gain_b),
+        "values": values,
+    }
+
+
+def mismatch_sample(header):
+    """Whether the corner's header switches the kit's device mismatch on, as a sample's does."""
+    match = re.search(r"^\.param\s+mc_mm_switch\s*=\s*(\S+)\s*$", header, re.IGNORECASE | re.MULTILINE)
+    if not match:
+        raise spice.SimulationError("the corner's header sets no MC_MM_SWITCH")
+    try:
+        return float(match.group(1)) != 0.0
+    except ValueError as error:
+        raise spice.SimulationError(f"MC_MM_SWITCH is {match.group(1)!r}") from error
+
+
 def held(header, netlist, root, folder, name, code_a, code_b, temp, vdd):
     """Gains with the chosen codes at a temperature and supply."""
     frames, (plus, minus) = pair_frames(code_a, code_b)
@@ -124,12 +160,19 @@ def main():
     root, folder, header, netlist = run.root, run.folder, run.header, run.netlist
     temp, vdd = run.temp, run.vdd
 
-    found = search(header, netlist, root, folder)
+    sample = mismatch_sample(header)
+    if sample:
+        found = search_middle(header, netlist, root, folder)
+    else:
+        found = search(header, netlist, root, folder)
     code_a, code_b = found["code_a"], found["code_b"]
     corner = held(header, netlist, root, folder, "corner", code_a, code_b, temp, vdd)
     same_sample(found["values"], corner["values"])
 
     errors = [measure.gain_error_pct(gain) for gain in corner["trimmed"]]
+    if sample:
+        print_sample(found, corner, errors)
+        return
     untrimmed = [measure.gain_error_pct(gain) for gain in middle(corner, found)]
     steps = [span[0] for span in found["spans"]]
     ranges = [span[1] for span in found["spans"]]
@@ -153,6 +196,21 @@ def main():
     print(f"bridge_extracted = {int(kind == 'extracted')}")
     print(f"bridge_ff = {max(totals):.2f}")
     print(f"bridge_fixed_ff = {max(fixed):.2f}")
+
+
+def print_sample(found, corner, errors):
+    """A mismatch sample's figures: the trimmed gains, and the middle code's gains at 27 C."""
+    print(f"search_code = {MIDDLE}")
+    print(f"code_a = {found['code_a']}")
+    print(f"code_b = {found['code_b']}")
+    print(f"gain_error_a_pct = {errors[0]:.5f}")
+    print(f"gain_error_b_pct = {errors[1]:.5f}")
+    print(f"gain_error_pct = {abs(measure.worst_magnitude(errors)):.5f}")
+    print(f"pixel_gain_error_pct = {measure.gain_error_pct(corner['pixel']):.5f}")
+    for set_name, gain in zip(("a", "b"), found["middle"]):
+        print(f"middle_search_{set_name}_pct = {measure.gain_error_pct(gain):.5f}")
+    print(f"search_temp_c = {found['values']['temperature']:g}")
+    print(f"corner_temp_c = {corner['values']['temperature']:g}")
 
 
 if __name__ == "__main__":

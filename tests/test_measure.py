@@ -52,6 +52,29 @@ def test_choose_code_rejects_falling_gain():
         measure.choose_code(2.01, 1.99)
 
 
+def test_code_from_one_gain_known_answer():
+    step = 0.0004
+    assert measure.code_from_one_gain(2.0, 32, step) == 32
+    # a gain 10 steps low needs 10 codes more, a gain 10 steps high 10 codes fewer
+    assert measure.code_from_one_gain(2.0 - 10 * step, 32, step) == 42
+    assert measure.code_from_one_gain(2.0 + 10 * step, 32, step) == 22
+    # twice the step halves the move
+    assert measure.code_from_one_gain(2.0 - 10 * step, 32, 2 * step) == 37
+
+
+def test_code_from_one_gain_clamps_both_ends():
+    assert measure.code_from_one_gain(2.02, 32, 0.0004) == 0
+    assert measure.code_from_one_gain(1.98, 32, 0.0004) == 63
+
+
+@pytest.mark.parametrize("gain, code, step", [(math.nan, 32, 0.0004), (2.0, 32, 0.0),
+                                              (2.0, 32, -0.0004), (2.0, 64, 0.0004),
+                                              (2.0, 32, "0.0004")])
+def test_code_from_one_gain_rejects_garbage(gain, code, step):
+    with pytest.raises(measure.MeasurementError):
+        measure.code_from_one_gain(gain, code, step)
+
+
 def test_trim_span_known_answer():
     # C1/C2 = 1 at the middle; 2.4 % span of C1 over 63 codes
     step, half_range = measure.trim_span(1.988, 2.012)
