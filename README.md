@@ -24,7 +24,7 @@ The design, its ports and its timing are described in [doc/datasheet.md](doc/dat
 
 ## Results
 
-Every bench that instantiates the MDAC core simulates the extraction of the drawn core (OTA, both capacitor sets and their trim arrays); the bias, the comparators and the clock generator are schematics with estimated wire loads. The real-number model takes every parameter from transistor runs of the same corner, and the trim codes that its rows use are chosen on it by the production trim procedure. `signoff` labels every row of this configuration "on the schematic", because not all of its cells are drawn. The figures below come from the fresh-clone `.ci/run` at commit 2c08527 (8 cores, empty HOME, nothing else running), whose models configuration met all 22 rows in 9510 s and caught its three planted faults (SIGNOFF PASS); the core's configuration ended SIGNOFF OPEN on its pending settling row. That run took 163 minutes in all, more than the two hours that a landing run is given (datasheet, Run time; design notes, CI time).
+Every bench that instantiates the MDAC core simulates the extraction of the drawn core (OTA, both capacitor sets and their trim arrays); the bias, the comparators and the clock generator are schematics with estimated wire loads. The real-number model takes every parameter from transistor runs of the same corner, and the trim codes that its rows use are chosen on it by the production trim procedure. `signoff` labels every row of this configuration "on the schematic", because not all of its cells are drawn. The figures below come from the fresh-clone `.ci/run` at commit 657fc2f (8 cores, empty HOME, nothing else running), whose models configuration met all 22 rows in 5542 s and caught its three planted faults (SIGNOFF PASS); the core's configuration ended SIGNOFF OPEN on its pending settling row. That run took 95 minutes in all (datasheet, Run time; design notes, CI time).
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
@@ -32,7 +32,7 @@ Every bench that instantiates the MDAC core simulates the extraction of the draw
 | Whole converter after trim, eight DC inputs, deviation from the best-fit line | at most 4 LSB | 0.672 LSB | ff_hot | met (0.493 LSB at ss_cold and ss_hot) |
 | Model codes against transistor codes on the eight-input test | at most 2 LSB | 1 LSB | every corner | met |
 | Interstage gain error of each capacitor set after trim, codes chosen at 27 C and 1.8 V | at most 0.08 % | 0.0469 % | ss_cold | failing at tt with the codes that the production procedure chooses, the trim that ships: there the trim search's line puts set A's gain +0.357 % and set B's +0.172 % from two (the model bench at tt, extracted core, in the same run; pending, trim_procedure_transistors). The figure is the trim bench's, which takes the trim search's codes and reads set A on its H3 pass and set B on H2 (0.0080 % at tt, 0.0214 % at ss_hot, 0.0324 % at ff_hot) |
-| Interstage gain error of each capacitor set after trim, every mismatch sample | at most 0.08 % | 0.0558 % | ss_cold sample 6 | met with the trim search's codes in all 32 samples; with the production procedure's codes set A's passes from a residue fail the row at the nominal tt |
+| Interstage gain error of each capacitor set after trim, every mismatch sample | at most 0.08 % | 0.0751 % | ss_cold sample 6 | met in all 32 samples; the worst is set B, which with the same codes reads 0.057 % higher at ss_cold than at ss_hot; each sample's codes come from its gain at code 32 at 27 C and the designed step (datasheet, Benches); with the production procedure's codes set A's passes from a residue fail the row at the nominal tt |
 | Trim step, the span over 63 codes, as a share of C1 | at most 0.04 % | 0.0391 % | tt | met (0.03874 % to 0.03911 % at the four corners) |
 | Trim range, half the span, as a share of C1 either way | at least 1.2 % | 1.2042 % | ss_cold, ss_hot | met (1.2206 % at tt), with the bridge unit drawn 1.505 um square |
 | OTA DC gain in the MDAC feedback loop | at least 68 dB | 82.6 dB | ff_hot | met |
@@ -56,7 +56,7 @@ The model's rows take the codes that the production procedure chooses on each co
 
 The tools come with the machine: ngspice 45 with Verilator support, Icarus Verilog, Verilator, Yosys, OpenROAD with its stock flow under `$FLOW_HOME`, Magic, Netgen, KLayout, the SKY130 PDK under `$PDK_ROOT`, and `signoff`, the project's sign-off command, which the project needs and does not ship. Only a run whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on the pending list in `signoff/pending`.
 
-Convert eight DC inputs with the whole column on transistors at the typical corner, after a trim search, with the extracted core, and the real-number model with the same corner's block parameters converting the same inputs (it builds the logic library and draws the core first; its run at tt took 79 minutes in the fresh-clone `.ci/run` at 2c08527, beside seven other runs):
+Convert eight DC inputs with the whole column on transistors at the typical corner, after a trim search, with the extracted core, and the real-number model with the same corner's block parameters converting the same inputs (it builds the logic library and draws the core first; its run at tt took 44 minutes in the fresh-clone `.ci/run` at 657fc2f, beside seven other runs):
 
     make converter
 

@@ -245,7 +245,7 @@ Every row of the specification is judged by `signoff run signoff/cyclic_adc.toml
 | Bench | Kind | What it does |
 |---|---|---|
 | converter | command (adc/converter.py) | trim search at 27 C and 1.8 V with the corner's process and mismatch, then the whole column with the logic in d_cosim starts from a supply ramp (supplies and references from zero over 2 us, clock running, reset released at the ramp's end) and converts a full-scale pixel and eight DC inputs back to back at the corner; INL from the best-fit line, the time to the first valid code and the full-scale frame's code |
-| trim | command (adc/trim.py) | codes 0 and 63 for both sets at 27 C and 1.8 V, the code each set needs from the line through them, then the chosen codes at the corner; a mismatch sample measures both sets at code 32 instead and takes the code each set needs at the array's designed step, 0.00039 of gain a code (0.039 % of C1), and prints only its trimmed figures, since the step and range rows are judged on the nominal runs (the figures of Results by corner come from the run at 2c08527, where the samples still measured both codes); gains from a +20 mV frame and a -20 mV frame, each after frames with no input, set A's on its H3 pass over set B's H2 output (d3 = 0 is checked) and set B's on H2 over H1, with set A's pixel pass (H1 over the pixel) printed beside them as the converter's own gain; the untrimmed figure is the chosen code's gain moved to code 32 along the line found at 27 C; step and range for every nominal run, and the capacitance on the bridge nodes read from the simulated netlist |
+| trim | command (adc/trim.py) | codes 0 and 63 for both sets at 27 C and 1.8 V, the code each set needs from the line through them, then the chosen codes at the corner; a mismatch sample measures both sets at code 32 instead and takes the code each set needs at the array's designed step, 0.00039 of gain a code (0.039 % of C1), and prints only its trimmed figures, since the step and range rows are judged on the nominal runs (from 657fc2f on); gains from a +20 mV frame and a -20 mV frame, each after frames with no input, set A's on its H3 pass over set B's H2 output (d3 = 0 is checked) and set B's on H2 over H1, with set A's pixel pass (H1 over the pixel) printed beside them as the converter's own gain; the untrimmed figure is the chosen code's gain moved to code 32 along the line found at 27 C; step and range for every nominal run, and the capacitance on the bridge nodes read from the simulated netlist |
 | loop | deck | the MDAC core with set A amplifying and set B sampling, the comparators on the residue lines; DC gain, large-signal gain over +-0.25 V and +-0.26 V a side, 1/(A beta) and its drift from 27 C and 1.8 V, differential and common-mode loop margins by Tian's method at the core's loop-break ports, with set B at the middle code (heaviest load) and at code 0 (lightest) |
 | booster | deck | loop gain of each gain booster by Tian's method, in a copy of the OTA that make writes with the cascode gates cut off the booster outputs, in an amplify network of MIM units; run with `signoff sim`, as no row uses it |
 | settle | deck | a warm-up frame, then pixels of +0.5 V and -0.5 V and of +40 mV and -40 mV; settling of set A's residue from the bench clock edge to the last exit from 0.1 mV of its final value, and the residue check of set B against its own gain from the small frames |
@@ -263,7 +263,7 @@ The converter also gives the model its corner's parameters (the same runs as the
 
 ### Results by corner
 
-The table is written by `make corner-table` (adc/corner_table.py) from the values of the fresh-clone `.ci/run` at 2c08527 (8 cores, empty HOME), with the circuits, benches and model of that commit, which are the design as it is: the trim bench and the model read set A on its H3 pass, and each set's decision latch opens only in a window. A figure is the worst of its corner, mismatch samples folded in. `signoff` labels these rows "on the schematic", because not all cells are drawn; the last column says where each figure comes from. In that run every row was met (spec 22 of 22, 9510 s); the stretch row for 500 kS/s settling was missed. The worst mismatch sample of the trimmed gain error is ss_cold sample 6 (0.05584 %). The trim search chose 21/35 (tt), 17/26 (ss_cold and ss_hot) and 26/44 (ff_hot) at 27 C and 1.8 V, and at those codes set A's pixel pass, the converter's own gain, read -0.554 %, -0.496 %, -0.495 % and -0.587 % (tt, ss_cold, ss_hot, ff_hot). The production procedure chose 39/44, 21/23, 26/29 and 45/51 on each corner's model, and the model's rows take those codes; with the search's codes the model read a DNL of 0.761, 0.503, 0.417 and 0.943 LSB. The interstage gain rows take the search's codes; with the procedure's codes they fail at tt (Trim procedure; pending, trim_procedure_transistors).
+The table is written by `make corner-table` (adc/corner_table.py) from the values of the fresh-clone `.ci/run` at 657fc2f (8 cores, empty HOME), with the circuits, benches and model of that commit, which are the design as it is: the trim bench and the model read set A on its H3 pass, and each set's decision latch opens only in a window. A figure is the worst of its corner, mismatch samples folded in. `signoff` labels these rows "on the schematic", because not all cells are drawn; the last column says where each figure comes from. In that run every row was met (spec 22 of 22, 5542 s); the stretch row for 500 kS/s settling was missed. The worst mismatch sample of the trimmed gain error is ss_cold sample 6 (0.07512 %, set B, which with the same codes reads 0.01778 % at ss_hot); each sample's codes come from its gains at code 32 and the designed step, which chose one code more or fewer than the two-code search of the run at 2c08527 in 27 of the 64 set codes (one more in 26 of them), and that run's worst sample read 0.05584 % with set B one code lower. The trim search chose 21/35 (tt), 17/26 (ss_cold and ss_hot) and 26/44 (ff_hot) at 27 C and 1.8 V, and at those codes set A's pixel pass, the converter's own gain, read -0.554 %, -0.496 %, -0.495 % and -0.587 % (tt, ss_cold, ss_hot, ff_hot). The production procedure chose 39/44, 21/23, 26/29 and 45/51 on each corner's model, and the model's rows take those codes; with the search's codes the model read a DNL of 0.761, 0.503, 0.417 and 0.943 LSB. The interstage gain rows take the search's codes; with the procedure's codes they fail at tt (Trim procedure; pending, trim_procedure_transistors).
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | From |
 |---|---|---|---|---|---|---|
@@ -271,7 +271,7 @@ The table is written by `make corner-table` (adc/corner_table.py) from the value
 | Whole converter after trim, eight DC inputs, deviation from the best-fit line | at most 4 LSB | 0.527 | 0.493 | 0.493 | 0.672 | transistors, extracted core |
 | Model codes against transistor codes on the eight-input test | at most 2 LSB | 1 | 1 | 1 | 1 | transistors, extracted core |
 | Interstage gain error of each capacitor set after trim, codes chosen at 27 C and 1.8 V | at most 0.08 % | 0.00804 | 0.04692 | 0.02142 | 0.03244 | transistors, extracted core; the trim search's codes, set A on its H3 pass; with the production procedure's codes the row fails at tt |
-| Interstage gain error of each capacitor set after trim, every mismatch sample | at most 0.08 % | 0.01201 | 0.05584 | 0.03651 | 0.04878 | transistors, extracted core; the trim search's codes, set A on its H3 pass; with the production procedure's codes the row fails at tt |
+| Interstage gain error of each capacitor set after trim, every mismatch sample | at most 0.08 % | 0.01081 | 0.07512 | 0.0292 | 0.0459 | transistors, extracted core; each sample's codes from its gains at code 32 and the designed step, set A on its H3 pass; with the production procedure's codes the row fails at tt |
 | Interstage gain error of each capacitor set before trim (middle code), reported | reported (stretch) | 0.2152 | 0.2698 | 0.2711 | 0.1981 | transistors, extracted core |
 | Trim step, the span over 63 codes, as a share of C1 | at most 0.04 % | 0.03911 | 0.03879 | 0.03879 | 0.03874 | transistors, extracted core |
 | Trim range, half the span, as a share of C1 either way | at least 1.2 % | 1.221 | 1.204 | 1.204 | 1.216 | transistors, extracted core |
@@ -299,26 +299,26 @@ Each fault is a patch that `signoff run` applies to a copy of the project, and t
 
 | Patch | Slip | Caught by |
 |---|---|---|
-| tests/faults/bias_cascode_resistor.patch | the PMOS cascode bias resistor a tenth as long | ota_gain (cyclic_adc): 56.1 dB to 58.5 dB at the four corners (fresh-clone `.ci/run` at 2c08527) |
-| tests/faults/bias_reference_fingers.patch | the bias reference diode drawn with four fingers where one tail unit was meant, so the OTA tail runs at a quarter of its current | ota_gain (cyclic_adc): 61.6 dB (tt), 63.0 dB (ss_cold), 59.7 dB (ss_hot) and 59.6 dB (ff_hot) in the loop bench (extracted core, schematic bias), fresh-clone `.ci/run` at 2c08527, where the three faults of this configuration took 238 s. Until af800f8 the fault named the model's SNDR row, which it failed at every corner in the fresh-clone `.ci/run` at 28df28b (54.31 dB at tt, 45.69 dB at ss_hot), but its four model runs on a fault's two cores took half an hour of the CI |
+| tests/faults/bias_cascode_resistor.patch | the PMOS cascode bias resistor a tenth as long | ota_gain (cyclic_adc): 56.1 dB to 58.5 dB at the four corners (fresh-clone `.ci/run` at 657fc2f) |
+| tests/faults/bias_reference_fingers.patch | the bias reference diode drawn with four fingers where one tail unit was meant, so the OTA tail runs at a quarter of its current | ota_gain (cyclic_adc): 61.6 dB (tt), 63.0 dB (ss_cold), 59.7 dB (ss_hot) and 59.6 dB (ff_hot) in the loop bench (extracted core, schematic bias), fresh-clone `.ci/run` at 657fc2f, where the three faults of this configuration took 158 s. Until af800f8 the fault named the model's SNDR row, which it failed at every corner in the fresh-clone `.ci/run` at 28df28b (54.31 dB at tt, 45.69 dB at ss_hot), but its four model runs on a fault's two cores took half an hour of the CI |
 | tests/faults/rsd_digit_sign.patch | d6 summed with the wrong sign in the logic | logic_bench (cyclic_adc): 4145 failed checks over two seeds |
 | tests/faults/c1_unit_top_open.patch | one C1 unit's top plate left unconnected in the drawing | lvs (mdac_core) |
 
 ### Run time
 
-No bench reuses another run's results, and every deck that simulates the column runs on one core. The fresh-clone `.ci/run` at 2c08527 (8 cores, empty HOME, nothing else running) ended with exit 0 after 163 minutes, more than the two hours that a landing run is given: the build and the layout about 7 minutes, pytest (380 passed, 173 s) beside the sign-off, the models configuration's benches 9510 s and its faults 238 s (SIGNOFF PASS), and the core's configuration under a minute (SIGNOFF OPEN, core_settling pending). The machine ran the column decks about 2.5 times slower than the one on which the run at 28df28b took 118 minutes, with the same time points and iterations (design notes, CI time). In that run:
+No bench reuses another run's results, and every deck that simulates the column runs on one core. The fresh-clone `.ci/run` at 657fc2f (8 cores, empty HOME, nothing else running) ended with exit 0 after 95 minutes: the build and the layout under a minute, pytest (393 passed, 112 s) beside the sign-off, the models configuration's benches 5542 s and its faults 158 s (SIGNOFF PASS), and the core's configuration under a minute (SIGNOFF OPEN, core_settling pending). In that run:
 
 | Bench | Runs | Wall time of a run |
 |---|---|---|
-| converter (trim search, then the conversion deck beside the model's decks) | 4, at once | 74 to 83 min |
-| trim, nominal and tt samples, beside the converters (12 ngspice runs on 8 cores) | 12 | 21 to 31 min |
-| trim, ss_cold, ss_hot and ff_hot samples, 8 runs at once | 24 | 18 to 21, 16 to 17 and 12 to 14 min |
-| model (trim search beside its frames, loop, comparator and noise decks, then Icarus) | 4 | 10 to 16 min |
-| settle | 4 | 18 to 20 min |
-| power (tt) | 1 | 17 min |
-| loop | 4 | about 1 min |
+| converter (trim search, then the conversion deck beside the model's decks) | 4, at once | 42 to 48 min |
+| trim, nominal (search at codes 0 and 63, then the held deck) | 4, beside the converters | 15 to 17 min |
+| trim, mismatch samples (search at code 32, then the held deck) | 32, started from 15 to 63 min | 8 to 13 min |
+| settle | 4 | 17 to 20 min |
+| power (tt) | 1 | 16 min |
+| model (trim search beside its frames, loop, comparator and noise decks, then Icarus) | 4 | 9 to 15 min |
+| loop | 4 | about 1.5 min |
 
-Single runs with `signoff sim` at tt at 2c08527's circuits, with one to five other runs beside them: trim 19.4 minutes (search deck 13.0, held deck 6.4), settle 18.6, power 14.3, clock generator 3.7.
+The machine ran faster than in the run at 2c08527 (163 minutes), whose benches are in the design notes (CI time): the nominal trim runs and the converter runs, whose work did not change, took 0.55 to 0.6 of their time there. Here a sample's search at code 32 and its held deck took 4.6 minutes each on average and a nominal search at codes 0 and 63 took 10.4; at 2c08527 a sample's search at both codes took 13.1 and its held deck 5.9. So the change of 657fc2f saves about a third of each sample run, about 210 of the 1216 run-minutes of the 2c08527 run; at that run's speed the whole would take roughly 135 minutes (an estimate, not a run).
 
 ### Crossings
 

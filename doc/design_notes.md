@@ -164,7 +164,7 @@ The same deck with `method=gear` converted -126 mV to 383 (the line through the 
 
 **On this session's machine the column decks ran about three times slower than before, at every commit.** The fresh-clone `.ci/run` at bd17182 (8 cores, empty HOME) was stopped after 31 minutes, inside the models configuration's benches: its four converter runs each held two decks once their search ended, so 12 ngspice runs shared the 8 cores, and 2 of the 36 trim runs had ended, each in about 28 minutes, with two more in their held decks. At that rate the benches would have needed over three hours. The trim bench's search deck at tt took 14 to 15 minutes with four to six runs sharing the machine at 90d878d (the commit whose landing run passed in 6858 s), bb485b3, 1c2d2f3 and af800f8 alike, where the notes above give 5.0 minutes for it. ngspice's own count for that deck at af800f8 is 18,932 time points and 79,402 iterations, the same as the figures above, but 866 s of analysis, 629 s of it loading the matrix, so the cost per iteration rose and the decks did not change. The same deck without signoff's `ngbehavior=hsa` took 688 s, with 19,009 time points; the setting also changes the mismatch draw, so it stays. Whether the landing machine runs at the earlier speed is not known.
 
-**A whole run needs 163 minutes on the machines of late 2026.** The fresh-clone `.ci/run` at 2c08527 (8 cores, empty HOME, nothing else running) passed every row of the models configuration, but took 163 minutes, more than a landing run's two hours; the times of its runs are in the datasheet (Run time). The machine was full throughout, and the model, settle, power and comparator runs started only when the 36 trim runs had ended, 130 minutes in, so the run is bound by CPU, not by its order. In a hand run of ngspice on this machine the trim search deck at tt (extracted core) took 749 s of analysis for 18,932 time points and 79,318 iterations, the counts of the notes above with 2.5 times their time. Hand-run copies of that deck (signoff's header and ngspice settings, extracted core, codes 0 and 63, where set A's gains read 1.991961 and 2.016477 and set B's 1.986253 and 2.010857) tried what might save time:
+**A whole run needs 163 minutes on the machines of late 2026.** The fresh-clone `.ci/run` at 2c08527 (8 cores, empty HOME, nothing else running) passed every row of the models configuration, but took 163 minutes, more than a landing run's two hours: the 4 converter runs took 74 to 83 minutes each, the 36 trim runs 710 run-minutes (21 to 31 minutes each beside the converters, 12 to 21 after them), the model runs 10 to 16, the settle runs 18 to 20 and the power run 17. The machine was full throughout, and the model, settle, power and comparator runs started only when the 36 trim runs had ended, 130 minutes in, so the run is bound by CPU, not by its order. In a hand run of ngspice on this machine the trim search deck at tt (extracted core) took 749 s of analysis for 18,932 time points and 79,318 iterations, the counts of the notes above with 2.5 times their time. Hand-run copies of that deck (signoff's header and ngspice settings, extracted core, codes 0 and 63, where set A's gains read 1.991961 and 2.016477 and set B's 1.986253 and 2.010857) tried what might save time:
 - The kit's binned models (`sky130.lib.spice`) in place of the continuous set in signoff's header: 19,281 time points, 677 s. The model set is not what makes the machine slower.
 - trtol 20 and 50: 12,069 and 7,186 time points (575 s and 344 s), but set B's gain at code 0 moved by +0.027 % and +0.14 %, so the residues follow the truncation-error steps. Not taken.
 - xmu 0.45, a damped trapezoidal rule: the gains within 0.005 %, no time saved.
@@ -172,4 +172,4 @@ The same deck with `method=gear` converted -126 mV to 383 (the line through the 
 A hand-run copy of that CI run's conversion deck at tt (39.4 us, gear, extracted core) took 31.6 minutes with one other run beside it, 61,555 time points and 1893 s of analysis; the same deck under the trapezoidal rule with xmu 0.4 took 25.1 minutes, 41,959 time points and 1500 s, and converted the eight inputs and the lead frame to the same codes. Whether the damping keeps the kit latches from flipping at the other corners (Converter) was not run, so the deck keeps gear.
 To land, the run must lose about a third of its CPU. What costs it: the zero frames, 6 of the 10 frames of a search deck and 3 of the 5 of a held deck, which are there for the column's memory of the previous frame and the settling after a code change (Benches, Layout); the kit logic cells, about half of the column's transistors; and the conversion deck, whose 39.4 us under gear took 58 minutes at ff_hot beside the other runs.
 
-**The mismatch samples' trim runs now search at one code.** The trim bench's 32 sample runs took 60 % of the CPU of the run at 2c08527, each a search deck of 20 periods (codes 0 and 63) and a held deck of 10. A sample run now measures both sets at code 32 in a deck of 10 periods and takes the code at the array's designed step of 0.00039 of gain a code (0.039 % of C1); the nominal runs keep both codes, which give the step and range rows. In the 2c08527 run the searches read 0.000382 to 0.000393 a code at every corner and sample, and reading code 32 off each sample's own line at the designed step chooses the same codes in 34 of 36 runs; set B takes one code more at ss_cold and ss_hot sample 5 and one fewer at ff_hot sample 5, which moves those errors from +0.0295 % to +0.0486 %, from -0.0179 % to +0.0012 % and from +0.0488 % to +0.0296 %, and the worst sample stays at 0.0558 % (a reading of that run's logs, not a simulation). `signoff sim` of the trim bench at tt with two samples on the new bench: the nominal run gave the figures of 2c08527; sample 2 chose 21/36 with -0.00138 % and -0.00503 %, as before; sample 1 chose 21/36 where both codes gave 21/35, and read +0.00685 % where it read -0.0118 %. About 16 % of the whole run's CPU goes. Also tried, and not taken: the conversion deck under the trapezoidal rule with xmu 0.4 (hand runs of the 2c08527 run's decks at ss_cold, ss_hot and ff_hot, extracted core), which converted the eight inputs as gear did at ff_hot, but one input 13 codes off at ss_hot (65 for 52) and four wrong at ss_cold (1001, 457, 128 and 288 for 1020, 562, 205 and 383), so the conversion deck keeps gear.
+**The mismatch samples' trim runs now search at one code.** The trim bench's 32 sample runs took 60 % of the CPU of the run at 2c08527, each a search deck of 20 periods (codes 0 and 63) and a held deck of 10. A sample run now measures both sets at code 32 in a deck of 10 periods and takes the code at the array's designed step of 0.00039 of gain a code (0.039 % of C1); the nominal runs keep both codes, which give the step and range rows. In the 2c08527 run the searches read 0.000382 to 0.000393 a code at every corner and sample, and reading code 32 off each sample's own line at the designed step chooses the same codes in 34 of 36 runs; set B takes one code more at ss_cold and ss_hot sample 5 and one fewer at ff_hot sample 5, which moves those errors from +0.0295 % to +0.0486 %, from -0.0179 % to +0.0012 % and from +0.0488 % to +0.0296 %, and the worst sample stays at 0.0558 % (a reading of that run's logs, not a simulation). `signoff sim` of the trim bench at tt with two samples on the new bench: the nominal run gave the figures of 2c08527; sample 2 chose 21/36 with -0.00138 % and -0.00503 %, as before; sample 1 chose 21/36 where both codes gave 21/35, and read +0.00685 % where it read -0.0118 %. About 16 % of the whole run's CPU goes. Also tried, and not taken: the conversion deck under the trapezoidal rule with xmu 0.4 (hand runs of the 2c08527 run's decks at ss_cold, ss_hot and ff_hot, extracted core), which converted the eight inputs as gear did at ff_hot, but one input 13 codes off at ss_hot (65 for 52) and four wrong at ss_cold (1001, 457, 128 and 288 for 1020, 562, 205 and 383), so the conversion deck keeps gear. The fresh-clone `.ci/run` at 657fc2f then ended with exit 0 in 95 minutes (SIGNOFF PASS, every row met; datasheet, Run time), on a machine that ran the unchanged runs in 0.55 to 0.6 of their time at 2c08527, so most of that drop is the machine; the change itself saves about a sixth of the CPU. With the samples' own codes the mismatch row's worst is 0.0751 % at ss_cold sample 6, against 0.0558 % with the two-code search's codes: the one-code search chose one code more in 26 of the 64 set codes, mostly set B at ss (sample 6's set B 26 for 25), and set B at ss_cold sits about 0.05 % above its ss_hot reading with the same codes, so the half step that the rounding at 27 C leaves either way decides how close that corner comes to the limit. At tt, where the held deck runs at the search's own temperature, the samples read within 0.012 % with either search's codes.
