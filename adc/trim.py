@@ -16,7 +16,7 @@ TRIM_VDD = 1.8
 INPUT = 0.02
 WARMUP = 1  # frames before the first measured one
 MIDDLE = 32
-# the array's designed step, Cb u / (Cb + 63 u + Cp) = 0.039 % of C1 (architecture, Capacitors and
+# the array's designed step, Cb u / (Cb + 63 u + Cp), about 0.039 % of C1 (architecture, Capacitors and
 # trim), moves G = 1 + C1/C2 by 0.00039 a code with C1/C2 near one; the nominal searches of the CI
 # run at 2c08527 read 0.000382 to 0.000393 a code at every corner and sample
 DESIGN_STEP = 0.00039
@@ -170,23 +170,24 @@ def main():
     same_sample(found["values"], corner["values"])
 
     errors = [measure.gain_error_pct(gain) for gain in corner["trimmed"]]
-    if sample:
-        print_sample(found, corner, errors)
-        return
-    untrimmed = [measure.gain_error_pct(gain) for gain in middle(corner, found)]
-    steps = [span[0] for span in found["spans"]]
-    ranges = [span[1] for span in found["spans"]]
     print(f"code_a = {code_a}")
     print(f"code_b = {code_b}")
     print(f"gain_error_a_pct = {errors[0]:.5f}")
     print(f"gain_error_b_pct = {errors[1]:.5f}")
     print(f"gain_error_pct = {abs(measure.worst_magnitude(errors)):.5f}")
     print(f"pixel_gain_error_pct = {measure.gain_error_pct(corner['pixel']):.5f}")
-    print(f"untrimmed_a_pct = {untrimmed[0]:.5f}")
-    print(f"untrimmed_b_pct = {untrimmed[1]:.5f}")
-    print(f"untrimmed_error_pct = {abs(measure.worst_magnitude(untrimmed)):.5f}")
-    print(f"step_pct = {max(steps):.5f}")
-    print(f"range_pct = {min(ranges):.5f}")
+    if sample:
+        # no line at this sample: its middle code's gains at 27 C in place of the untrimmed, step
+        # and range figures, which the nominal runs give
+        for set_name, gain in zip(("a", "b"), found["middle"]):
+            print(f"middle_search_{set_name}_pct = {measure.gain_error_pct(gain):.5f}")
+    else:
+        untrimmed = [measure.gain_error_pct(gain) for gain in middle(corner, found)]
+        print(f"untrimmed_a_pct = {untrimmed[0]:.5f}")
+        print(f"untrimmed_b_pct = {untrimmed[1]:.5f}")
+        print(f"untrimmed_error_pct = {abs(measure.worst_magnitude(untrimmed)):.5f}")
+        print(f"step_pct = {max(span[0] for span in found['spans']):.5f}")
+        print(f"range_pct = {min(span[1] for span in found['spans']):.5f}")
     print(f"search_temp_c = {found['values']['temperature']:g}")
     print(f"corner_temp_c = {corner['values']['temperature']:g}")
 
@@ -196,21 +197,6 @@ def main():
     print(f"bridge_extracted = {int(kind == 'extracted')}")
     print(f"bridge_ff = {max(totals):.2f}")
     print(f"bridge_fixed_ff = {max(fixed):.2f}")
-
-
-def print_sample(found, corner, errors):
-    """A mismatch sample's figures: the trimmed gains, and the middle code's gains at 27 C."""
-    print(f"search_code = {MIDDLE}")
-    print(f"code_a = {found['code_a']}")
-    print(f"code_b = {found['code_b']}")
-    print(f"gain_error_a_pct = {errors[0]:.5f}")
-    print(f"gain_error_b_pct = {errors[1]:.5f}")
-    print(f"gain_error_pct = {abs(measure.worst_magnitude(errors)):.5f}")
-    print(f"pixel_gain_error_pct = {measure.gain_error_pct(corner['pixel']):.5f}")
-    for set_name, gain in zip(("a", "b"), found["middle"]):
-        print(f"middle_search_{set_name}_pct = {measure.gain_error_pct(gain):.5f}")
-    print(f"search_temp_c = {found['values']['temperature']:g}")
-    print(f"corner_temp_c = {corner['values']['temperature']:g}")
 
 
 if __name__ == "__main__":

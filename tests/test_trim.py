@@ -1,6 +1,6 @@
 import pytest
 
-from adc import spice, trim
+from adc import measure, spice, trim
 
 
 def test_mismatch_sample_reads_the_kit_switch():
@@ -19,5 +19,5 @@ def test_mismatch_sample_refuses_a_header_without_a_readable_switch(header):
 def test_designed_step_brings_a_low_gain_up():
     # set a 0.2 % low at the middle code needs about ten codes more, not fewer
     low = 2.0 * (1 - 0.002)
-    code = trim.measure.code_from_one_gain(low, trim.MIDDLE, trim.DESIGN_STEP)
+    code = measure.code_from_one_gain(low, trim.MIDDLE, trim.DESIGN_STEP)
     assert code == trim.MIDDLE + 10

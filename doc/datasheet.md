@@ -245,7 +245,7 @@ Every row of the specification is judged by `signoff run signoff/cyclic_adc.toml
 | Bench | Kind | What it does |
 |---|---|---|
 | converter | command (adc/converter.py) | trim search at 27 C and 1.8 V with the corner's process and mismatch, then the whole column with the logic in d_cosim starts from a supply ramp (supplies and references from zero over 2 us, clock running, reset released at the ramp's end) and converts a full-scale pixel and eight DC inputs back to back at the corner; INL from the best-fit line, the time to the first valid code and the full-scale frame's code |
-| trim | command (adc/trim.py) | codes 0 and 63 for both sets at 27 C and 1.8 V, the code each set needs from the line through them, then the chosen codes at the corner; a mismatch sample measures both sets at code 32 instead and takes the code each set needs at the array's designed step, 0.00039 of gain a code (0.039 % of C1), and prints only its trimmed figures, since the step and range rows are judged on the nominal runs (from 657fc2f on); gains from a +20 mV frame and a -20 mV frame, each after frames with no input, set A's on its H3 pass over set B's H2 output (d3 = 0 is checked) and set B's on H2 over H1, with set A's pixel pass (H1 over the pixel) printed beside them as the converter's own gain; the untrimmed figure is the chosen code's gain moved to code 32 along the line found at 27 C; step and range for every nominal run, and the capacitance on the bridge nodes read from the simulated netlist |
+| trim | command (adc/trim.py) | codes 0 and 63 for both sets at 27 C and 1.8 V, the code each set needs from the line through them, then the chosen codes at the corner; a mismatch sample measures both sets at code 32 instead and takes the code each set needs at the array's designed step, 0.00039 of gain a code (0.039 % of C1), and prints its gains at code 32 in place of the untrimmed, step and range figures, whose rows are judged on the nominal runs (from 657fc2f on); gains from a +20 mV frame and a -20 mV frame, each after frames with no input, set A's on its H3 pass over set B's H2 output (d3 = 0 is checked) and set B's on H2 over H1, with set A's pixel pass (H1 over the pixel) printed beside them as the converter's own gain; the untrimmed figure is the chosen code's gain moved to code 32 along the line found at 27 C; step and range for every nominal run; the capacitance on the bridge nodes read from the simulated netlist in every run |
 | loop | deck | the MDAC core with set A amplifying and set B sampling, the comparators on the residue lines; DC gain, large-signal gain over +-0.25 V and +-0.26 V a side, 1/(A beta) and its drift from 27 C and 1.8 V, differential and common-mode loop margins by Tian's method at the core's loop-break ports, with set B at the middle code (heaviest load) and at code 0 (lightest) |
 | booster | deck | loop gain of each gain booster by Tian's method, in a copy of the OTA that make writes with the cascode gates cut off the booster outputs, in an amplify network of MIM units; run with `signoff sim`, as no row uses it |
 | settle | deck | a warm-up frame, then pixels of +0.5 V and -0.5 V and of +40 mV and -40 mV; settling of set A's residue from the bench clock edge to the last exit from 0.1 mV of its final value, and the residue check of set B against its own gain from the small frames |

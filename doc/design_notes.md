@@ -172,4 +172,4 @@ The same deck with `method=gear` converted -126 mV to 383 (the line through the 
 A hand-run copy of that CI run's conversion deck at tt (39.4 us, gear, extracted core) took 31.6 minutes with one other run beside it, 61,555 time points and 1893 s of analysis; the same deck under the trapezoidal rule with xmu 0.4 took 25.1 minutes, 41,959 time points and 1500 s, and converted the eight inputs and the lead frame to the same codes. Whether the damping keeps the kit latches from flipping at the other corners (Converter) was not run, so the deck keeps gear.
 To land, the run must lose about a third of its CPU. What costs it: the zero frames, 6 of the 10 frames of a search deck and 3 of the 5 of a held deck, which are there for the column's memory of the previous frame and the settling after a code change (Benches, Layout); the kit logic cells, about half of the column's transistors; and the conversion deck, whose 39.4 us under gear took 58 minutes at ff_hot beside the other runs.
 
-**The mismatch samples' trim runs now search at one code.** The trim bench's 32 sample runs took 60 % of the CPU of the run at 2c08527, each a search deck of 20 periods (codes 0 and 63) and a held deck of 10. A sample run now measures both sets at code 32 in a deck of 10 periods and takes the code at the array's designed step of 0.00039 of gain a code (0.039 % of C1); the nominal runs keep both codes, which give the step and range rows. In the 2c08527 run the searches read 0.000382 to 0.000393 a code at every corner and sample, and reading code 32 off each sample's own line at the designed step chooses the same codes in 34 of 36 runs; set B takes one code more at ss_cold and ss_hot sample 5 and one fewer at ff_hot sample 5, which moves those errors from +0.0295 % to +0.0486 %, from -0.0179 % to +0.0012 % and from +0.0488 % to +0.0296 %, and the worst sample stays at 0.0558 % (a reading of that run's logs, not a simulation). `signoff sim` of the trim bench at tt with two samples on the new bench: the nominal run gave the figures of 2c08527; sample 2 chose 21/36 with -0.00138 % and -0.00503 %, as before; sample 1 chose 21/36 where both codes gave 21/35, and read +0.00685 % where it read -0.0118 %. About 16 % of the whole run's CPU goes. Also tried, and not taken: the conversion deck under the trapezoidal rule with xmu 0.4 (hand runs of the 2c08527 run's decks at ss_cold, ss_hot and ff_hot, extracted core), which converted the eight inputs as gear did at ff_hot, but one input 13 codes off at ss_hot (65 for 52) and four wrong at ss_cold (1001, 457, 128 and 288 for 1020, 562, 205 and 383), so the conversion deck keeps gear. The fresh-clone `.ci/run` at 657fc2f then ended with exit 0 in 95 minutes (SIGNOFF PASS, every row met; datasheet, Run time), on a machine that ran the unchanged runs in 0.55 to 0.6 of their time at 2c08527, so most of that drop is the machine; the change itself saves about a sixth of the CPU. With the samples' own codes the mismatch row's worst is 0.0751 % at ss_cold sample 6, against 0.0558 % with the two-code search's codes: the one-code search chose one code more in 26 of the 64 set codes, mostly set B at ss (sample 6's set B 26 for 25), because the gain measured at code 32 lies above the line through codes 0 and 63 by roughly half a step to a step, which the reading of the line above could not show, and set B at ss_cold sits about 0.05 % above its ss_hot reading with the same codes, so the half step that the rounding at 27 C leaves either way decides how close that corner comes to the limit. At tt, where the held deck runs at the search's own temperature, the samples read within 0.012 % with either search's codes.
+**The mismatch samples' trim runs now search at one code.** The trim bench's 32 sample runs took 60 % of the CPU of the run at 2c08527, each a search deck of 20 periods (codes 0 and 63) and a held deck of 10. A sample run now measures both sets at code 32 in a deck of 10 periods and takes the code at the array's designed step of 0.00039 of gain a code (0.039 % of C1); the nominal runs keep both codes, which give the step and range rows. In the 2c08527 run the searches read 0.000382 to 0.000393 a code at every corner and sample, and reading code 32 off each sample's own line at the designed step chooses the same codes in 34 of 36 runs; set B takes one code more at ss_cold and ss_hot sample 5 and one fewer at ff_hot sample 5, which moves those errors from +0.0295 % to +0.0486 %, from -0.0179 % to +0.0012 % and from +0.0488 % to +0.0296 %, and the worst sample stays at 0.0558 % (a reading of that run's logs, not a simulation). `signoff sim` of the trim bench at tt with two samples on the new bench: the nominal run gave the figures of 2c08527; sample 2 chose 21/36 with -0.00138 % and -0.00503 %, as before; sample 1 chose 21/36 where both codes gave 21/35, and read +0.00685 % where it read -0.0118 %. About 16 % of the whole run's CPU goes. Also tried, and not taken: the conversion deck under the trapezoidal rule with xmu 0.4 (hand runs of the 2c08527 run's decks at ss_cold, ss_hot and ff_hot, extracted core), which converted the eight inputs as gear did at ff_hot, but one input 13 codes off at ss_hot (65 for 52) and four wrong at ss_cold (1001, 457, 128 and 288 for 1020, 562, 205 and 383), so the conversion deck keeps gear. The fresh-clone `.ci/run` at 657fc2f then ended with exit 0 in 95 minutes (SIGNOFF PASS, every row met; datasheet, Run time), on a machine that ran the unchanged runs in 0.55 to 0.6 of their time at 2c08527, so most of that drop is the machine; the change itself saves about a sixth of the CPU. With the samples' own codes the mismatch row's worst is 0.0751 % at ss_cold sample 6 (extracted core), against 0.0558 % with the two-code search's codes: the one-code search chose one code more in 26 of the 64 set codes, mostly set B at ss (sample 6's set B 26 for 25), because the gain measured at code 32 lies above the line through codes 0 and 63 by roughly half a step to a step, which the reading of the line above could not show, and set B at ss_cold sits about 0.05 % above its ss_hot reading with the same codes, so the half step that the rounding at 27 C leaves either way decides how close that corner comes to the limit. At tt, where the held deck runs at the search's own temperature, the samples read within 0.012 % with either search's codes.
