@@ -24,7 +24,7 @@ The design, its ports and its timing are described in [doc/datasheet.md](doc/dat
 
 ## Results
 
-Every bench that instantiates the MDAC core simulates the extraction of the drawn core (OTA, both capacitor sets and their trim arrays); the bias, the comparators and the clock generator are schematics with estimated wire loads. The real-number model takes every parameter from transistor runs of the same corner, and the trim codes that its rows use are chosen on it by the production trim procedure. `signoff` labels every row of this configuration "on the schematic", because not all of its cells are drawn. The figures below come from the fresh-clone `.ci/run` at commit 657fc2f (8 cores, empty HOME, nothing else running), whose models configuration met all 22 rows in 5542 s and caught its three planted faults (SIGNOFF PASS); the core's configuration ended SIGNOFF OPEN on its pending settling row. That run took 95 minutes in all (datasheet, Run time; design notes, CI time).
+Every bench that instantiates the MDAC core simulates the extraction of the drawn core (OTA, both capacitor sets and their trim arrays); the bias, the comparators and the clock generator are schematics with estimated wire loads. The real-number model takes every parameter from transistor runs of the same corner, and the trim codes that its rows use are chosen on it by the production trim procedure. `signoff` labels every row of this configuration "on the schematic", because not all of its cells are drawn. The figures below come from the fresh-clone `.ci/run` at commit 657fc2f (8 cores, empty HOME, nothing else running), whose models configuration met all 22 rows in 5542 s and caught its three planted faults (SIGNOFF PASS); the core's configuration ended SIGNOFF OPEN on its pending settling row. That run took 95 minutes in all, and the run at 255d3f5, with the same values, 112 (datasheet, Run time; design notes, CI time).
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|

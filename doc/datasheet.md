@@ -318,7 +318,7 @@ No bench reuses another run's results, and every deck that simulates the column 
 | model (trim search beside its frames, loop, comparator and noise decks, then Icarus) | 4 | 9 to 15 min |
 | loop | 4 | about 1.5 min |
 
-The machine ran faster than in the run at 2c08527 (163 minutes), whose benches are in the design notes (CI time): the nominal trim runs and the converter runs, whose work did not change, took 0.55 to 0.6 of their time there. Here a sample's search at code 32 and its held deck took 4.6 minutes each on average and a nominal search at codes 0 and 63 took 10.4; at 2c08527 a sample's search at both codes took 13.1 and its held deck 5.9. So the change of 657fc2f saves about a third of each sample run, about 210 of the 1216 run-minutes of the 2c08527 run; at that run's speed the whole would take roughly 135 minutes (an estimate, not a run).
+The machine ran faster than in the run at 2c08527 (163 minutes), whose benches are in the design notes (CI time): the nominal trim runs and the converter runs, whose work did not change, took 0.55 to 0.6 of their time there. Here a sample's search at code 32 and its held deck took 4.6 minutes each on average and a nominal search at codes 0 and 63 took 10.4; at 2c08527 a sample's search at both codes took 13.1 and its held deck 5.9. So the change of 657fc2f saves about a third of each sample run, about 210 of the 1216 run-minutes of the 2c08527 run; at that run's speed the whole would take roughly 135 minutes (an estimate, not a run). The fresh-clone `.ci/run` at 255d3f5, which changed only how the trim bench prints, gave the same values for every row and ended with exit 0 after 112 minutes (spec 6485 s, faults 207 s), its converter runs taking 48 to 54 minutes, so the machine's speed alone moves the whole run by a fifth.
 
 ### Crossings
 
