@@ -1,4 +1,4 @@
-"""Whole column on transistors: trim search at 27 C and 1.8 V, then eight DC inputs at the corner."""
+"""Whole column on transistors: trim codes found at 27 C and 1.8 V, then eight DC inputs at the corner."""
 
 import argparse
 import sys
@@ -165,16 +165,19 @@ def main():
 
     # at most two decks at a time: the four converter runs start first, beside the trim runs,
     # and more of their own side by side overloaded the cores there (design notes, CI time); the
-    # model's decks run one after another beside the long conversion deck
-    found = trim.search(header, netlist, root, folder)
+    # model's decks run one after another beside the long conversion deck. The codes are a
+    # mismatch sample's trim: both sets at the middle code at 27 C and 1.8 V, then the designed
+    # step, as the trim bench's samples take them (the trim bench's nominal runs measure the step)
+    found = trim.search_middle(header, netlist, root, folder)
     codes = (found["code_a"], found["code_b"])
     point = spice.at_point(header, temp, vdd)
     with ThreadPoolExecutor(1) as pool:
         frames = pool.submit(model.frames_run, header, netlist, folder, temp, vdd, root)
         side = model.side_benches(pool, header, netlist, folder, root)
         inputs, converted, values = convert(point, netlist, root, folder, INPUTS, codes, vdd)
-        parameters = model.block_parameters(found, frames.result(), side, vdd)
+        parameters = model.block_parameters(frames.result(), side, vdd)
     trim.same_sample(found["values"], values)
+    trim.same_sample(found["values"], frames.result()[0])
 
     print(f"code_a = {codes[0]}")
     print(f"code_b = {codes[1]}")

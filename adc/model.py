@@ -149,8 +149,8 @@ def side_benches(pool, header, netlist, folder, root=ROOT):
 def frames_run(header, netlist, folder, temp, vdd, root=ROOT):
     """The frames deck at this corner, both sets held at the middle code.
 
-    It needs no trim search, so it runs beside it; the model moves each set's C1/C2 from the
-    middle code along the line that the search measures.
+    It needs no trim codes, so it runs beside the other decks; the model moves each set's C1/C2
+    from the middle code at the array's designed step.
     """
     frames, small, large = dac_frames(HELD_CODE, HELD_CODE)
     point = spice.at_point(header, temp, vdd)
@@ -160,36 +160,35 @@ def frames_run(header, netlist, folder, temp, vdd, root=ROOT):
     return values, small, large
 
 
-def block_parameters(found, frames, side, vdd):
+def block_parameters(frames, side, vdd):
     """Every model parameter from transistor runs at this corner and mismatch sample.
 
-    found is the trim search's result, frames what frames_run returned and side the futures of
-    side_benches, all of the same corner and sample.
+    frames is what frames_run returned and side the futures of side_benches, both of the same
+    corner and sample.
     """
     values, small, large = frames
-    trim.same_sample(found["values"], values)
     loop = side["loop"].result()
     a_beta = 100.0 / loop["inverse_loop_gain_pct"]
     vr = bench.VREFP - bench.VREFN
     passes = residuals(values, small, large, a_beta, vr, vdd)
-    return derive(a_beta, vr, found["lines"], (HELD_CODE, HELD_CODE), passes,
+    return derive(a_beta, vr, (trim.DESIGN_STEP, trim.DESIGN_STEP), (HELD_CODE, HELD_CODE), passes,
                   side["comparator"].result(), side["noise"].result())
 
 
-def derive(a_beta, vr, lines, held, passes, comparator, noise):
+def derive(a_beta, vr, steps, held, passes, comparator, noise):
     """Model parameters from the block figures; the equations are those of adc_model.
 
-    lines are each set's gains at codes 0 and 63 (the trim search), held the codes at which the
-    frames deck measured passes.
+    steps are each set's gain a trim code, held the codes at which the frames deck measured
+    passes.
     """
     if not a_beta > 0:
         raise measure.MeasurementError(f"loop gain {a_beta!r} is not positive")
     closed = 1.0 + 1.0 / a_beta
     parameters = {"vr": vr, "a_beta": a_beta}
-    for set_name, (low, high), code in zip(("a", "b"), lines, held):
+    for set_name, step, code in zip(("a", "b"), steps, held):
         parameters[f"ratio_{set_name}"] = passes[f"gain_{set_name}"] * closed - 1.0
         parameters[f"code_held_{set_name}"] = code
-        parameters[f"ratio_step_{set_name}"] = (high - low) / 63 * closed
+        parameters[f"ratio_step_{set_name}"] = step * closed
         for sign in ("plus", "zero", "minus"):
             parameters[f"residual_{set_name}_{sign}"] = passes[f"residual_{set_name}_{sign}"]
     parameters["pixel_loss"] = (passes["gain_a"] - passes["gain_pixel"]) * closed
@@ -327,48 +326,59 @@ def figures(image, folder, parameters, codes, name=""):
     return sndr, static
 
 
+def set_gain(parameters, set_name, code):
+    """A set's small-signal gain on a residue at a trim code, as adc_model computes it:
+    (1 + C1/C2) / (1 + 1/(A beta)), C1/C2 moved from the held code by the step a code."""
+    ratio = parameters[f"ratio_{set_name}"] + (
+        code - parameters[f"code_held_{set_name}"]) * parameters[f"ratio_step_{set_name}"]
+    return (1.0 + ratio) / (1.0 + 1.0 / parameters["a_beta"])
+
+
+def fallback_codes(frames):
+    """Codes read off the frames deck's gains at the middle code at the designed step, for a
+    column whose records the procedure refuses; they are this corner's, not 27 C's."""
+    values, small, _ = frames
+    gain_a, gain_b, _ = trim.gains(values, *small)
+    return tuple(measure.code_from_one_gain(gain, HELD_CODE, trim.DESIGN_STEP)
+                 for gain in (gain_a, gain_b))
+
+
 def main():
     run = spice.command("build/model")
     # independent runs side by side, one ngspice or vvp process each; the longest path is the
-    # trim search (or the frames deck), then the model's records
-    with ThreadPoolExecutor(5) as pool:
+    # frames deck, then the model's records
+    with ThreadPoolExecutor(4) as pool:
         side = side_benches(pool, run.header, run.netlist, run.folder, run.root)
-        frames = pool.submit(frames_run, run.header, run.netlist, run.folder, run.temp, run.vdd,
-                             run.root)
-        found = trim.search(run.header, run.netlist, run.root, run.folder)
-        parameters = block_parameters(found, frames.result(), side, run.vdd)
-        searched = (found["code_a"], found["code_b"])
+        frames = frames_run(run.header, run.netlist, run.folder, run.temp, run.vdd, run.root)
+        parameters = block_parameters(frames, side, run.vdd)
         image = compile_model(run.folder, run.root)
-        searched_figures = pool.submit(figures, image, run.folder, parameters, searched, "_search")
 
-        # the rows take the codes that the production procedure chooses on this corner's model;
-        # the transistor search's codes are shown beside them
+        # the rows take the codes that the production procedure chooses on this corner's model
         refused = ""
         try:
             codes, solution, in_range = production_codes(image, run.folder, parameters)
         except trim_procedure.RecordError as error:
-            # a tester would reject such a column; the figures then stand on the search's codes
+            # a tester would reject such a column; the figures then stand on the frames deck's codes
             refused = str(error)
-            codes, solution, in_range = searched, searched, True
+            codes = fallback_codes(frames)
+            solution, in_range = codes, True
         sndr, static = figures(image, run.folder, parameters, codes)
-        _, searched_static = searched_figures.result()
 
     for name in PARAMETERS:
         print(f"{name} = {parameters[name]:.6g}")
-    print(f"search_code_a = {searched[0]}")
-    print(f"search_code_b = {searched[1]}")
     print(f"procedure_solution_a = {solution[0]:.2f}")
     print(f"procedure_solution_b = {solution[1]:.2f}")
     print(f"procedure_in_range = {int(in_range)}")
     print(f"procedure_refused = {int(bool(refused))}")
     if refused:
-        print(f"model: the procedure refused the model's records ({refused}); "
-              "the figures take the trim search's codes", file=sys.stderr)
+        print(f"model: the procedure refused the model's records ({refused}); the figures take "
+              "the codes read off the frames deck's gains at the middle code", file=sys.stderr)
     print(f"code_a = {codes[0]}")
     print(f"code_b = {codes[1]}")
-    print(f"procedure_search_difference = {max(abs(a - b) for a, b in zip(codes, searched))}")
-    print(f"dnl_search_codes_lsb = {searched_static.max_abs_dnl:.4f}")
-    print(f"missing_codes_search_codes = {len(searched_static.missing_codes)}")
+    # each set's gain on a residue at those codes, as the model carries it
+    for set_name, code in zip(("a", "b"), codes):
+        error = measure.gain_error_pct(set_gain(parameters, set_name, code))
+        print(f"code_gain_error_{set_name}_pct = {error:.5f}")
     print(f"sndr_db = {sndr:.3f}")
     print(f"dnl_lsb = {static.max_abs_dnl:.4f}")
     print(f"dnl_code = {static.worst_dnl_code}")

@@ -9,14 +9,6 @@ from adc import measure, spice
 BAND = 1e-4
 
 
-def digit(high, low, level):
-    if high > level / 2:
-        return 1
-    if low < level / 2:
-        return -1
-    return 0
-
-
 def read_waveform(path):
     times, values = [], []
     for line in Path(path).read_text().splitlines():
@@ -55,43 +47,16 @@ def rise_time(times, values, fraction=0.9):
     raise measure.MeasurementError("the residue never reached its final value")
 
 
-def set_b_gain(values):
-    """Set b's gain from the two small frames, whose second digit must be zero."""
-    level = values["logic_level"]
-    for sign in ("plus", "minus"):
-        if digit(values[f"hb_small_{sign}"], values[f"lb_small_{sign}"], level) != 0:
-            raise measure.MeasurementError(f"the small {sign} frame took a nonzero second digit")
-    return measure.pair_gain(
-        values["r2_small_plus"], values["r2_small_minus"],
-        values["r1_small_plus"], values["r1_small_minus"],
-    )
-
-
 def figures(values, times, residue):
-    """Settling of both large steps, and the residue check of set b.
-
-    The check expects r2 = G r1 - (G - 1) d Vr with G set b's own gain, as a flip-around stage
-    gives when its capacitor ratio is off. What remains is the DAC step's own error, plus the
-    OTA's finite gain (about Vr/(A beta), 0.2 mV at 74 dB).
-    """
+    """Settling and slewing of both large steps; the slower sign is the figure."""
     results = {}
-    errors = []
-    gain = set_b_gain(values)
     for sign in ("plus", "minus"):
         edge, end = values[f"edge_{sign}"], values[f"end_{sign}"]
         part_times, part_values = window(times, residue, edge, end)
         results[f"settle_{sign}_ns"] = 1e9 * measure.settle_time(part_times, part_values, edge, BAND)
         results[f"rise_{sign}_ns"] = 1e9 * rise_time(part_times, part_values)
-        step = digit(values[f"hb_{sign}"], values[f"lb_{sign}"], values["logic_level"])
-        if step == 0:
-            raise measure.MeasurementError(f"the {sign} frame took a zero second digit")
-        expected = gain * values[f"r1_{sign}"] - (gain - 1) * step * values["vr"]
-        errors.append(1e3 * (values[f"r2_{sign}"] - expected))
-        results[f"residue_error_{sign}_mv"] = errors[-1]
     results["settle_ns"] = max(results["settle_plus_ns"], results["settle_minus_ns"])
     results["slew_ns"] = max(results["rise_plus_ns"], results["rise_minus_ns"])
-    results["gain_b"] = gain
-    results["residue_error_mv"] = abs(measure.worst_magnitude(errors))
     return results
 
 

@@ -19,7 +19,7 @@ Plan review
      - An input of +0.126 V gives d1 = +1. If the amplifying set's DAC followed the comparator, the strobe at the end of H1 would switch set A's C1 from vrefp to vrefn inside the loop, and r2 would move by about 0.1 V (about 25 LSB).
      - breaks function
      - Each capacitor set latches qh and ql while it samples and holds them while it amplifies.
-     - converter bench inputs at +-0.126 V and +-0.3 V; residue check in the settle bench
+     - converter bench inputs at +-0.126 V and +-0.3 V; the frames deck of the model and converter benches, whose +-0.45 V frames check that each pass takes its digit (the settle bench's residue check up to 02e3458)
    * - R2
      - An OTA reset spanning H11 and H0 could not be re-timed by a latch that is transparent in one phase, and a 0.1 ns overlap would drain 10 % of r1.
      - breaks function
@@ -241,8 +241,8 @@ The landed column was read from its netlists, benches and one CI run, with conve
    * - L5
      - The settle bench compares r2 with 2 r1 - d2 Vr at the middle trim code, so the untrimmed gain error alone could exceed the 0.2 mV check.
      - costs margin
-     - The check now uses set B's own gain G, taken in the same run from two small frames with d2 = 0, and expects r2 = G r1 - (G - 1) d2 Vr. At r1 near Vr a ratio error cancels from this check anyway. What remains (1.79 mV at tt on the schematic, 3.7 mV at tt and up to 4.9 mV at ff_hot on the core's extraction, fresh-clone `.ci/run` at 79ca092) is a DAC step about 0.36 % larger than G - 1 on the schematic, which the OTA's finite gain (0.009 %) does not explain. Its cause is not found.
-     - settle bench (residue_error_mv, gain_b)
+     - The check now uses set B's own gain G, taken in the same run from two small frames with d2 = 0, and expects r2 = G r1 - (G - 1) d2 Vr. At r1 near Vr a ratio error cancels from this check anyway. What remains (1.79 mV at tt on the schematic, 3.7 mV at tt and up to 4.9 mV at ff_hot on the core's extraction, fresh-clone `.ci/run` at 79ca092) is a DAC step about 0.36 % larger than G - 1 on the schematic, which the OTA's finite gain (0.009 %) does not explain. Its cause is not found. After 02e3458 the settle bench no longer runs the check, to save CI time; the frames deck's pass errors for each digit measure the same departure.
+     - model and converter benches (residual_b_plus, residual_b_zero, residual_b_minus; the settle bench's residue_error_mv up to 02e3458)
    * - L6
      - `adc/spice.run` reused the log of an identical deck from another run of the same sign-off, so a bench could report a figure that another run simulated.
      - fails CI

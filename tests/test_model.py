@@ -120,13 +120,13 @@ def test_codes_read(tmp_path):
 
 
 def figures_of(a_beta=5000.0, gains=(1.995, 2.004), thresholds=(131.0, -118.0), noise=260.0):
-    lines = [(1.98, 2.01), (1.99, 2.02)]
+    steps = (0.00039, 0.00041)
     passes = {"gain_a": gains[0], "gain_b": gains[1], "gain_pixel": 1.983, "residual_a_plus": 1e-4,
               "residual_a_zero": 5e-5, "residual_a_minus": -2e-4, "residual_b_plus": 3e-4,
               "residual_b_zero": -6e-5, "residual_b_minus": -4e-4, "residual_pixel_plus": 7e-4,
               "residual_pixel_zero": 8e-5, "residual_pixel_minus": -9e-4}
     comparator = {"trip_high_mv": thresholds[0], "trip_low_mv": thresholds[1]}
-    return model.derive(a_beta, 0.5, lines, (30, 40), passes, comparator, {"input_noise_uv": noise})
+    return model.derive(a_beta, 0.5, steps, (30, 40), passes, comparator, {"input_noise_uv": noise})
 
 
 def test_derive_known_answers():
@@ -134,7 +134,8 @@ def test_derive_known_answers():
     closed = 1.0 + 1.0 / 5000.0
     assert parameters["ratio_a"] == pytest.approx(1.995 * closed - 1.0, rel=1e-12)
     assert parameters["ratio_b"] == pytest.approx(2.004 * closed - 1.0, rel=1e-12)
-    assert parameters["ratio_step_a"] == pytest.approx(0.03 / 63 * closed, rel=1e-12)
+    assert parameters["ratio_step_a"] == pytest.approx(0.00039 * closed, rel=1e-12)
+    assert parameters["ratio_step_b"] == pytest.approx(0.00041 * closed, rel=1e-12)
     assert parameters["code_held_b"] == 40
     assert parameters["threshold_high"] == pytest.approx(0.131)
     assert parameters["threshold_low"] == pytest.approx(-0.118)
@@ -145,6 +146,32 @@ def test_derive_known_answers():
     assert parameters["residual_pixel_plus"] == pytest.approx(7e-4)
     # sigma_pass^2 (1 + 1/4 + ...) = sigma_in^2
     assert parameters["noise_pass"] ** 2 * 4 / 3 == pytest.approx((260e-6) ** 2, rel=1e-9)
+
+
+def test_set_gain_known_answers():
+    parameters = figures_of()
+    # at the held code the gain is the measured one; each code away moves it by the set's step
+    assert model.set_gain(parameters, "a", 30) == pytest.approx(1.995, rel=1e-12)
+    assert model.set_gain(parameters, "b", 40) == pytest.approx(2.004, rel=1e-12)
+    assert model.set_gain(parameters, "a", 40) == pytest.approx(1.995 + 10 * 0.00039, rel=1e-12)
+    assert model.set_gain(parameters, "b", 30) == pytest.approx(2.004 - 10 * 0.00041, rel=1e-12)
+
+
+def test_fallback_codes_from_the_small_frames():
+    step = 0.00039
+    # set A on H3 reads 2 - 10 steps (code 42), set B on H2 2 + 5 steps (code 27); the pixel pass
+    # plays no part
+    values = frame_values((1.97, 2.0 + 5 * step, 2.0 - 10 * step), (0.45, 0.4, 0.3, 0.2))
+    assert model.fallback_codes((values, (1, 3), (5, 7))) == (42, 27)
+    swapped = frame_values((1.97, 2.0 - 10 * step, 2.0 + 5 * step), (0.45, 0.4, 0.3, 0.2))
+    assert model.fallback_codes((swapped, (1, 3), (5, 7))) == (27, 42)
+
+
+def test_fallback_codes_missing_value_fails():
+    values = frame_values((1.97, 2.0, 2.0), (0.45, 0.4, 0.3, 0.2))
+    del values["r3_3"]
+    with pytest.raises(KeyError):
+        model.fallback_codes((values, (1, 3), (5, 7)))
 
 
 @pytest.mark.parametrize("thresholds", [(-5.0, -120.0), (120.0, 5.0)])

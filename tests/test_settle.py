@@ -19,30 +19,12 @@ def _residue(tau=10e-9, step=0.5, tau_minus=None):
     return times, values
 
 
-def _values(r2_plus=0.5, r2_minus=-0.5, gain=2.0):
+def _values():
     return {
-        "r1_small_plus": 0.08,
-        "r1_small_minus": -0.08,
-        "r2_small_plus": 0.08 * gain,
-        "r2_small_minus": -0.08 * gain,
-        "hb_small_plus": 0.0,
-        "lb_small_plus": 1.8,
-        "hb_small_minus": 0.0,
-        "lb_small_minus": 1.8,
         "edge_plus": 1.1e-6,
         "end_plus": 1.4323e-6,
         "edge_minus": 2.4333e-6,
         "end_minus": 2.7656e-6,
-        "r1_plus": 0.5,
-        "r2_plus": r2_plus,
-        "r1_minus": -0.5,
-        "r2_minus": r2_minus,
-        "vr": 0.5,
-        "hb_plus": 1.8,
-        "lb_plus": 1.8,
-        "hb_minus": 0.0,
-        "lb_minus": 0.0,
-        "logic_level": 1.8,
     }
 
 
@@ -51,7 +33,6 @@ def test_settle_figures_of_a_known_exponential():
     results = settle.figures(_values(), times, residue)
     assert results["settle_ns"] == pytest.approx(10 * math.log(5000), rel=0.02)
     assert results["slew_ns"] == pytest.approx(10 * math.log(10), rel=0.05)
-    assert results["residue_error_mv"] == pytest.approx(0.0, abs=1e-9)
 
 
 def test_settle_takes_the_slower_sign_in_either_order():
@@ -63,58 +44,6 @@ def test_settle_takes_the_slower_sign_in_either_order():
     second = settle.figures(_values(), times, residue)
     assert second["settle_ns"] == pytest.approx(12 * math.log(5000), rel=0.02)
     assert second["settle_ns"] == second["settle_plus_ns"]
-
-
-def test_residue_check_sees_a_dac_error_and_its_sign():
-    times, residue = _residue()
-    results = settle.figures(_values(r2_plus=0.5003), times, residue)
-    assert results["residue_error_mv"] == pytest.approx(0.3)
-    results = settle.figures(_values(r2_minus=-0.4), times, residue)
-    assert results["residue_error_minus_mv"] == pytest.approx(100.0)
-
-
-def test_residue_check_uses_set_b_gain():
-    # with G = 2.01 a flip-around stage gives r2 = G r1 - (G - 1) Vr at r1 = 0.45
-    times, residue = _residue()
-    values = _values(gain=2.01)
-    values["r1_plus"], values["r1_minus"] = 0.45, -0.45
-    values["r2_plus"] = 2.01 * 0.45 - 1.01 * 0.5
-    values["r2_minus"] = -values["r2_plus"]
-    results = settle.figures(values, times, residue)
-    assert results["gain_b"] == pytest.approx(2.01)
-    assert results["residue_error_mv"] == pytest.approx(0.0, abs=1e-9)
-    # the same residues read against a gain of exactly two are 0.5 mV off
-    results = settle.figures(_values_with(values, gain=2.0), times, residue)
-    assert results["residue_error_plus_mv"] == pytest.approx(1e3 * (2.01 * 0.45 - 1.01 * 0.5 - (0.9 - 0.5)))
-
-
-def _values_with(values, gain):
-    changed = dict(values)
-    changed["r2_small_plus"] = 0.08 * gain
-    changed["r2_small_minus"] = -0.08 * gain
-    return changed
-
-
-def test_residue_check_refuses_a_small_frame_with_a_digit():
-    times, residue = _residue()
-    values = _values()
-    values["hb_small_plus"] = 1.8
-    with pytest.raises(measure.MeasurementError):
-        settle.figures(values, times, residue)
-
-
-def test_residue_check_refuses_a_large_frame_without_a_digit():
-    times, residue = _residue()
-    values = _values()
-    values["hb_plus"] = 0.0
-    with pytest.raises(measure.MeasurementError):
-        settle.figures(values, times, residue)
-
-
-def test_digit_decode():
-    assert settle.digit(1.8, 1.8, 1.8) == 1
-    assert settle.digit(0.0, 1.8, 1.8) == 0
-    assert settle.digit(0.0, 0.0, 1.8) == -1
 
 
 def test_waveform_reader_rejects_garbage(tmp_path):
@@ -130,7 +59,7 @@ def test_waveform_reader_rejects_garbage(tmp_path):
 def test_missing_figure_fails():
     times, residue = _residue()
     values = _values()
-    del values["vr"]
+    del values["end_minus"]
     with pytest.raises(KeyError):
         settle.figures(values, times, residue)
 

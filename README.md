@@ -56,7 +56,7 @@ The model's rows take the codes that the production procedure chooses on each co
 
 The tools come with the machine: ngspice 45 with Verilator support, Icarus Verilog, Verilator, Yosys, OpenROAD with its stock flow under `$FLOW_HOME`, Magic, Netgen, KLayout, the SKY130 PDK under `$PDK_ROOT`, and `signoff`, the project's sign-off command, which the project needs and does not ship. Only a run whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on the pending list in `signoff/pending`.
 
-Convert eight DC inputs with the whole column on transistors at the typical corner, after a trim search, with the extracted core, and the real-number model with the same corner's block parameters converting the same inputs (it builds the logic library and draws the core first; its run at tt took 44 minutes in the fresh-clone `.ci/run` at 657fc2f, beside seven other runs):
+Convert eight DC inputs with the whole column on transistors at the typical corner, after a trim at 27 C and 1.8 V (both sets measured at the middle code, then the array's designed step), with the extracted core, and the real-number model with the same corner's block parameters converting the same inputs (it builds the logic library and draws the core first; its run at tt took 44 minutes in the fresh-clone `.ci/run` at 657fc2f, beside seven other runs):
 
     make converter
 

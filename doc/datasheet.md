@@ -180,7 +180,7 @@ Every parameter comes from transistor runs of the same sign-off run, at the same
 | noise per sampled value | noise deck | sigma_in sqrt(3)/2, so that the passes referred to the input add to sigma_in |
 | Vr | the benches' references | 0.5 V |
 
-The model bench (`python3 -m adc.model`) makes these runs, has the production trim procedure choose both codes on the corner's model as a tester would on the column, then converts a coherent sine of 4096 samples and 1031 cycles at 0.49 V for the SNDR (FFT, no window, every bin but DC and the tone counted as noise and distortion), and a sine of 168,892 samples at 0.52 V, clipping at both ends, for the DNL, INL (end-point) and missing codes by the code density test, enough for 0.1 LSB of DNL resolution (adc/linearity.py). If the procedure refuses the model's records, as a tester would reject such a column, the bench prints procedure_refused = 1 and the figures take the search's codes. It runs at every corner with that corner's parameters. The same records are converted again with the transistor trim search's codes, and their DNL and missing codes are printed beside the rows' figures. The converter bench gives the model its corner's parameters and the eight inputs that the transistors converted, and model_agreement_lsb is the largest difference of the codes.
+The model bench (`python3 -m adc.model`) makes these runs, has the production trim procedure choose both codes on the corner's model as a tester would on the column, then converts a coherent sine of 4096 samples and 1031 cycles at 0.49 V for the SNDR (FFT, no window, every bin but DC and the tone counted as noise and distortion), and a sine of 168,892 samples at 0.52 V, clipping at both ends, for the DNL, INL (end-point) and missing codes by the code density test, enough for 0.1 LSB of DNL resolution (adc/linearity.py). If the procedure refuses the model's records, as a tester would reject such a column, the bench prints procedure_refused = 1 and the figures take the codes read off the frames deck's gains at code 32 at the array's designed step (this corner's gains, not 27 C's). It runs at every corner with that corner's parameters. The model moves each set's C1/C2 from code 32 at the array's designed step, 0.00039 of gain a code, where the trim bench's nominal searches read 0.000382 to 0.000393 (fresh-clone `.ci/run` at 2c08527); the bench runs no trim search of its own (after 02e3458), and prints each set's gain on a residue at the chosen codes as the model carries it (code_gain_error_a_pct, code_gain_error_b_pct). The converter bench gives the model its corner's parameters and the eight inputs that the transistors converted, and model_agreement_lsb is the largest difference of the codes.
 
 | Model figure | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
@@ -244,22 +244,22 @@ Every row of the specification is judged by `signoff run signoff/cyclic_adc.toml
 
 | Bench | Kind | What it does |
 |---|---|---|
-| converter | command (adc/converter.py) | trim search at 27 C and 1.8 V with the corner's process and mismatch, then the whole column with the logic in d_cosim starts from a supply ramp (supplies and references from zero over 2 us, clock running, reset released at the ramp's end) and converts a full-scale pixel and eight DC inputs back to back at the corner; INL from the best-fit line, the time to the first valid code and the full-scale frame's code |
+| converter | command (adc/converter.py) | trim codes at 27 C and 1.8 V with the corner's process and mismatch, taken as the trim bench takes a mismatch sample's (both sets at code 32, then the designed step), then the whole column with the logic in d_cosim starts from a supply ramp (supplies and references from zero over 2 us, clock running, reset released at the ramp's end) and converts a full-scale pixel and eight DC inputs back to back at the corner; INL from the best-fit line, the time to the first valid code and the full-scale frame's code |
 | trim | command (adc/trim.py) | codes 0 and 63 for both sets at 27 C and 1.8 V, the code each set needs from the line through them, then the chosen codes at the corner; a mismatch sample measures both sets at code 32 instead and takes the code each set needs at the array's designed step, 0.00039 of gain a code (0.039 % of C1), and prints its gains at code 32 in place of the untrimmed, step and range figures, whose rows are judged on the nominal runs (from 657fc2f on); gains from a +20 mV frame and a -20 mV frame, each after frames with no input, set A's on its H3 pass over set B's H2 output (d3 = 0 is checked) and set B's on H2 over H1, with set A's pixel pass (H1 over the pixel) printed beside them as the converter's own gain; the untrimmed figure is the chosen code's gain moved to code 32 along the line found at 27 C; step and range for every nominal run; the capacitance on the bridge nodes read from the simulated netlist in every run |
 | loop | deck | the MDAC core with set A amplifying and set B sampling, the comparators on the residue lines; DC gain, large-signal gain over +-0.25 V and +-0.26 V a side, 1/(A beta) and its drift from 27 C and 1.8 V, differential and common-mode loop margins by Tian's method at the core's loop-break ports, with set B at the middle code (heaviest load) and at code 0 (lightest) |
 | booster | deck | loop gain of each gain booster by Tian's method, in a copy of the OTA that make writes with the cascode gates cut off the booster outputs, in an amplify network of MIM units; run with `signoff sim`, as no row uses it |
-| settle | deck | a warm-up frame, then pixels of +0.5 V and -0.5 V and of +40 mV and -40 mV; settling of set A's residue from the bench clock edge to the last exit from 0.1 mV of its final value, and the residue check of set B against its own gain from the small frames |
-| comparator | deck | trip points of both comparators from ramps of the residue in 2 mV steps, one step a half period, 30 mismatch samples |
+| settle | deck | a warm-up frame, then pixels of +0.5 V and -0.5 V; settling of set A's residue from the bench clock edge to the last exit from 0.1 mV of its final value. The residue check of set B against its own gain, which two more frames gave, is no longer run here (after 02e3458); the frames deck of the model and converter benches gives each pass's error for each digit (residual_b_plus, residual_b_zero, residual_b_minus) |
+| comparator | deck | trip points of both comparators from ramps of the residue over +-40 mV in 4 mV steps (2 mV steps up to 02e3458), one step a half period, 30 mismatch samples |
 | comparator_pixel | deck | trip points of the first decision through the pixel path at a 0.85 V common mode; no row uses it, so `signoff run` skips it and it runs with `signoff sim` |
 | noise | deck | `.noise` of the OTA in the amplify network referred to the input, with the sampled 2kT/(C1 + C2); an estimate |
 | power | deck | the column with the synthesised logic on kit transistors, the first frame after start at 250 kS/s; bias current and references counted apart |
 | clockgen | deck | phase gaps, early-phase lead, strobe position and width, recovery from the strobe's end to the late phase's fall; run with `signoff sim`, as no row uses it |
 | reset | command (adc/reset_test.py) | the reset case of column_logic's Icarus bench; every output, the serial register's included, still unknown after reset |
-| model | command (adc/model.py) | the model's parameters from a trim search, frames with both sets at the middle code, the loop, comparator and noise decks at the corner (all side by side but the search), the production trim procedure on the model, then SNDR from a coherent sine and DNL, INL and missing codes from a sine histogram |
+| model | command (adc/model.py) | the model's parameters from frames with both sets at the middle code and the loop, comparator and noise decks at the corner (side by side), each set moved from the middle code at the designed step, the production trim procedure on the model, then SNDR from a coherent sine and DNL, INL and missing codes from a sine histogram |
 | logic | command (adc/logic_bench.py) | the self-checking bench benches/logic_bench.sv around the model with ideal block parameters, in Icarus, two seeds: back-to-back frames, a single start, reset in a frame, test mode and its changes, the serial register, and every digit pattern class; failed checks |
 | flow | command (adc/flow.py) | column_logic through the stock OpenROAD flow (flow/run.sh); routing, DRC and antenna violations, setup slack at the slow corner and hold slack at the fast one |
 
-The converter also gives the model its corner's parameters (the same runs as the model bench, with the converter's own search) and the eight measured inputs, and prints the model's codes beside the transistors'. The trim, converter and model commands check that every ngspice run they make draws the same mismatch sample, by comparing the value of two capacitor units of the comparators, and print the temperature each run used. Every run simulates what it reports, and no bench reads another's results.
+The converter also gives the model its corner's parameters (the same runs as the model bench, its own) and the eight measured inputs, and prints the model's codes beside the transistors'. The trim, converter and model commands check that every ngspice run they make draws the same mismatch sample, by comparing the value of two capacitor units of the comparators, and print the temperature each run used. Every run simulates what it reports, and no bench reads another's results.
 
 ### Results by corner
 

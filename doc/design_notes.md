@@ -24,7 +24,7 @@ Each entry is a failure met while designing, with its cause and the fix. Every f
 
 **Kit flip-flops lose their state under trapezoidal integration.** The synthesised logic on kit transistors gave 666 or 410 instead of 682 with a maximum step of 1 ns or 5 ns, because trapezoidal ringing flips internal flop nodes. The power bench runs with `method=gear`, which gave the right code.
 
-**The residue check reads 1.44 mV.** In the settle bench r2 differs from 2 r1 - d2 Vr by +1.44 mV for d2 = +1 and -1.44 mV for d2 = -1, and set A's r1 differs from 2 vin - d1 Vr by about 0.8 mV against d1. At r1 = Vr a capacitor ratio error cancels from this check, and the OTA's finite gain accounts for about 0.3 mV of the opposite sign. Most of it is the gain error of C2's switch (Capacitor set): with that switch at 2/16 um the schematic's settle bench at tt read 0.63 mV where the 6/12 um switch reads 1.73 mV. The converter's INL at tt (0.55 LSB) shows no code error from it.
+**The residue check reads 1.44 mV.** In the settle bench r2 differs from 2 r1 - d2 Vr by +1.44 mV for d2 = +1 and -1.44 mV for d2 = -1, and set A's r1 differs from 2 vin - d1 Vr by about 0.8 mV against d1. At r1 = Vr a capacitor ratio error cancels from this check, and the OTA's finite gain accounts for about 0.3 mV of the opposite sign. Most of it is the gain error of C2's switch (Capacitor set): with that switch at 2/16 um the schematic's settle bench at tt read 0.63 mV where the 6/12 um switch reads 1.73 mV. The converter's INL at tt (0.55 LSB) shows no code error from it. After 02e3458 the settle bench no longer runs this check (CI time); the frames deck of the model and converter benches reads the same departure as each pass's error for each digit.
 
 **Two mismatch samples at ss_hot found no operating point on the extracted core.** In the fresh-clone `.ci/run` at 79ca092 the corner deck of the trim bench at ss_hot (85 C, 1.71 V) stopped for samples 2 and 7: the transient's operating point failed under Newton, gmin stepping and source stepping, with the clock generator's nodes running off to 1e17 V in the last iteration, while the same samples' search at 27 C and every other sample converged. A hand run of sample 2's deck reached its operating point by source stepping as a plain `op`, and as the transient's operating point once the iteration limits were raised (itl1 = 1000, itl6 = 1000, dynamic gmin stepping then completed); sample 7 then converged without stepping. The trim and search decks carry those limits now. A run that converged under the defaults takes the same path, because the limits only let a failing one go on longer.
 
@@ -173,3 +173,10 @@ A hand-run copy of that CI run's conversion deck at tt (39.4 us, gear, extracted
 To land, the run must lose about a third of its CPU. What costs it: the zero frames, 6 of the 10 frames of a search deck and 3 of the 5 of a held deck, which are there for the column's memory of the previous frame and the settling after a code change (Benches, Layout); the kit logic cells, about half of the column's transistors; and the conversion deck, whose 39.4 us under gear took 58 minutes at ff_hot beside the other runs.
 
 **The mismatch samples' trim runs now search at one code.** The trim bench's 32 sample runs took 60 % of the CPU of the run at 2c08527, each a search deck of 20 periods (codes 0 and 63) and a held deck of 10. A sample run now measures both sets at code 32 in a deck of 10 periods and takes the code at the array's designed step of 0.00039 of gain a code (0.039 % of C1); the nominal runs keep both codes, which give the step and range rows. In the 2c08527 run the searches read 0.000382 to 0.000393 a code at every corner and sample, and reading code 32 off each sample's own line at the designed step chooses the same codes in 34 of 36 runs; set B takes one code more at ss_cold and ss_hot sample 5 and one fewer at ff_hot sample 5, which moves those errors from +0.0295 % to +0.0486 %, from -0.0179 % to +0.0012 % and from +0.0488 % to +0.0296 %, and the worst sample stays at 0.0558 % (a reading of that run's logs, not a simulation). `signoff sim` of the trim bench at tt with two samples on the new bench: the nominal run gave the figures of 2c08527; sample 2 chose 21/36 with -0.00138 % and -0.00503 %, as before; sample 1 chose 21/36 where both codes gave 21/35, and read +0.00685 % where it read -0.0118 %. About 16 % of the whole run's CPU goes. Also tried, and not taken: the conversion deck under the trapezoidal rule with xmu 0.4 (hand runs of the 2c08527 run's decks at ss_cold, ss_hot and ff_hot, extracted core), which converted the eight inputs as gear did at ff_hot, but one input 13 codes off at ss_hot (65 for 52) and four wrong at ss_cold (1001, 457, 128 and 288 for 1020, 562, 205 and 383), so the conversion deck keeps gear. The fresh-clone `.ci/run` at 657fc2f then ended with exit 0 in 95 minutes (SIGNOFF PASS, every row met; datasheet, Run time), on a machine that ran the unchanged runs in 0.55 to 0.6 of their time at 2c08527, so most of that drop is the machine; the change itself saves about a sixth of the CPU. With the samples' own codes the mismatch row's worst is 0.0751 % at ss_cold sample 6 (extracted core), against 0.0558 % with the two-code search's codes: the one-code search chose one code more in 26 of the 64 set codes, mostly set B at ss (sample 6's set B 26 for 25), because the gain measured at code 32 lies above the line through codes 0 and 63 by roughly half a step to a step, which the reading of the line above could not show, and set B at ss_cold sits about 0.05 % above its ss_hot reading with the same codes, so the half step that the rounding at 27 C leaves either way decides how close that corner comes to the limit. At tt, where the held deck runs at the search's own temperature, the samples read within 0.012 % with either search's codes.
+
+**The landing run of 02e3458 passed two hours; four benches gave up work that no row needs.** The landing CI of 02e3458 stopped at its 7200 s limit, where the fresh-clone run here had taken 112 minutes, so the machine that lands a run can be slower than this one by more than the samples' one-code search saved. After 02e3458:
+- The model bench runs no trim search. It ran one (20 periods, codes 0 and 63) only for the line along which the model moves each set from code 32, and for the search's codes and DNL that it printed beside the rows. The model now moves each set at the array's designed step, 0.00039 of gain a code, where the nominal searches of the run at 2c08527 read 0.000382 to 0.000393; over the 3 to 19 codes between 32 and the procedure's codes of the run at 657fc2f that moves a set's modelled gain by at most about 0.008 % (0.000008 of gain a code over 19 codes, of a gain of two). The bench prints each set's gain at the procedure's codes as the model carries it (code_gain_error_a_pct, code_gain_error_b_pct). If the procedure refuses the records, the figures take the codes read off the frames deck's gains at code 32 at the designed step.
+- The converter bench takes its codes as the trim bench takes a mismatch sample's (both sets at code 32 at 27 C and 1.8 V, then the designed step, 10 periods instead of 20), which also shortens its longest path; at tt it chose 21/35, the nominal search's codes, and read an INL of 0.527 LSB, as before, with the model's codes now equal to the transistors' (`signoff sim` of the converter at tt, extracted core; its conversion deck took 42 minutes with the machine nearly idle).
+- The settle deck ends with the -0.5 V frame's H1 (4.11 us instead of 7.11 us at reltol 1e-5 under gear). The two frames it dropped served only the residue check of set B against its own gain (review L5), whose departure the frames deck of the model and converter benches measures as each pass's error for each digit. `signoff sim` of the settle bench at tt read 95.65 ns, as before (95.6 ns).
+- The comparator bench's 124 runs (30 samples at four corners and the nominal ones) ramp in 4 mV steps over the same +-40 mV, 20 strobes instead of 40. A trip is then known to +-2 mV, whose 1.2 mV rms adds about 0.1 mV in quadrature to an offset sigma of 6 mV to 7 mV; `signoff sim` at tt read +127.06 / -126.93 mV where 2 mV steps read +126.03 / -125.96 mV.
+`signoff sim` of the model bench at tt with these changes (extracted core) chose 38/45 where it chose 39/44 and read an SNDR of 58.30 dB and a DNL of 0.692 LSB (0.624 before); the procedure's solution for set B, 44.51, lies at a rounding edge, and the comparator's thresholds moved by 1 mV with the coarser ramp. Not taken: frames with no input dropped from the trim decks. Hand runs of the held deck at tt (extracted core, codes 21/35) read set B's gain 0.027 % higher with frames 0, 0, +, - instead of 0, 0, +, 0, -; set A's 0.014 % higher and set B's 0.018 % lower with 0, +, 0, -; and 0.015 % and 0.011 % higher with 0, +, -, where the mismatch row's worst sample stands 0.005 % inside its limit. What a column deck costs before its transient: 33 s of setup, 32 s of it in the expansion of the kit's transistor subcircuits (12 s for the extracted core's 752 transistors alone; a deck of the kit's models and one transistor takes 0.3 s).
