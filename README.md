@@ -24,14 +24,14 @@ The design, its ports and its timing are described in [doc/datasheet.md](doc/dat
 
 ## Results
 
-Every bench that instantiates the MDAC core simulates the extraction of the drawn core (OTA, both capacitor sets and their trim arrays); the bias, the comparators and the clock generator are schematics with estimated wire loads. The real-number model takes every parameter from transistor runs of the same corner, and the trim codes that its rows use are chosen on it by the production trim procedure. `signoff` labels every row of this configuration "on the schematic", because not all of its cells are drawn. The figures below come from the fresh-clone `.ci/run` at commit 657fc2f (8 cores, empty HOME, nothing else running), whose models configuration met all 22 rows in 5542 s and caught its three planted faults (SIGNOFF PASS); the core's configuration ended SIGNOFF OPEN on its pending settling row. That run took 95 minutes in all, and the run at 255d3f5, with the same values, 112 (datasheet, Run time; design notes, CI time).
+Every bench that instantiates the MDAC core simulates the extraction of the drawn core (OTA, both capacitor sets and their trim arrays); the bias, the comparators and the clock generator are schematics with estimated wire loads. The real-number model takes every parameter from transistor runs of the same corner, and the trim codes that its rows use are chosen on it by the production trim procedure. `signoff` labels every row of this configuration "on the schematic", because not all of its cells are drawn. The figures below come from the fresh-clone `.ci/run` at commit 0d90d96 (8 cores, empty HOME, nothing else running), whose models configuration met all 22 rows in 8064 s and caught its three planted faults (SIGNOFF PASS); the core's configuration ended SIGNOFF OPEN on its pending settling row. That run took 138 minutes in all, on a machine that ran the unchanged runs 1.7 to 1.9 times slower than the run at 657fc2f, which took 95 minutes with more work (datasheet, Run time; design notes, CI time).
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
 | Whole converter after trim, eight DC inputs, deviation from the best-fit line, typical | at most 2 LSB | 0.527 LSB | tt | met |
 | Whole converter after trim, eight DC inputs, deviation from the best-fit line | at most 4 LSB | 0.672 LSB | ff_hot | met (0.493 LSB at ss_cold and ss_hot) |
-| Model codes against transistor codes on the eight-input test | at most 2 LSB | 1 LSB | every corner | met |
-| Interstage gain error of each capacitor set after trim, codes chosen at 27 C and 1.8 V | at most 0.08 % | 0.0469 % | ss_cold | failing at tt with the codes that the production procedure chooses, the trim that ships: there the trim search's line puts set A's gain +0.357 % and set B's +0.172 % from two (the model bench at tt, extracted core, in the same run; pending, trim_procedure_transistors). The figure is the trim bench's, which takes the trim search's codes and reads set A on its H3 pass and set B on H2 (0.0080 % at tt, 0.0214 % at ss_hot, 0.0324 % at ff_hot) |
+| Model codes against transistor codes on the eight-input test | at most 2 LSB | 1 LSB | ss_cold, ss_hot, ff_hot | met (0 at tt) |
+| Interstage gain error of each capacitor set after trim, codes chosen at 27 C and 1.8 V | at most 0.08 % | 0.0469 % | ss_cold | failing at tt with the codes that the production procedure chooses, the trim that ships: there, at 38/45, the model carries set A's gain on a residue +0.339 % and set B's +0.193 % from two (the model bench at tt, extracted core, in the same run: each set's gain at code 32 moved at the designed step; pending, trim_procedure_transistors). The figure is the trim bench's, which takes the trim search's codes and reads set A on its H3 pass and set B on H2 (0.0080 % at tt, 0.0214 % at ss_hot, 0.0324 % at ff_hot) |
 | Interstage gain error of each capacitor set after trim, every mismatch sample | at most 0.08 % | 0.0751 % | ss_cold sample 6 | met in all 32 samples; the worst is set B, which with the same codes reads 0.057 % higher at ss_cold than at ss_hot; each sample's codes come from its gain at code 32 at 27 C and the designed step (datasheet, Benches); with the production procedure's codes set A's passes from a residue fail the row at the nominal tt |
 | Trim step, the span over 63 codes, as a share of C1 | at most 0.04 % | 0.0391 % | tt | met (0.03874 % to 0.03911 % at the four corners) |
 | Trim range, half the span, as a share of C1 either way | at least 1.2 % | 1.2042 % | ss_cold, ss_hot | met (1.2206 % at tt), with the bridge unit drawn 1.505 um square |
@@ -39,24 +39,24 @@ Every bench that instantiates the MDAC core simulates the extraction of the draw
 | Phase margin of the differential MDAC feedback loop | at least 60 deg | 74.9 deg | ff_hot | met |
 | Phase margin of the switched-capacitor common-mode feedback loop | at least 60 deg | 77.3 deg | ss_cold | met |
 | Residue within 0.1 mV of final after a 0.5 V differential step | at most 150 ns | 132.4 ns | ss_cold | met (95.6 ns at tt); the 75 ns stretch row is missed |
-| Offset sigma of the +Vref/4 and -Vref/4 comparators, 30 samples (no core in the deck) | at most 15 mV | 7.06 mV, 5.78 mV | tt | met |
+| Offset sigma of the +Vref/4 and -Vref/4 comparators, 30 samples (no core in the deck) | at most 15 mV | 7.33 mV, 5.70 mV | tt | met (trips found in 4 mV steps) |
 | Power at 250 kS/s, logic included | at most 0.5 mW | 0.256 mW | tt | met |
 | Input-referred noise, rms, an estimate from .noise (OTA schematic in a MIM network) | at most 300 uV | 264 uV | ff_hot | met |
-| Model SNDR, after trim | at least 55 dB | 57.66 dB | ff_hot | met (up to 60.16 dB) |
-| Model DNL, after trim | at most 0.9 LSB | 0.624 LSB | tt | met |
+| Model SNDR, after trim | at least 55 dB | 57.61 dB | ff_hot | met (up to 60.03 dB) |
+| Model DNL, after trim | at most 0.9 LSB | 0.692 LSB | tt | met |
 | Model missing codes, after trim | none | 0 | every corner | met |
 | Logic bench around the model, failed checks | 0 | 0 | | met (25,642 checks) |
 | Outputs unknown after reset in Icarus | 0 | 0 | | met |
 | Routing, DRC and antenna violations of the logic, stock OpenROAD flow | 0 | 0 | | met |
 | Setup slack at the slow corner, hold slack at the fast corner, 5 % derate | at least 0 ns | 48.58 ns, 0.150 ns | | met |
 
-The model's rows take the codes that the production procedure chooses on each corner's model; the trim search's codes, those codes and the model's DNL with each are in the datasheet (Results by corner). The two differ because on the passes from a residue each set's DAC step departs from its gain (set B's by +0.30 %, set A's by -0.18 % at tt, the model bench's frames in the same run), and the procedure, which zeroes the extended code's jumps, sets each DAC step to one (pending, with three attempts in the design notes, Capacitor set). The test mode is built in the logic, the model and the analog blocks. On the extraction a frame's first residue also moves by about 1.2 % of the previous frame's input, which the schematic does not show (design notes, Layout). The crossings and the tolerance run are in the datasheet (Crossings, Conversion tolerance).
+The model's rows take the codes that the production procedure chooses on each corner's model; the trim search's codes and those codes are in the datasheet (Results by corner). The two differ because on the passes from a residue each set's DAC step departs from its gain (set B's by +0.30 %, set A's by -0.18 % at tt, the model bench's frames in the same run), and the procedure, which zeroes the extended code's jumps, sets each DAC step to one (pending, with three attempts in the design notes, Capacitor set). The test mode is built in the logic, the model and the analog blocks. On the extraction a frame's first residue also moves by about 1.2 % of the previous frame's input, which the schematic does not show (design notes, Layout). The crossings and the tolerance run are in the datasheet (Crossings, Conversion tolerance).
 
 ## Use
 
 The tools come with the machine: ngspice 45 with Verilator support, Icarus Verilog, Verilator, Yosys, OpenROAD with its stock flow under `$FLOW_HOME`, Magic, Netgen, KLayout, the SKY130 PDK under `$PDK_ROOT`, and `signoff`, the project's sign-off command, which the project needs and does not ship. Only a run whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on the pending list in `signoff/pending`.
 
-Convert eight DC inputs with the whole column on transistors at the typical corner, after a trim at 27 C and 1.8 V (both sets measured at the middle code, then the array's designed step), with the extracted core, and the real-number model with the same corner's block parameters converting the same inputs (it builds the logic library and draws the core first; its run at tt took 44 minutes in the fresh-clone `.ci/run` at 657fc2f, beside seven other runs):
+Convert eight DC inputs with the whole column on transistors at the typical corner, after a trim at 27 C and 1.8 V (both sets measured at the middle code, then the array's designed step), with the extracted core, and the real-number model with the same corner's block parameters converting the same inputs (it builds the logic library and draws the core first; its run at tt took 68 minutes in the fresh-clone `.ci/run` at 0d90d96, beside seven other runs, and 48 minutes in a `signoff sim` with the machine nearly idle):
 
     make converter
 

@@ -143,7 +143,7 @@ The trim is set on the tester at 27 C and 1.8 V, with `adc/trim_procedure.py`. T
 4. Each mode's jump is fitted as a bilinear function of the two codes over the four pairs, and both jumps are solved to zero together. The codes are measured again at the answer +-8 codes (and once more if the answer leaves that bracket), because far from the answer later decisions bend the jump.
 5. The codes are rounded. A code that rounds outside 0 to 63 is reported as out of range, with the unrounded answer.
 
-Zero jump in both modes sets each set's DAC step to one. On this core each set's DAC step departs from its gain on the passes that start from a residue (design notes, Capacitor set), so at the codes that the procedure chose on the model at tt (39/44, where the trim search chose 21/35) the search's line puts set A's gain +0.357 % and set B's +0.172 % from two, beyond 0.08 % (signoff sim of the model bench at tt, extracted core; pending, trim_procedure_transistors). The procedure refuses a record of the wrong length, with unknown or non-integer codes, codes outside -4095 to 4095, inputs that do not rise, a side whose codes do not rise with the input, a code far off its line, or no jump where one must be. On the model, with gain errors of +-0.05 % and +-0.5 % on each set, comparator offsets drawn with a sigma of 8 mV and 260 uV of input-referred noise, the procedure chose codes within one step of the known answer in every case, and reported +1.5 % on set A and -1.5 % on set B as out of range (tests/test_trim_procedure.py).
+Zero jump in both modes sets each set's DAC step to one. On this core each set's DAC step departs from its gain on the passes that start from a residue (design notes, Capacitor set), so at the codes that the procedure chose on the model at tt (38/45, where the trim search chose 21/35) the model carries set A's gain on a residue +0.339 % and set B's +0.193 % from two, beyond 0.08 % (the model bench at tt, extracted core, in `signoff sim` and in the fresh-clone `.ci/run` at 0d90d96: each set's gain at code 32 moved at the designed step; pending, trim_procedure_transistors). The procedure refuses a record of the wrong length, with unknown or non-integer codes, codes outside -4095 to 4095, inputs that do not rise, a side whose codes do not rise with the input, a code far off its line, or no jump where one must be. On the model, with gain errors of +-0.05 % and +-0.5 % on each set, comparator offsets drawn with a sigma of 8 mV and 260 uV of input-referred noise, the procedure chose codes within one step of the known answer in every case, and reported +1.5 % on set A and -1.5 % on set B as out of range (tests/test_trim_procedure.py).
 
 ### Test mode on the transistor column
 
@@ -171,7 +171,7 @@ Every parameter comes from transistor runs of the same sign-off run, at the same
 | Parameter | Run | Taken as |
 |---|---|---|
 | A beta | loop deck | 100 / inverse_loop_gain_pct (wide-swing DC gain at +-0.26 V a side times 0.44) |
-| code_held, ratio_step | frames deck; trim search at 27 C and 1.8 V | 32, the code at which the frames deck holds both sets; (gain at 63 - gain at 0)/63 x (1 + 1/(A beta)) |
+| code_held, ratio_step | frames deck; the trim array's design | 32, the code at which the frames deck holds both sets; 0.00039 x (1 + 1/(A beta)), the designed gain step a code (until 02e3458, the trim search's (gain at 63 - gain at 0)/63 at 27 C and 1.8 V) |
 | ratio | frames at the corner, +-20 mV | gain G from the difference of the two frames (set A on H3 over r2, set B on H2 over r1), ratio = G (1 + 1/(A beta)) - 1 |
 | pixel_loss | frames, +-20 mV | (G of set A on H3 - G of its pixel pass) x (1 + 1/(A beta)) |
 | e(0), e_pixel(0) | frames, +-20 mV | the mean of the two frames' errors, the pass's offset |
@@ -201,9 +201,9 @@ The model bench (`python3 -m adc.model`) makes these runs, has the production tr
 | DNL with the search's codes, LSB | 0.937 | 0.962 | 0.850 | 1.150 |
 | model codes against transistor codes, eight inputs, LSB (at most 2) | 1 | 2 | 2 | 2 |
 
-Every figure in this table comes from the model bench and the converter bench of the fresh-clone `.ci/run` at df11dd1 (the procedure's codes and the figures with the search's codes from the model bench's own printout), with the model and circuits of that commit: set A's C1/C2 taken on its pixel pass, the frames held at the search's codes, and neither the decision latch window nor the wider C2 switch. The model's codes for the eight inputs differ from the transistors' by at most one code at tt and two at the other corners. With the model, frames and circuits described here, `signoff sim` of the model bench at tt (extracted core) read A beta 10,376, C1/C2 at code 32 of 1.00460 (set A) and 0.99899 (set B), C1/C2 per code 0.000389 and 0.000391, pass errors e(+1), e(0), e(-1) of -1.44, -2.37, -3.29 mV (set A on H3) and +1.65, +2.99, +4.63 mV (set B), a pixel loss of 0.0113 with errors of -1.63, -2.75, -3.74 mV, the search's codes 21/35 and the procedure's 39/44, an SNDR of 58.30 dB and a DNL of 0.624 LSB; the other corners were not run with them before the whole sign-off.
+Every figure in this table comes from the model bench and the converter bench of the fresh-clone `.ci/run` at df11dd1 (the procedure's codes and the figures with the search's codes from the model bench's own printout), with the model and circuits of that commit: set A's C1/C2 taken on its pixel pass, the frames held at the search's codes, and neither the decision latch window nor the wider C2 switch. The model's codes for the eight inputs differ from the transistors' by at most one code at tt and two at the other corners. With the model, frames and circuits described here, `signoff sim` of the model bench at tt (extracted core, at 0d90d96) read A beta 10,376, C1/C2 at code 32 of 1.00460 (set A) and 0.99899 (set B), C1/C2 per code 0.000390 for both (the designed step), pass errors e(+1), e(0), e(-1) of -1.44, -2.37, -3.29 mV (set A on H3) and +1.65, +2.99, +4.63 mV (set B), a pixel loss of 0.0113 with errors of -1.63, -2.75, -3.74 mV, comparator trips of +127.1 / -126.9 mV, the procedure's codes 38/45 (39/44 with the search's line in place of the designed step and 2 mV comparator steps, at 02e3458), an SNDR of 58.30 dB and a DNL of 0.692 LSB (0.624 at 02e3458).
 
-The production procedure and the transistor trim search choose codes 7 to 13 apart in the run above (18 and 9 at tt with the design as it is). The search sets each set's small-signal gain to two from +-20 mV frames. The procedure zeroes the code's jumps at the first-decision thresholds, which also carry each pass's error where its DAC moves. In the run above e(+1) - e(0) and e(-1) - e(0) were about -4 mV and +4 mV for set A's pixel pass, a DAC step about 0.8 % of Vr smaller than its gain implies (review L5 saw the same on the schematic, about 0.36 %), and with the search's codes the model's DNL read 0.85 to 1.15 LSB. With the design as it is, at tt, they are +0.93 mV and -0.92 mV on set A's H3 pass (a DAC step 0.18 % smaller than its gain implies) and -1.34 mV and +1.63 mV on set B's (0.30 % larger), and the DNL reads 0.761 LSB with the search's codes and 0.624 LSB with the procedure's. The rows are judged with the procedure's codes, the trim that ships, while those codes leave each set's gain further from two than the search's (Trim procedure). The cause of the rest of the DAC step error is not found (design notes, Capacitor set).
+The production procedure and the transistor trim search choose codes 7 to 13 apart in the run above (17 and 10 at tt with the design as it is, fresh-clone `.ci/run` at 0d90d96). The search sets each set's small-signal gain to two from +-20 mV frames. The procedure zeroes the code's jumps at the first-decision thresholds, which also carry each pass's error where its DAC moves. In the run above e(+1) - e(0) and e(-1) - e(0) were about -4 mV and +4 mV for set A's pixel pass, a DAC step about 0.8 % of Vr smaller than its gain implies (review L5 saw the same on the schematic, about 0.36 %), and with the search's codes the model's DNL read 0.85 to 1.15 LSB. With the design as it is, at tt, they are +0.93 mV and -0.92 mV on set A's H3 pass (a DAC step 0.18 % smaller than its gain implies) and -1.34 mV and +1.63 mV on set B's (0.30 % larger), and in the run at 657fc2f the DNL read 0.761 LSB with the search's codes and 0.624 LSB with the procedure's; after 02e3458 the model bench no longer converts with the search's codes. The rows are judged with the procedure's codes, the trim that ships, while those codes leave each set's gain further from two than the search's (Trim procedure). The cause of the rest of the DAC step error is not found (design notes, Capacitor set).
 
 ![Model DNL and INL](model_linearity.png)
 
@@ -263,13 +263,13 @@ The converter also gives the model its corner's parameters (the same runs as the
 
 ### Results by corner
 
-The table is written by `make corner-table` (adc/corner_table.py) from the values of the fresh-clone `.ci/run` at 657fc2f (8 cores, empty HOME), with the circuits, benches and model of that commit, which are the design as it is: the trim bench and the model read set A on its H3 pass, and each set's decision latch opens only in a window. A figure is the worst of its corner, mismatch samples folded in. `signoff` labels these rows "on the schematic", because not all cells are drawn; the last column says where each figure comes from. In that run every row was met (spec 22 of 22, 5542 s); the stretch row for 500 kS/s settling was missed. The worst mismatch sample of the trimmed gain error is ss_cold sample 6 (0.07512 %, set B, which with the same codes reads 0.01778 % at ss_hot); each sample's codes come from its gains at code 32 and the designed step, which chose one code more or fewer than the two-code search of the run at 2c08527 in 27 of the 64 set codes (one more in 26 of them), and that run's worst sample read 0.05584 % with set B one code lower. The trim search chose 21/35 (tt), 17/26 (ss_cold and ss_hot) and 26/44 (ff_hot) at 27 C and 1.8 V, and at those codes set A's pixel pass, the converter's own gain, read -0.554 %, -0.496 %, -0.495 % and -0.587 % (tt, ss_cold, ss_hot, ff_hot). The production procedure chose 39/44, 21/23, 26/29 and 45/51 on each corner's model, and the model's rows take those codes; with the search's codes the model read a DNL of 0.761, 0.503, 0.417 and 0.943 LSB. The interstage gain rows take the search's codes; with the procedure's codes they fail at tt (Trim procedure; pending, trim_procedure_transistors).
+The table is written by `make corner-table` (adc/corner_table.py) from the values of the fresh-clone `.ci/run` at 0d90d96 (8 cores, empty HOME), with the circuits, benches and model of that commit, which are the design as it is: the trim bench and the model read set A on its H3 pass, and each set's decision latch opens only in a window. A figure is the worst of its corner, mismatch samples folded in. `signoff` labels these rows "on the schematic", because not all cells are drawn; the last column says where each figure comes from. In that run every row was met (spec 22 of 22, 8064 s); the stretch row for 500 kS/s settling was missed. The worst mismatch sample of the trimmed gain error is ss_cold sample 6 (0.07512 %, set B, which with the same codes reads 0.01778 % at ss_hot); each sample's codes come from its gains at code 32 and the designed step, which chose one code more or fewer than the two-code search of the run at 2c08527 in 27 of the 64 set codes (one more in 26 of them), and that run's worst sample read 0.05584 % with set B one code lower. The trim search chose 21/35 (tt), 17/26 (ss_cold and ss_hot) and 26/44 (ff_hot) at 27 C and 1.8 V, and at those codes set A's pixel pass, the converter's own gain, read -0.554 %, -0.496 %, -0.495 % and -0.587 % (tt, ss_cold, ss_hot, ff_hot). The production procedure chose 38/45, 21/24, 25/29 and 45/51 on each corner's model, and the model's rows take those codes; at them the model carries set A's gain on a residue +0.339 %, +0.060 %, +0.142 % and +0.353 % from two and set B's +0.193 %, +0.038 %, +0.074 % and +0.179 %. The converter took 21/35, 17/27, 17/27 and 26/44 from its own one-code trim. In the run at 657fc2f, whose model moved each set along the search's line, the procedure chose 39/44, 21/23, 26/29 and 45/51, and with the search's codes the model read a DNL of 0.761, 0.503, 0.417 and 0.943 LSB; the model bench no longer converts with the search's codes. The interstage gain rows take the search's codes; with the procedure's codes they fail at tt (Trim procedure; pending, trim_procedure_transistors).
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | From |
 |---|---|---|---|---|---|---|
 | Whole converter after trim, eight DC inputs, deviation from the best-fit line, typical | at most 2 LSB | 0.527 |  |  |  | transistors, extracted core |
 | Whole converter after trim, eight DC inputs, deviation from the best-fit line | at most 4 LSB | 0.527 | 0.493 | 0.493 | 0.672 | transistors, extracted core |
-| Model codes against transistor codes on the eight-input test | at most 2 LSB | 1 | 1 | 1 | 1 | transistors, extracted core |
+| Model codes against transistor codes on the eight-input test | at most 2 LSB | 0 | 1 | 1 | 1 | transistors, extracted core |
 | Interstage gain error of each capacitor set after trim, codes chosen at 27 C and 1.8 V | at most 0.08 % | 0.00804 | 0.04692 | 0.02142 | 0.03244 | transistors, extracted core; the trim search's codes, set A on its H3 pass; with the production procedure's codes the row fails at tt |
 | Interstage gain error of each capacitor set after trim, every mismatch sample | at most 0.08 % | 0.01081 | 0.07512 | 0.0292 | 0.0459 | transistors, extracted core; each sample's codes from its gains at code 32 and the designed step, set A on its H3 pass; with the production procedure's codes the row fails at tt |
 | Interstage gain error of each capacitor set before trim (middle code), reported | reported (stretch) | 0.2152 | 0.2698 | 0.2711 | 0.1981 | transistors, extracted core |
@@ -280,12 +280,12 @@ The table is written by `make corner-table` (adc/corner_table.py) from the value
 | Phase margin of the switched-capacitor common-mode feedback loop | at least 60 deg | 81.2 | 77.35 | 81.04 | 83.58 | transistors, extracted core |
 | Residue within 0.1 mV of final after a 0.5 V differential step | at most 150 ns | 95.65 | 132.4 | 121.3 | 97.13 | transistors, extracted core |
 | Residue within 0.1 mV of final after a 0.5 V differential step, for 500 kS/s | at most 75 ns (stretch) | 95.65 | 132.4 | 121.3 | 97.13 | transistors, extracted core |
-| Offset sigma of the +Vref/4 comparator, untrimmed, schematic mismatch | at most 15 mV | 7.061 |  |  |  | transistors, schematic |
-| Offset sigma of the -Vref/4 comparator, untrimmed, schematic mismatch | at most 15 mV | 5.78 |  |  |  | transistors, schematic |
+| Offset sigma of the +Vref/4 comparator, untrimmed, schematic mismatch | at most 15 mV | 7.329 |  |  |  | transistors, schematic |
+| Offset sigma of the -Vref/4 comparator, untrimmed, schematic mismatch | at most 15 mV | 5.703 |  |  |  | transistors, schematic |
 | Power at 250 kS/s, logic included, bench references excluded, on transistors | at most 0.5 mW | 0.2561 |  |  |  | transistors, extracted core |
 | Input-referred noise, rms, an estimate from .noise | at most 300 uV (stretch) | 208.7 | 168.5 | 202.6 | 264 | transistors, schematic |
-| Model SNDR with the corner's block parameters, after trim | at least 55 dB | 58.3 | 60.16 | 59.43 | 57.66 | model, parameters from the extracted core |
-| Model DNL magnitude with the corner's block parameters, after trim | at most 0.9 LSB | 0.6237 | 0.2891 | 0.3417 | 0.5965 | model, parameters from the extracted core |
+| Model SNDR with the corner's block parameters, after trim | at least 55 dB | 58.3 | 60.03 | 59.51 | 57.61 | model, parameters from the extracted core |
+| Model DNL magnitude with the corner's block parameters, after trim | at most 0.9 LSB | 0.6917 | 0.3587 | 0.3765 | 0.6216 | model, parameters from the extracted core |
 | Model missing codes with the corner's block parameters, after trim | at most 0 | 0 | 0 | 0 | 0 | model, parameters from the extracted core |
 | Self-checking bench of the control logic around the model, failed checks | at most 0 | 0 |  |  |  | logic in Icarus |
 | Outputs still unknown after reset in Icarus | at most 0 | 0 |  |  |  | logic in Icarus |
@@ -299,26 +299,27 @@ Each fault is a patch that `signoff run` applies to a copy of the project, and t
 
 | Patch | Slip | Caught by |
 |---|---|---|
-| tests/faults/bias_cascode_resistor.patch | the PMOS cascode bias resistor a tenth as long | ota_gain (cyclic_adc): 56.1 dB to 58.5 dB at the four corners (fresh-clone `.ci/run` at 657fc2f) |
-| tests/faults/bias_reference_fingers.patch | the bias reference diode drawn with four fingers where one tail unit was meant, so the OTA tail runs at a quarter of its current | ota_gain (cyclic_adc): 61.6 dB (tt), 63.0 dB (ss_cold), 59.7 dB (ss_hot) and 59.6 dB (ff_hot) in the loop bench (extracted core, schematic bias), fresh-clone `.ci/run` at 657fc2f, where the three faults of this configuration took 158 s. Until af800f8 the fault named the model's SNDR row, which it failed at every corner in the fresh-clone `.ci/run` at 28df28b (54.31 dB at tt, 45.69 dB at ss_hot), but its four model runs on a fault's two cores took half an hour of the CI |
+| tests/faults/bias_cascode_resistor.patch | the PMOS cascode bias resistor a tenth as long | ota_gain (cyclic_adc): 56.1 dB to 58.5 dB at the four corners (fresh-clone `.ci/run` at 0d90d96) |
+| tests/faults/bias_reference_fingers.patch | the bias reference diode drawn with four fingers where one tail unit was meant, so the OTA tail runs at a quarter of its current | ota_gain (cyclic_adc): 61.6 dB (tt), 63.0 dB (ss_cold), 59.7 dB (ss_hot) and 59.6 dB (ff_hot) in the loop bench (extracted core, schematic bias), fresh-clone `.ci/run` at 0d90d96, where the three faults of this configuration took 178 s. Until af800f8 the fault named the model's SNDR row, which it failed at every corner in the fresh-clone `.ci/run` at 28df28b (54.31 dB at tt, 45.69 dB at ss_hot), but its four model runs on a fault's two cores took half an hour of the CI |
 | tests/faults/rsd_digit_sign.patch | d6 summed with the wrong sign in the logic | logic_bench (cyclic_adc): 4145 failed checks over two seeds |
 | tests/faults/c1_unit_top_open.patch | one C1 unit's top plate left unconnected in the drawing | lvs (mdac_core) |
 
 ### Run time
 
-No bench reuses another run's results, and every deck that simulates the column runs on one core. The fresh-clone `.ci/run` at 657fc2f (8 cores, empty HOME, nothing else running) ended with exit 0 after 95 minutes: the build and the layout under a minute, pytest (393 passed, 112 s) beside the sign-off, the models configuration's benches 5542 s and its faults 158 s (SIGNOFF PASS), and the core's configuration under a minute (SIGNOFF OPEN, core_settling pending). In that run:
+No bench reuses another run's results, and every deck that simulates the column runs on one core. The fresh-clone `.ci/run` at 0d90d96 (8 cores, empty HOME, nothing else running) ended with exit 0 after 138 minutes: the build and the layout under a minute, pytest (391 passed, 169 s) beside the sign-off, the models configuration's benches 8064 s and its faults 178 s (SIGNOFF PASS), and the core's configuration under a minute (SIGNOFF OPEN, core_settling pending). Its run times, read from the run folders' file times:
 
 | Bench | Runs | Wall time of a run |
 |---|---|---|
-| converter (trim search, then the conversion deck beside the model's decks) | 4, at once | 42 to 48 min |
-| trim, nominal (search at codes 0 and 63, then the held deck) | 4, beside the converters | 15 to 17 min |
-| trim, mismatch samples (search at code 32, then the held deck) | 32, started from 15 to 63 min | 8 to 13 min |
-| settle | 4 | 17 to 20 min |
-| power (tt) | 1 | 16 min |
-| model (trim search beside its frames, loop, comparator and noise decks, then Icarus) | 4 | 9 to 15 min |
-| loop | 4 | about 1.5 min |
+| converter (a sample's one-code trim, then the conversion deck beside the model's decks) | 4, at once | 65 to 72 min |
+| trim, nominal (search at codes 0 and 63, then the held deck) | 4, beside the converters | 28 to 33 min |
+| trim, mismatch samples (search at code 32, then the held deck) | 32, started from 28 to 103 min | 13 to 19 min |
+| loop | 4, from 109 min | 2.5 to 3.1 min |
+| settle | 4, from 110 min | 12 to 13.5 min |
+| comparator, mismatch samples (tt) | 30, from 112 min | 0.2 to 0.4 min |
+| power (tt) | 1, from 115 min | 15.5 min |
+| model (frames, loop, comparator and noise decks side by side, then Icarus) | 4, from 115 to 122 min | 12 to 15 min |
 
-The machine ran faster than in the run at 2c08527 (163 minutes), whose benches are in the design notes (CI time): the nominal trim runs and the converter runs, whose work did not change, took 0.55 to 0.6 of their time there. Here a sample's search at code 32 and its held deck took 4.6 minutes each on average and a nominal search at codes 0 and 63 took 10.4; at 2c08527 a sample's search at both codes took 13.1 and its held deck 5.9. So the change of 657fc2f saves about a third of each sample run, about 210 of the 1216 run-minutes of the 2c08527 run; at that run's speed the whole would take roughly 135 minutes (an estimate, not a run). The fresh-clone `.ci/run` at 255d3f5, which changed only how the trim bench prints, gave the same values for every row and ended with exit 0 after 112 minutes (spec 6485 s, faults 207 s), its converter runs taking 48 to 54 minutes, so the machine's speed alone moves the whole run by a fifth.
+The machine ran much slower than in the run at 657fc2f (95 minutes; spec 5542 s): the runs whose work did not change took 1.7 (the samples, on average) to 1.9 (the nominal trim runs) times their time there, so at that run's speed this one would have taken roughly 80 minutes (an estimate, not a run). signoff starts the runs in the order of the specification's rows, so the settle, power and model runs start only when the last sample has started, and from about 116 minutes to the end of the benches at 134 minutes only those and the logic's runs were left, with most of the cores idle. The fresh-clone `.ci/run` at 255d3f5, whose benches were those of 657fc2f, took 112 minutes on the same kind of machine; its landing run did not end within the two hours that a landing run is given.
 
 ### Crossings
 

@@ -178,5 +178,7 @@ To land, the run must lose about a third of its CPU. What costs it: the zero fra
 - The model bench runs no trim search. It ran one (20 periods, codes 0 and 63) only for the line along which the model moves each set from code 32, and for the search's codes and DNL that it printed beside the rows. The model now moves each set at the array's designed step, 0.00039 of gain a code, where the nominal searches of the run at 2c08527 read 0.000382 to 0.000393; over the 3 to 19 codes between 32 and the procedure's codes of the run at 657fc2f that moves a set's modelled gain by at most about 0.008 % (0.000008 of gain a code over 19 codes, of a gain of two). The bench prints each set's gain at the procedure's codes as the model carries it (code_gain_error_a_pct, code_gain_error_b_pct). If the procedure refuses the records, the figures take the codes read off the frames deck's gains at code 32 at the designed step.
 - The converter bench takes its codes as the trim bench takes a mismatch sample's (both sets at code 32 at 27 C and 1.8 V, then the designed step, 10 periods instead of 20), which also shortens its longest path; at tt it chose 21/35, the nominal search's codes, and read an INL of 0.527 LSB, as before, with the model's codes now equal to the transistors' (`signoff sim` of the converter at tt, extracted core; its conversion deck took 42 minutes with the machine nearly idle).
 - The settle deck ends with the -0.5 V frame's H1 (4.11 us instead of 7.11 us at reltol 1e-5 under gear). The two frames it dropped served only the residue check of set B against its own gain (review L5), whose departure the frames deck of the model and converter benches measures as each pass's error for each digit. `signoff sim` of the settle bench at tt read 95.65 ns, as before (95.6 ns).
-- The comparator bench's 124 runs (30 samples at four corners and the nominal ones) ramp in 4 mV steps over the same +-40 mV, 20 strobes instead of 40. A trip is then known to +-2 mV, whose 1.2 mV rms adds about 0.1 mV in quadrature to an offset sigma of 6 mV to 7 mV; `signoff sim` at tt read +127.06 / -126.93 mV where 2 mV steps read +126.03 / -125.96 mV.
+- The comparator bench ramps in 4 mV steps over the same +-40 mV, 20 strobes instead of 40. A trip is then known to +-2 mV, whose 1.2 mV rms adds about 0.1 mV in quadrature to an offset sigma of 6 mV to 7 mV; `signoff sim` at tt read +127.06 / -126.93 mV where 2 mV steps read +126.03 / -125.96 mV. This was taken on the belief that the 30 samples ran at every corner; signoff runs them at tt only, where they took 0.2 to 0.4 minutes each in the CI run below, so it saves only a few run-minutes, and it stays because that run signed off with it.
 `signoff sim` of the model bench at tt with these changes (extracted core) chose 38/45 where it chose 39/44 and read an SNDR of 58.30 dB and a DNL of 0.692 LSB (0.624 before); the procedure's solution for set B, 44.51, lies at a rounding edge, and the comparator's thresholds moved by 1 mV with the coarser ramp. Not taken: frames with no input dropped from the trim decks. Hand runs of the held deck at tt (extracted core, codes 21/35) read set B's gain 0.027 % higher with frames 0, 0, +, - instead of 0, 0, +, 0, -; set A's 0.014 % higher and set B's 0.018 % lower with 0, +, 0, -; and 0.015 % and 0.011 % higher with 0, +, -, where the mismatch row's worst sample stands 0.005 % inside its limit. What a column deck costs before its transient: 33 s of setup, 32 s of it in the expansion of the kit's transistor subcircuits (12 s for the extracted core's 752 transistors alone; a deck of the kit's models and one transistor takes 0.3 s).
+
+The fresh-clone `.ci/run` at 0d90d96 ended with exit 0 after 138 minutes: every row met (spec 22 of 22 in 8064 s, faults 3 of 3 in 178 s, SIGNOFF PASS), pytest 391 passed, and the core's configuration SIGNOFF OPEN on core_settling. Every figure of the trim, loop, settle, power and converter INL rows is that of 657fc2f. What moved: the model's rows (the procedure's codes 38/45, 21/24, 25/29 and 45/51 for 39/44, 21/23, 26/29 and 45/51; SNDR 58.30, 60.03, 59.51 and 57.61 dB; DNL 0.692, 0.359, 0.377 and 0.622 LSB, against at most 0.624 before), the model's agreement (0 codes at tt, 1 elsewhere), the converter's codes at ss (17/27 for 17/26, the same INL) and the comparator's sigma (7.33 and 5.70 mV for 7.06 and 5.78). The machine was slow: the runs whose work did not change took 1.7 to 1.9 times their time at 657fc2f (datasheet, Run time), so at that run's speed this one would take about 80 minutes, and about 93 at the speed of the run at 255d3f5 (estimates, not runs). The run leaves most cores idle from 116 minutes on: signoff starts runs in the order of the specification's rows, so the settle (12 to 13.5 minutes), power (15.5) and model (12 to 15) runs start only after the last mismatch sample, and the model's 20-period frames deck is its longest path. Not done: those tails split into decks that can run side by side, the kit logic cells of the comparators and capsets replaced by fewer hand-drawn gates, the column's memory of the previous frame mended, and a trim sample's search and held deck run in one ngspice process (alter and option temp, as the loop deck does) to save the 33 s of setup.
