@@ -3,7 +3,7 @@ comparator thresholds from slow residue ramps
 .param period=666.67n
 .param half={period/2}
 * 4 mV steps over +-40 mV: a trip is known to +-2 mV, which adds 1.2 mV rms in quadrature to an
-* offset sigma of 6 mV to 7 mV, at half the run time of 2 mV steps (design notes, CI time)
+* offset sigma of 6 mV to 7 mV, with half the strobes of 2 mV steps (design notes, CI time)
 .param step=4m
 .param strobes=20
 .param span={step*strobes}
